@@ -1,0 +1,73 @@
+# Unit array
+
+The array holds 255 current units that pull from the summing node. Each unit (dac_unit) is an nfet_01v8 sink of W = 0.5 um and L = 20 um, an nfet_01v8 cascode of W = 0.5 um and L = 1 um, and a differential nfet_01v8 switch pair. The switch with gate on connects the cascode drain to sum, and the switch with gate off connects it to vdd, so the unit current is the same in both states and no code-dependent current reaches vsum or vref. Bit k steers 2^k units, and every unit is its own instance.
+
+The sink area of 10 um^2 gives a VT sigma of about 1.1 mV, which at a gm/Id of 10.6 /V is a current sigma of about 1.1 % a unit. One unit carries I_u = 78.43 nA, so the sink runs in moderate inversion with a VDSAT of about 0.16 V.
+
+## Array bias
+
+array_bias copies I_ref through four PMOS mirror units (pfet_01v8 W = 4 um, L = 4 um with pfet_01v8_lvt cascodes W = 4 um, L = 1 um) into node aref, which carries 4.0 uA at the neutral gain trim code. Fifty-one copies of the unit sink and cascode are diode-connected at aref, so every array unit carries I_aref / 51.
+
+The cascode gate ncas comes from a replica fed by a fifth PMOS unit. Thirteen diode-connected copies of the unit cascode (77 nA each, the unit's current density) sit on an nfet_01v8 of W = 0.5 um and L = 6 um whose gate is also at ncas. That device works in triode and sets the sink VDS near 0.27 V, while the cascode copies track VT and body effect of the cascodes they bias. The sink VDS then stays between 0.26 V and 0.29 V at the three corners, and the unit holds its current with sum down to 0.45 V.
+
+The sink gate line ng is tapped from aref through one res_high_po segment (W = 2 um, L = 18 um). The segment carries no DC current, so ng equals aref at DC. It keeps ng and aref as separate ports and lets the decoupling capacitor sit on the gate line alone. The gate lines are decoupled to vss with cap_mim_m3_1 capacitors of 3.2 pF (ng) and 1.8 pF (ncas), because the 255 unit drains kick them on a full-scale step.
+
+## Bit drivers
+
+bit_driver buffers the code pin with two minimum inverters and drives on and off from two skewed output inverters (pfet_01v8 W = 2 um pull-up, nfet_01v8 W = 0.42 um, L = 1 um pull-down). Both outputs rise fast and fall slowly, so on and off cross near the top rail and both switches conduct during a transition (make before break). The cascode drain of a switching unit stayed at 0.62 V or more at ss, -10 C, 1.6 V (tail_min_v of bit_driver_tran in the table below), well above the 0.35 V that the cascode needs.
+
+## Array netlist
+
+scripts/dac_array.tcl types out spice/dac_array.spice. The unit count of each bit is one list at the head of the script. The script also adds estimated wire loads as plain capacitors (cwire_*): 2 fF a unit on each switch gate line, the same 2 fF a unit (0.51 pF) on each of the sink and cascode gate lines ng and ncas, and 0.3 pF on sum. The ng and ncas loads sit beside the 3.2 pF and 1.8 pF decoupling capacitors of array_bias; the schematics of the cells carry their own estimates. Regenerate the netlist with `tclsh scripts/dac_array.tcl > spice/dac_array.spice`.
+
+## Ports
+
+| Cell | Port | Direction | DC level (tt / ss / ff) | Note |
+|---|---|---|---|---|
+| dac_array | sum | inout | 0.7 V (bench) | sinks c times I_u at code c |
+| dac_array | pbias, pcas | input | from bias_gen | five PMOS unit gates |
+| dac_array | aref | inout | 0.708 / 0.748 / 0.665 V | gain trim current enters here |
+| array_bias | ng | output | equal to aref | 3.2 pF to vss |
+| array_bias | ncas | output | 0.902 / 0.943 / 0.862 V | 1.8 pF to vss |
+| bit_driver | on, off | output | CMOS | drive up to 128 switch gates |
+
+The array draws 5.0 uA from vdd for its bias, plus (255 - c) I_u through the dump switches. The capacitance at sum is 0.38 pF at code 0 and 0.80 pF at code 255 (AC at 1 MHz, tt, with the 0.3 pF wire estimate, on a scratch deck in an earlier session).
+
+The replica's PMOS cascode needs pcas of at least about 0.2 V at ss, -10 C, 1.6 V, because ncas sits at 0.94 V there. With the benches' pcas stand-in (0.13 V at that corner, read in an earlier session) that cascode runs at a VSD of 48 mV, while its mirror device stays saturated and the ncas current is still 1.0 uA.
+
+## Results
+
+Figures from the block benches (signoff sim runs on commit 917b2c4 (2026-12-25), one bench at one corner a run) with a bias stand-in of ten PMOS units fed by an ideal 10 uA. Sum is held at 0.7 V.
+
+| Figure | Bench | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
+|---|---|---|---|---|
+| iu_na | dac_unit_dc | 78.431 | 78.422 | 78.444 |
+| iu_drop_pct (sum 0.7 V to 0.45 V) | dac_unit_dc | 0.027 | 0.026 | 0.027 |
+| rout_mohm | dac_unit_dc | 15384 | 18555 | 16239 |
+| iaref_ua (g = 8) | array_bias_op | 4.0008 | 3.9981 | 4.0031 |
+| ng (V) | array_bias_op | 0.708 | 0.748 | 0.665 |
+| ncas (V) | array_bias_op | 0.902 | 0.943 | 0.862 |
+| iu_na (copied unit) | array_bias_op | 78.448 | 78.392 | 78.497 |
+| headroom_mv | array_bias_op | 111 | 107 | 116 |
+| t_rise_ns | bit_driver_tran | 2.18 | 2.87 | 2.04 |
+| t_fall_ns | bit_driver_tran | 11.0 | 12.9 | 10.2 |
+| cross_v | bit_driver_tran | 1.48 | 1.29 | 1.59 |
+
+headroom_mv is the smallest VDS - VDSAT of the reference and unit sinks and cascodes. The sink sets it in every case.
+
+A DC sweep of all 256 codes through the whole dac_array (bits driven through 1 kOhm, gain trim at code 8), on a scratch deck in an earlier session that is not committed and was not run again, gave the figures below without mismatch. One mismatch sample (seed 1, ss) gave a largest |DNL| of 0.17 LSB, at code 128.
+
+| Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
+|---|---|---|---|
+| full-scale current (uA) | 20.004 | 19.990 | 20.017 |
+| largest abs(DNL) (LSB) | 3.5e-7 | 1.5e-6 | 2.4e-7 |
+
+At ss the sweep's analysis took 12.3 s and the whole ngspice run 24.7 s of user CPU, most of the rest being the model load. At tt and ff the first point needed dynamic gmin stepping, and the analysis took 20.0 s and 19.5 s. The mismatch sample at ss took 18.2 s of analysis and 47.9 s in all. These times were taken on a shared machine.
+
+## Design failures
+
+The figures below come from runs of the earlier versions that they describe, made in earlier sessions; those versions are no longer in the tree and were not run again.
+
+The replica's cascode copies were first drawn as one device of 13 fingers (W = 6.5 um, nf = 13). After an alter at ss, -10 C, ngspice stopped with a fatal BSIM4 parameter check (negative Vsat in the model bin that the finger width selects), although a plain DC run had given no warning. The replica now uses 13 separate nf = 1 copies, which also match the unit cascode exactly.
+
+The first bench stand-in for pbias was one PMOS device of ten fingers. Its copy into aref read -0.6 % at ss and +0.4 % at ff against the single-finger units in array_bias. The stand-in is now ten separate units with the instance parameters of the schematics, and the copy is within 0.01 %.
