@@ -1,0 +1,99 @@
+# barrel-trim
+
+barrel-trim is an 8-bit current-steering DAC hard macro on SKY130 that sets electrode bias and calibration voltages on a wearable biopotential chip. Its buffered output spans 0.2 V to 1.2 V into 10 kOhm in parallel with 10 pF, from a single 1.6 V to 1.98 V supply over -10 C to 70 C, and it stays monotonic after production trim. Offset and gain are trimmed by two 4-bit codes that are macro pins.
+
+The output depends only on the ratio of two res_high_po resistors built from the same 16 segments, on mirror ratios and on the 0.5 V reference, so the span and both trim steps do not move with the sheet resistance or the process corner. Cascode gates are made by replicas of the devices that they bias.
+
+## Block diagram
+
+    vref ──► bias_gen ── pbias, pcas ──┬──────────────┬──────────────┬──────────────┐
+             OTA, Rb, start-up          │              │              │              │
+                                 halfscale_source  trim_offset    trim_gain      buffer bias
+                                        │              │              │
+                      sum (0.7 V) ◄─────┴──────────────┘          dac_array
+                       │  ◄── 255 unit sinks of 78.4 nA steered by code[7:0]
+                       ├──── Rf ∥ Cf ────┐
+    vsum (0.7 V) ──► buffer (+) (−)      ├──► out ──► 10 kOhm ∥ 10 pF
+                     two-stage Miller OTA┘
+
+| Cell | Kind | Content |
+|---|---|---|
+| bias_gen | xschem leaf | folded-cascode OTA forcing vref across Rb (16 segments), PMOS mirror with lvt cascodes, replica pcas, start-up |
+| halfscale_source | xschem leaf | cascoded PMOS copy of 248/255 of I_ref into sum |
+| trim_offset | xschem leaf | 4-bit DAC pushing (15 - o) half-units into sum |
+| trim_gain | xschem leaf | 4-bit DAC in the array reference branch, 0.39 % a step |
+| dac_unit | xschem leaf | long-L nfet sink, cascode and differential switch pair |
+| array_bias | xschem leaf | 51-unit reference branch, replica ncas, decoupled gate lines |
+| bit_driver | xschem leaf | make-before-break complementary switch driver |
+| buffer | xschem leaf | two-stage Miller OTA with Rf, Cf, Cc and Rz, clamp on sum |
+| dac_array | SPICE, typed out by scripts/dac_array.tcl | 255 unit instances, 8 bit drivers, array_bias |
+| barrel_trim | SPICE, hand-written | the macro |
+
+The leaf schematics in xschem/ are typed out by scripts/schematics/CELL.tcl through the small writer library scripts/schematic.tcl, and each says so in a note. Edit the script and run `make schematics`, not the schematic. Every device carries the reason for its size beside it.
+
+## Pins
+
+| Pin | Direction | Level |
+|---|---|---|
+| vdd, vss | supply | 1.6 V to 1.98 V |
+| vref | input | 0.5 V, gate only |
+| vsum | input | 0.7 V, gate only |
+| code0 to code7 | input | CMOS, code0 is the LSB |
+| trim_offset0 to trim_offset3 | input | CMOS, 8 is neutral, each code above 8 raises the output by 1.96 mV |
+| trim_gain0 to trim_gain3 | input | CMOS, 8 is neutral, each code above 8 raises the span by 0.39 % |
+| out | output | 0.2 V to 1.2 V |
+
+## Results
+
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 813a385, with an empty HOME. All blocks were simulated as schematics (no layout is drawn yet), with junction areas and estimated wire loads. The run ended SIGNOFF OPEN, with model_agreement the only open row, because the model is not built yet. The whole `.ci/run` took 41 min of wall time on 8 cores (299 min of CPU), of which `make test` took 2,490 s.
+
+| Row | Limit | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
+|---|---|---|---|---|
+| function_typical, monotonic after trim (1 = yes) | 1 | 1 | | |
+| function, monotonic after trim | 1 | 1 | 1 | 1 |
+| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0037 | 0.0018 | 0.0099 |
+| offset after trim (mV) | -3 to 3 | 0.055 | 0.112 | 0.110 |
+| gain_error after trim (%) | -0.5 to 0.5 | -0.022 | -0.100 | -0.012 |
+| offset_before_trim (mV, stretch) | -13.7 to 15.7 | 0.057 | 0.117 | 0.115 |
+| gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.053 | -0.078 | -0.041 |
+| mismatch_yield, 40 samples | 0.95 | | 1.0 (40 of 40) | |
+| settling_rise (us) | 2 | | 1.15 | |
+| settling_fall (us) | 2 | | 1.17 | |
+| phase_margin_code0 (deg) | 60 | 81.6 | 90.0 | 73.2 |
+| phase_margin_code255 (deg) | 60 | 90.6 | 99.3 | 82.3 |
+| supply_current at code 255 (uA) | 360 | 232.5 | | |
+| bias_stability (deg) | 60 | 70.2 | 69.1 | 71.1 |
+| startup (us) | 20 | 6.4 | 9.4 | 4.0 |
+| model_agreement (mV) | 2 | not built | not built | not built |
+| inl_after_trim_tight, 40 samples (stretch) | 0.95 | | 1.0 | |
+| mismatch_yield_1v55, 40 samples (stretch) | 0.95 | | 1.0 | |
+
+The project adds its own rows, also met in that run: trim_steps (every step of both trim DACs right in sign and within half a step, 1 at every corner), mismatch_trimmed (40 of 40 samples monotonic and within the offset and gain limits after trim), startup_live (1 at every corner) and bias_ota_gain (65.9 dB at ss, 68.2 dB at tt and ff, at least 55 dB). The planted fault msb_126_units was caught by function_typical.
+
+Over the 40 mismatch samples at ss_m10C_1v60 (from the same run) the largest abs(DNL) was 0.46 LSB, the largest abs(INL) 0.32 LSB and the smallest step 0.54 LSB. Before trim the offset spread from -9.7 mV to 8.1 mV and the gain error from -2.45 % to 2.26 %, against a trim reach of -2.8 % to 3.2 %, and after trim from -1.25 mV to 1.27 mV and -0.38 % to 0.19 %. The gain-error spread before trim is the largest risk to yield beyond these samples.
+
+In the same run a tester run took 215 s of CPU at ss_m10C_1v60 without mismatch, 222 s at tt and 249 s at ff, and 150 s to 241 s a sample at ss (169 s to 243 s at 1.55 V), with up to eight runs at once on 8 cores. Alone on the machine, the tester at ss_m10C_1v60 took 176 s of CPU on commit 18a3e20 and 198 s on ecd3115, which has no wire loads on ng and ncas (signoff sim, one run each, after that CI run). The ecd3115 circuit had taken 114 s at ss inside the CI run of ff06c0d two hours before, so the machine's speed moved these times by up to a factor of two, and the wire loads did not add to them. The plan's budget was 30 s, which is not met; signoff/pending lists it. Loading the tester's ss deck alone (ngspice -b with no analysis) took 31 s of CPU, for parsing the deck and expanding the kit's device subcircuits, and the 256-code transient takes most of the rest.
+
+## Tools and use
+
+The project needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Tcl 8.6 and `signoff`, the project's sign-off command (read `signoff help`). The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | installs the distribution packages that are missing, netlists the xschem leaves, types out the array, and runs the production tester once at the typical corner, printing its table |
+| `make test` | the same set-up, then the tcltest cases of the tester's arithmetic and `signoff run` on every configuration in signoff/ |
+
+Both commands run scripts/setup.sh first, which installs Tcl, make and patch from the distribution (and its ngspice and xschem where the machine has none) and stops if signoff or the PDK is missing. CI runs `.ci/run`, which calls `make test`.
+
+## Production tester
+
+tester/run_tester.tcl drives one ngspice session a part over a pipe, as a production tester drives its instrument. At the corner's process, 27 C and 1.8 V it steps the offset trim over code 0 and the gain trim over code 255, reads codes 0 and 255 with both trims at 8, computes o = 8 - round(offset/1.96 mV) and g = 8 - round(gain error/0.4 %), clamped to 0 and 15, and applies them. It then holds both codes, sets the corner's supply and temperature, and steps all 256 codes. Codes are stepped in a transient with 20 ns edges through 1 kOhm, and each code is read 1.5 us after its edge. A DC sweep needed gmin stepping at every code (doc/notes/tester.md). The deck uses KLU, which halved the run time and gave the same figures to the last printed digit. The arithmetic lives in tester/trim.tcl with tcltest cases in tests/trim.test. The monotonic rule is that every step is strictly positive, and DNL and INL are end-point figures.
+
+## Documents
+
+| Document | Content |
+|---|---|
+| doc/hand_calculations.md | first-order numbers that the blocks were sized from |
+| doc/buffer_sizing.md | the buffer's Miller design plan |
+| doc/design_review.rst | the review's findings and the test or run that covers each |
+| doc/notes/ | each block's design note and the design failures met, and the tester's |
