@@ -45,7 +45,7 @@ The leaf schematics in xschem/ are typed out by scripts/schematics/CELL.tcl thro
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 813a385, with an empty HOME. All blocks were simulated as schematics (no layout is drawn yet), with junction areas and estimated wire loads. The run ended SIGNOFF OPEN, with model_agreement the only open row, because the model is not built yet. The whole `.ci/run` took 41 min of wall time on 8 cores (299 min of CPU), of which `make test` took 2,490 s.
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 396e515 (2026-12-25), with an empty HOME. All blocks were simulated as schematics (no layout is drawn yet), with junction areas and estimated wire loads. The run ended SIGNOFF OPEN, with model_agreement the only open row, because the model is not built yet. The whole `.ci/run` took 34 min of wall time on 8 cores (250 min of CPU), of which `make test` took 2,062 s.
 
 | Row | Limit | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ The project adds its own rows, also met in that run: trim_steps (every step of b
 
 Over the 40 mismatch samples at ss_m10C_1v60 (from the same run) the largest abs(DNL) was 0.46 LSB, the largest abs(INL) 0.32 LSB and the smallest step 0.54 LSB. Before trim the offset spread from -9.7 mV to 8.1 mV and the gain error from -2.45 % to 2.26 %, against a trim reach of -2.8 % to 3.2 %, and after trim from -1.25 mV to 1.27 mV and -0.38 % to 0.19 %. The gain-error spread before trim is the largest risk to yield beyond these samples.
 
-In the same run a tester run took 215 s of CPU at ss_m10C_1v60 without mismatch, 222 s at tt and 249 s at ff, and 150 s to 241 s a sample at ss (169 s to 243 s at 1.55 V), with up to eight runs at once on 8 cores. Alone on the machine, the tester at ss_m10C_1v60 took 176 s of CPU on commit 18a3e20 and 198 s on ecd3115, which has no wire loads on ng and ncas (signoff sim, one run each, after that CI run). The ecd3115 circuit had taken 114 s at ss inside the CI run of ff06c0d two hours before, so the machine's speed moved these times by up to a factor of two, and the wire loads did not add to them. The plan's budget was 30 s, which is not met; signoff/pending lists it. Loading the tester's ss deck alone (ngspice -b with no analysis) took 31 s of CPU, for parsing the deck and expanding the kit's device subcircuits, and the 256-code transient takes most of the rest.
+In the same run a tester run took 178 s of CPU at ss_m10C_1v60 without mismatch, 187 s at tt and 218 s at ff, and 157 s to 199 s a sample at ss (150 s to 191 s at 1.55 V), with up to eight runs at once on 8 cores. Alone on the machine, the tester at ss_m10C_1v60 took 139 s of CPU on the same commit (signoff sim, one run, before that CI run). The plan's budget was 30 s, which is not met; signoff/pending lists it. Loading the tester's ss deck alone (ngspice -b with no analysis, on the deck of that signoff sim run) took 32 s of CPU, for parsing the deck and expanding the kit's device subcircuits, and the 256-code transient takes most of the rest.
 
 ## Tools and use
 

@@ -70,7 +70,7 @@ While the OTA slews, Cf can deliver only Cf x SR (about 4 uA) of the 20 uA that 
 
 ## Results
 
-From buffer_op, buffer_ac and buffer_step (signoff sim runs on commit 917b2c4 (2026-12-25), one bench at one corner a run). gm6, Cgg, Cn1, VSD4, Rz, the pole-zero pair and the zero frequency in the text above were read from the operating points and AC responses of these benches' decks in an earlier session and were not read again.
+From buffer_op, buffer_ac and buffer_step (signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run). gm6, Cgg, Cn1, VSD4, Rz, the pole-zero pair and the zero frequency in the text above were read from the operating points and AC responses of these benches' decks in an earlier session and were not read again.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 | Bench |
 |---|---|---|---|---|

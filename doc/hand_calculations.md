@@ -21,7 +21,7 @@ The trim codes are o = 8 - round(offset/1.961 mV) and g = 8 - round(gain error/0
 
 ## Shared PMOS unit
 
-The mirror unit is a pfet_01v8 of W = 4 um, L = 4 um under a pfet_01v8_lvt cascode of W = 4 um, L = 1 um, at 1 uA. The unit_devices bench (signoff sim runs on commit 917b2c4 (2026-12-25), one bench at one corner a run, at each corner, VSD of 0.9 V) puts its VSG at 1.18 V (tt, 27 C), 1.24 V (ss, -10 C) and 1.11 V (ff, 70 C). At ss, -10 C, 1.6 V this leaves pbias at about 0.36 V, which the bias OTA's NMOS side can still reach. Its VT mismatch is 5.86 mV um / 4 um = 1.5 mV a unit, so a ten-unit copy matches to about 0.5 %, which only sets the untrimmed offset.
+The mirror unit is a pfet_01v8 of W = 4 um, L = 4 um under a pfet_01v8_lvt cascode of W = 4 um, L = 1 um, at 1 uA. The unit_devices bench (signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run, at each corner, VSD of 0.9 V) puts its VSG at 1.18 V (tt, 27 C), 1.24 V (ss, -10 C) and 1.11 V (ff, 70 C). At ss, -10 C, 1.6 V this leaves pbias at about 0.36 V, which the bias OTA's NMOS side can still reach. Its VT mismatch is 5.86 mV um / 4 um = 1.5 mV a unit, so a ten-unit copy matches to about 0.5 %, which only sets the untrimmed offset.
 
 ## Array unit
 
@@ -29,7 +29,7 @@ The unit sink is an nfet_01v8 of W = 0.5 um and L = 20 um at 78.4 nA. The same b
 
 ## Headroom at ss, -10 C, 1.6 V
 
-These are the plan's hand figures. The block notes give the simulated margins. An operating point of the whole macro at ss, -10 C, 1.6 V, at codes 0 and 255 with both trims at 8, left every conducting device that is not a switch, a triode replica or a start-up device at least 94 mV above its VDSAT (ngspice's `show m : vds vdsat`). The least margins were the PMOS units of array_bias (94 mV), the other pbias mirror units (97 mV to 99 mV) and the array's unit sinks (103 mV). The devices left out were the trim and unit switches that conduct, array_bias's triode replica MR1 and bias_gen's start-up devices MSU1 and MSD. That operating point was run once, outside CI, on the kit models and cell netlists of the tester's ss_m10C_1v60 deck from the CI run of commit ff06c0d; the deck itself is not committed. The wire loads on ng and ncas added in 917b2c4 do not change a DC operating point.
+These are the plan's hand figures. The block notes give the simulated margins. An operating point of the whole macro at ss, -10 C, 1.6 V, at codes 0 and 255 with both trims at 8, left every conducting device (above 20 nA) that is not a switch, a triode replica or a start-up device at least 93.5 mV above its VDSAT (|VDS| - |VDSAT| of each of the 1414 kit MOSFETs, printed by ngspice as @device[vds] and @device[vdsat]). The least margins were the PMOS units of array_bias (93.5 mV to 96.2 mV), the other pbias mirror units (96.7 mV to 99.3 mV) and the array's unit sinks (102.6 mV), at both codes. The devices left out were the trim and unit switches that conduct, array_bias's triode replica MR1 and bias_gen's start-up devices MSU1 and MSD. That operating point was run once, outside CI, on commit 396e515 (2026-12-25): the kit models, cell netlists and top of the deck that `signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60` wrote, with DC sources on the code and trim pins in place of the tester's steps. That scratch deck and its device list are not committed.
 
 | Path | Need | Have |
 |---|---|---|

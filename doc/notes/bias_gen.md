@@ -35,7 +35,7 @@ At power-up pbias follows vdd through its capacitor and all units are off. Two l
 
 ## Results
 
-From signoff sim runs on commit 917b2c4 (2026-12-25), one bench at one corner a run: bias_gen_op and bias_loop at each corner, and at ss_m10C_1v60 with --at vdd=1.55. The benches put 36 extra unit pairs on pbias and pcas (drains at 0.7 V) standing in for the half-scale source, array, trims and buffer.
+From signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run: bias_gen_op and bias_loop at each corner, and at ss_m10C_1v60 with --at vdd=1.55. The benches put 36 extra unit pairs on pbias and pcas (drains at 0.7 V) standing in for the half-scale source, array, trims and buffer.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 | ss_m10C_1v60 at 1.55 V |
 |---|---|---|---|---|

@@ -37,7 +37,7 @@ The replica's PMOS cascode needs pcas of at least about 0.2 V at ss, -10 C, 1.6 
 
 ## Results
 
-Figures from the block benches (signoff sim runs on commit 917b2c4 (2026-12-25), one bench at one corner a run) with a bias stand-in of ten PMOS units fed by an ideal 10 uA. Sum is held at 0.7 V.
+Figures from the block benches (signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run) with a bias stand-in of ten PMOS units fed by an ideal 10 uA. Sum is held at 0.7 V.
 
 | Figure | Bench | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|---|

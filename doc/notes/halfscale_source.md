@@ -16,7 +16,7 @@ One mirror unit carries I_ref/10, which is 25.5 half-units, so 248 half-units ar
 
 The width was chosen by simulation in an earlier session. A width scaled by the ratio (W = 2.9) gives 0.80 of a unit instead of 0.725, because the narrow device has a different VT. A length-scaled leg (W = 4, L = 5.5) was also tried and moved by 1.3 % between ss and ff, against 0.3 % for the narrow one.
 
-The systematic error of the pair of blocks at o = 8, from halfscale_op (signoff sim runs on commit 917b2c4 (2026-12-25), one bench at one corner a run, at each corner and at ss_m10C_1v60 with --at vdd=1.55), is within the 0.25 half-unit target at every corner:
+The systematic error of the pair of blocks at o = 8, from halfscale_op (signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run, at each corner and at ss_m10C_1v60 with --at vdd=1.55), is within the 0.25 half-unit target at every corner:
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 | ss_m10C_1v60 at 1.55 V |
 |---|---|---|---|---|

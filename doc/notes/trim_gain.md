@@ -19,7 +19,7 @@ The step is 1/64 of a PMOS unit, 0.39 % of 4 uA, which is 2.3 % below the nomina
 
 ## Results
 
-From trim_gain_dc (signoff sim runs on commit 917b2c4 (2026-12-25), one bench at one corner a run), with array_bias loading aref and the bias stand-in of the block benches. Steps are in percent of the current at g = 8.
+From trim_gain_dc (signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run), with array_bias loading aref and the bias stand-in of the block benches. Steps are in percent of the current at g = 8.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|

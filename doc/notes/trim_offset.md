@@ -21,7 +21,7 @@ The block draws about 2.3 uA from vdd (1 uA unit, 0.67 uA bank, 0.59 uA sources)
 
 ## Results
 
-From trim_offset_dc, bias_gen and the trim with sum held at 0.7 V (signoff sim runs on commit 917b2c4 (2026-12-25), one bench at one corner a run, at each corner and at ss_m10C_1v60 with --at vdd=1.55):
+From trim_offset_dc, bias_gen and the trim with sum held at 0.7 V (signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run, at each corner and at ss_m10C_1v60 with --at vdd=1.55):
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 | ss_m10C_1v60 at 1.55 V |
 |---|---|---|---|---|
