@@ -57,7 +57,7 @@ schematic::fet MS nfet_01v8 3300 530 0.42 1 {d pbias g st s vss b vss} "small, p
 
 schematic::text "decoupling" 3600 280 0.3
 schematic::mim CP 3600 400 50 50 {c0 pbias c1 vdd} "about 5 pf, sets loop pole"
-schematic::mim CC 3600 560 20 20 {c0 pcas c1 vdd} "about 1 pf"
+schematic::mim CC 3600 560 20 20 {c0 pcas c1 vdd} "0.8 pf to vdd, pcas follows fast supply steps as pbias does"
 schematic::capa Cwire_pbias 3900 400 0.3p {p pbias m vss} "estimated wire load"
 schematic::capa Cwire_pcas 3900 560 0.3p {p pcas m vss} "estimated wire load"
 
