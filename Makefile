@@ -5,7 +5,7 @@ CONFIG := signoff/barrel_trim.toml
 CELLS := bias_gen halfscale_source trim_offset trim_gain dac_unit array_bias bit_driver buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup schematics netlists transfer test tcltest signoff clean
+.PHONY: all setup netlists transfer test tcltest signoff clean
 
 all: setup netlists spice/dac_array.spice transfer
 
@@ -13,12 +13,7 @@ all: setup netlists spice/dac_array.spice transfer
 setup:
 	bash scripts/setup.sh
 
-schematics: $(CELLS:%=xschem/%.sch)
-
 netlists: $(NETLISTS)
-
-xschem/%.sch: scripts/schematics/%.tcl scripts/schematic.tcl
-	tclsh $<
 
 # xschem batch runs started together need their own undo store and a ~/.xschem folder
 build/xschem/%.spice: xschem/%.sch

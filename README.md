@@ -29,7 +29,7 @@ The output depends only on the ratio of two res_high_po resistors built from the
 | dac_array | SPICE, typed out by scripts/dac_array.tcl | 255 unit instances, 8 bit drivers, array_bias |
 | barrel_trim | SPICE, hand-written | the macro |
 
-The leaf schematics in xschem/ are typed out by scripts/schematics/CELL.tcl through the small writer library scripts/schematic.tcl, and each says so in a note. Edit the script and run `make schematics`, not the schematic. Every device carries the reason for its size beside it.
+The leaf schematics in xschem/ are drawn in xschem and are the sources: signal flows left to right, vdd is at the top and vss at the bottom, each stage is labelled and every device carries the reason for its size beside it. Repeated devices are vector instances, so each copy has its own mismatch draw. Each drawing's netlist was compared with the netlist of the generated drawing it replaced, as recorded in doc/notes/schematics.md.
 
 ## Pins
 

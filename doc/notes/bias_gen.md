@@ -1,6 +1,6 @@
 # bias_gen
 
-The bias generator forces vref across Rb and hands the resulting current to the rest of the macro as the gate voltages pbias and pcas. Rb is 16 res_high_po segments (W = 2, L = 18) in series, the same segment as the buffer's Rf, so the output span depends on Rf/Rb and not on the sheet resistance. Ten PMOS mirror units (pfet_01v8 W = 4, L = 4 with a pfet_01v8_lvt W = 4, L = 1 cascode) feed the top of Rb (node fb), and a single-stage OTA drives their common gate pbias until fb equals vref. I_ref is 10 uA at tt and follows the sheet resistance at the other corners (9.0 uA at ss, 11.4 uA at ff).
+The bias generator forces vref across Rb and hands the resulting current to the rest of the macro as the gate voltages pbias and pcas. Rb is 16 res_high_po_2p85 segments (W = 2.85, L = 26.16) in series, the same segment as the buffer's Rf, so the output span depends on Rf/Rb and not on the sheet resistance. Ten PMOS mirror units (pfet_01v8 W = 4, L = 4 with a pfet_01v8_lvt W = 4, L = 1 cascode) feed the top of Rb (node fb), and a single-stage OTA drives their common gate pbias until fb equals vref. I_ref is 10 uA at tt and follows the sheet resistance at the other corners (9.0 uA at ss, 11.4 uA at ff).
 
 ## Ports
 

@@ -10,7 +10,7 @@ array_bias copies I_ref through four PMOS mirror units (pfet_01v8 W = 4 um, L = 
 
 The cascode gate ncas comes from a replica fed by a fifth PMOS unit. Thirteen diode-connected copies of the unit cascode (77 nA each, the unit's current density) sit on an nfet_01v8 of W = 0.5 um and L = 6 um whose gate is also at ncas. That device works in triode and sets the sink VDS near 0.27 V, while the cascode copies track VT and body effect of the cascodes they bias. The sink VDS then stays between 0.26 V and 0.29 V at the three corners, and the unit holds its current with sum down to 0.45 V.
 
-The sink gate line ng is tapped from aref through one res_high_po segment (W = 2 um, L = 18 um). The segment carries no DC current, so ng equals aref at DC. It keeps ng and aref as separate ports and lets the decoupling capacitor sit on the gate line alone. The gate lines are decoupled to vss with cap_mim_m3_1 capacitors of 3.2 pF (ng) and 1.8 pF (ncas), because the 255 unit drains kick them on a full-scale step.
+The sink gate line ng is tapped from aref through one res_high_po_2p85 segment (L = 26.16 um). The segment carries no DC current, so ng equals aref at DC. It keeps ng and aref as separate ports and lets the decoupling capacitor sit on the gate line alone. The gate lines are decoupled to vss with cap_mim_m3_1 capacitors of 3.2 pF (ng) and 1.8 pF (ncas), because the 255 unit drains kick them on a full-scale step.
 
 ## Bit drivers
 
