@@ -22,6 +22,13 @@ csum255 sum255 0 1p
 rload255 out255 0 10k
 cload255 out255 0 10p
 
+* first stage at its floor: loop open, sum held 50 mV below vsum
+vss_floor vss_floor 0 0
+vsum_floor sum_floor 0 {vsum - 0.05}
+xdutfloor vdd vss_floor vsum sum_floor out_floor pbias pcas buffer
+rload_floor out_floor 0 10k
+cload_floor out_floor 0 10p
+
 .control
 set num_threads=1
 op
@@ -34,6 +41,10 @@ let i6_code0_ua = abs(@m.xdut0.xm6.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let i6_code255_ua = abs(@m.xdut255.xm6.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let first_stage_low_v = v(xdut255.n1)
 let vsg6_code255_v = v(vdd) - v(xdut255.n1)
+let first_stage_floor_v = v(xdutfloor.n1)
+let vsg6_max_v = v(vdd) - v(xdutfloor.n1)
+let first_stage_linear_floor_v = v(xdut255.x2) + @m.xdut255.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vsg6_linear_max_v = v(vdd) - first_stage_linear_floor_v
 let idd_ua = i(vss255) * 1e6
 let clamp_leak_na = @m.xdut0.xm25.msky130_fd_pr__nfet_01v8_lvt[id] * 1e9
 
@@ -75,6 +86,10 @@ echo "i6_code0_ua = $&i6_code0_ua"
 echo "i6_code255_ua = $&i6_code255_ua"
 echo "vsg6_code255_v = $&vsg6_code255_v"
 echo "first_stage_low_v = $&first_stage_low_v"
+echo "first_stage_floor_v = $&first_stage_floor_v"
+echo "vsg6_max_v = $&vsg6_max_v"
+echo "first_stage_linear_floor_v = $&first_stage_linear_floor_v"
+echo "vsg6_linear_max_v = $&vsg6_linear_max_v"
 echo "idd_ua = $&idd_ua"
 echo "clamp_leak_na = $&clamp_leak_na"
 echo "headroom_mv = $&headroom_mv"

@@ -1,6 +1,6 @@
 # Output buffer sizing
 
-The buffer is a two-stage Miller OTA closed around Rf. Its non-inverting input is vsum and its inverting input is sum, where the array, the half-scale source and the trims meet. Rf (16 res_high_po segments, W = 2 um, L = 18 um, 50 kOhm at tt) runs from sum to out with Cf (2.0 pF MIM) across it, so out = vsum + Rf (I_pulled - I_pushed). The output spans 0.2 V to 1.2 V into 10 kOhm and 10 pF.
+The buffer is a two-stage Miller OTA closed around Rf. Its non-inverting input is vsum and its inverting input is sum, where the array, the half-scale source and the trims meet. Rf (16 res_high_po_2p85 segments, L = 26.16 um, 50 kOhm at tt) runs from sum to out with Cf (2.0 pF MIM) across it, so out = vsum + Rf (I_pulled - I_pushed). The output spans 0.2 V to 1.2 V into 10 kOhm and 10 pF.
 
 | Device | Type | W / L (um), fingers | Current (tt) | Role |
 |---|---|---|---|---|
@@ -15,8 +15,8 @@ The buffer is a two-stage Miller OTA closed around Rf. Its non-inverting input i
 | M20, M21 | pfet_01v8 | 4 / 4 | 2 x 1 uA | two mirror units into the clamp replica, without cascode |
 | M24 | nfet_01v8_lvt | 4 / 1 | 2 uA | clamp replica, diode |
 | M25 | nfet_01v8_lvt | 16 / 1, 4 | off (below 20 nA) | clamp from vdd to sum |
-| R1, R2 | res_high_po | 2 / 18 each | | Rz, 6.2 kOhm |
-| R30 to R34 | res_high_po | 0.69 / 96 each | 2 uA | clamp level, 230 kOhm |
+| R1, R2 | res_high_po_2p85 | 2.85 / 26.16 each | | Rz, 6.2 kOhm |
+| R30 to R34 | res_high_po_0p69 | 0.69 / 96 each | 2 uA | clamp level, 230 kOhm |
 | C1 | cap_mim_m3_1 | 50 x 50 | | Cc, 5.0 pF |
 | C2 | cap_mim_m3_1 | 31.5 x 31.5 | | Cf, 2.0 pF |
 | C3 | cap_mim_m3_1 | 16 x 16 | | nclamp decoupling, 0.5 pF |
@@ -45,7 +45,7 @@ The loop does not cross over at GBW. Sum sees Cf towards out and about 1.2 pF to
 
 Rz is two Rf segments (6.2 kOhm at tt, 5.5 kOhm at ff), at least 3.6 times 1/gm6 at code 0 at every corner. Its zero, 1 / (2 pi Cc (Rz - 1/gm6)), sits in the left half-plane at 6.6 MHz at tt, near f_nd, and returns most of the phase that f_nd takes.
 
-At 180 uA and ss, -10 C, 1.6 V, VSG6 is 0.81 V, well inside the 1.3 V that the first stage can reach. Because M6 is lvt, the load M3 and M4 is lvt as well, so n1 sits near vdd - VSG3 at every corner and M4 stays saturated (VSD4 is 0.41 V at its lowest, ff, code 0).
+At 180 uA and ss, -10 C, 1.6 V, VSG6 is 0.81 V. The first stage keeps its gain only while M2C stays saturated, which holds n1 above v(x2) + VDSAT of M2C, 0.54 V there, so VSG6 can reach 1.06 V with the loop closed, 0.25 V more than it needs. The stage can pull n1 on down to 0.15 V, but only with M2C and M2 in triode, where the loop has no gain left. Because M6 is lvt, the load M3 and M4 is lvt as well, so n1 sits near vdd - VSG3 at every corner and M4 stays saturated (VSD4 is 0.41 V at its lowest, ff, code 0).
 
 The lvt pair alone has gm/gds of about 70, which gives 45 dB of first-stage gain. M1C and M2C cascode the pair, with their gate on nclamp (about 1.04 V at tt), which keeps VDS of M1 and M2 near 0.3 V. The second stage gain is set by the 8.3 kOhm of the load and Rf, about 14 dB at code 0. The DC loop gain is 57 dB to 73 dB.
 
@@ -57,7 +57,7 @@ The slew rate is I_tail / Cc, 2.4 V/us at tt and 1.9 V/us at ss, -10 C, 1.6 V (1
 
 The bench measures 1.14 us to 1.18 us there, since part of the step passes through Cf before the OTA slews.
 
-While the OTA slews, Cf can deliver only Cf x SR (about 4 uA) of the 20 uA that the array switches, so sum falls. M25 holds it up. Its gate is made by M24, a quarter-size replica carrying 2 uA above a resistor of 4.6 Rb, so the replica source sits at 0.46 V at every corner (0.452 V to 0.463 V) because the resistor ratio, not the sheet resistance, sets it. The resistor uses 0.69 um wide segments, since 0.35 um segments drifted by 3 % against the 2 um Rb across corners. M25 then carries about 8 uA with sum at 0.46 V and leaks 18 nA at ff, 70 C (5 nA at tt), which shifts out by 0.9 mV and is trimmed with the offset. The clamp units drop the cascode because nclamp (1.0 V to 1.1 V) leaves no room for it.
+While the OTA slews, Cf can deliver only Cf x SR (about 4 uA) of the 20 uA that the array switches, so sum falls. M25 holds it up. Its gate is made by M24, a quarter-size replica carrying 2 uA above a resistor of 4.6 Rb, so the replica source sits at 0.46 V at every corner (0.452 V to 0.463 V) because the resistor ratio, not the sheet resistance, sets it. The resistor uses 0.69 um wide segments, since 0.35 um segments drifted by 3 % against Rb across corners. M25 then carries about 8 uA with sum at 0.46 V and leaks 18.4 nA at ff, 70 C (5.2 nA at tt), which shifts out by 0.8 mV there. The offset trim, taken at 27 C and 1.8 V, sees only the 7.8 nA that the same ff part leaks there, so 10.6 nA times Rf (about 44 kOhm at ff) leaves about 0.47 mV after trim at ff, 70 C, inside the 3 mV of the offset row. The clamp units drop the cascode because nclamp (1.0 V to 1.1 V) leaves no room for it.
 
 ## Current
 
@@ -70,7 +70,7 @@ While the OTA slews, Cf can deliver only Cf x SR (about 4 uA) of the 20 uA that 
 
 ## Results
 
-From buffer_op, buffer_ac and buffer_step (signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run). gm6, Cgg, Cn1, VSD4, Rz, the pole-zero pair and the zero frequency in the text above were read from the operating points and AC responses of these benches' decks in an earlier session and were not read again.
+From buffer_op, buffer_ac and buffer_step (signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run). The rows for n1 and VSG6 at their limits and the clamp leakage at 27 C come from buffer_op runs on the redrawn netlists with res_high_po_2p85 and res_high_po_0p69 (the commit that brought doc/notes/schematics.md, 2026-12-25); their other figures equal the rows above within the last digit. gm6, Cgg, Cn1, VSD4, Rz, the pole-zero pair and the zero frequency in the text above were read from the operating points and AC responses of these benches' decks in an earlier session and were not read again.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 | Bench |
 |---|---|---|---|---|
@@ -79,8 +79,11 @@ From buffer_op, buffer_ac and buffer_step (signoff sim runs on commit 396e515 (2
 | sum - vsum, code 0 / 255 (mV) | 0.28 / 0.05 | 0.20 / 0.01 | 0.75 / 0.12 | buffer_op |
 | I6 at code 0 / 255 (uA) | 56 / 183 | 53 / 178 | 61 / 191 | buffer_op |
 | VSG6 at code 255 (V) | 0.68 | 0.81 | 0.54 | buffer_op |
+| n1 with M2C at the edge of saturation (V) | 0.56 | 0.54 | 0.59 | buffer_op |
+| VSG6 reachable with gain, code 255 (V) | 1.24 | 1.06 | 1.39 | buffer_op |
+| n1 lowest, loop open (V) | 0.19 | 0.15 | 0.23 | buffer_op |
 | idd without the load (uA) | 68.7 | 62.9 | 77.0 | buffer_op |
-| clamp leakage (nA) | 5.2 | 1.3 | 18.0 | buffer_op |
+| clamp leakage (nA) | 5.2 | 1.3 | 18.4 (7.8 at 27 C, 1.8 V) | buffer_op |
 | smallest VDS - VDSAT (mV) | 126 | 112 | 115 | buffer_op |
 | phase margin, code 0 / 255 (deg) | 76.6 / 88.6 | 84.9 / 96.4 | 68.2 / 80.0 | buffer_ac |
 | crossover, code 0 / 255 (MHz) | 2.31 / 2.65 | 2.17 / 2.46 | 2.49 / 2.88 | buffer_ac |
