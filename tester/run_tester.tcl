@@ -32,7 +32,7 @@ set hold_full_scale 6e-6
 set max_step 300e-9
 
 # The codes are stepped in a transient, as a tester steps them, because a DC
-# sweep of the macro needs gmin stepping at every code.
+# sweep of the macro falls back to gmin stepping at every code.
 
 # trim point: offset trim over code 0, then gain trim over code 255
 set trim_levels {code {} otrim {} gtrim {}}
@@ -93,8 +93,11 @@ set deck [file join $run_dir tester.sp]
 set channel [open $deck w]
 puts $channel "barrel-trim production tester"
 
-# KLU halves the run time of this deck, and the tester runs no .noise
-puts $channel ".option klu"
+# KLU halves the run time of this deck, and the tester runs no .noise. A
+# truncation tolerance of 10 lets the step grow back sooner after each edge
+# and cuts a quarter of the iterations; at 20 the settling tail after a major
+# carry already moves by 0.008 LSB, and at 50 by 0.1 LSB at ff.
+puts $channel ".option klu trtol=10"
 foreach path $includes {
     puts $channel ".include $path"
 }
@@ -172,7 +175,7 @@ set v0_before [lindex $offset_outputs 8]
 set v255_before [lindex $gain_outputs 8]
 set offset_before [trim::offset_mv $v0_before]
 set gain_before [trim::gain_error_pct $v0_before $v255_before]
-set codes [trim::codes $offset_before $gain_before]
+set codes [trim::choose $offset_outputs $gain_outputs]
 
 # every step of both trim DACs, so that a dead or reversed one is seen
 set offset_ratios [trim::offset_sweep_ratios $offset_outputs]
@@ -189,6 +192,15 @@ session::run $part "alter vsupply dc=$corner_vdd"
 set transfer [run_schedule $part [expr {[lindex $transfer_samples end] + 1e-8}] $transfer_samples code]
 set cpu [session::cpu_seconds $part]
 session::close $part
+
+# the transfer, for plots and for comparing tester versions
+set channel [open [file join $run_dir transfer.txt] w]
+set code 0
+foreach value $transfer {
+    puts $channel "$code $value"
+    incr code
+}
+close $channel
 
 set monotonic [trim::monotonic $transfer]
 set dnl [trim::abs_max [trim::dnl $transfer]]

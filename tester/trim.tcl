@@ -36,28 +36,53 @@ proc trim::gain_error_pct {v0 v255} {
 
 # production trim codes
 
-proc trim::clamp_code {code} {
+# The code whose measured output lies nearest the target is taken, so unequal
+# trim steps cost nothing. A target beyond the sweep's ends by more than half
+# the end step is out of reach, and the end code is kept.
+proc trim::nearest {values target} {
     variable code_max
-    if {$code < 0} {return [list 0 1]}
-    if {$code > $code_max} {return [list $code_max 1]}
-    return [list $code 0]
+    if {[llength $values] != $code_max + 1} {
+        error "trim: trim sweep has [llength $values] points, not [expr {$code_max + 1}]"
+    }
+    number $target "trim target"
+    set best {}
+    set code 0
+    foreach value $values {
+        number $value "trim sweep point"
+        set distance [expr {abs($value - $target)}]
+        if {$best eq {} || $distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+        }
+        incr code
+    }
+    set sorted [lsort -real $values]
+    set low [lindex $sorted 0]
+    set high [lindex $sorted end]
+    set low_edge [expr {$low - ([lindex $sorted 1] - $low) / 2.0}]
+    set high_edge [expr {$high + ($high - [lindex $sorted end-1]) / 2.0}]
+    set in_reach [expr {$target >= $low_edge && $target <= $high_edge}]
+    return [list $best $in_reach]
 }
 
-# A positive offset needs a lower output, and each code above 8 raises it,
-# so the correction counts down from 8. The gain trim works the same way.
-proc trim::codes {offset_mv gain_error_pct} {
-    variable offset_step_mv
-    variable gain_step_pct
+# offset code from the code 0 outputs, gain code from the span at code 255
+# against code 0 at the neutral offset code
+proc trim::choose {offset_outputs gain_outputs} {
+    variable zero_v
+    variable span_v
     variable neutral
-    number $offset_mv "offset"
-    number $gain_error_pct "gain error"
-    set offset_code [expr {$neutral - round($offset_mv / $offset_step_mv)}]
-    set gain_code [expr {$neutral - round($gain_error_pct / $gain_step_pct)}]
-    lassign [clamp_code $offset_code] offset_code offset_clamped
-    lassign [clamp_code $gain_code] gain_code gain_clamped
-    return [dict create offset $offset_code gain $gain_code \
-        offset_clamped $offset_clamped gain_clamped $gain_clamped \
-        in_reach [expr {!($offset_clamped || $gain_clamped)}]]
+    set v0 [lindex $offset_outputs $neutral]
+    number $v0 "code 0 output"
+    set spans {}
+    foreach value $gain_outputs {
+        number $value "code 255 output"
+        lappend spans [expr {$value - $v0}]
+    }
+    lassign [nearest $offset_outputs $zero_v] offset offset_in_reach
+    lassign [nearest $spans $span_v] gain gain_in_reach
+    return [dict create offset $offset gain $gain \
+        offset_clamped [expr {!$offset_in_reach}] gain_clamped [expr {!$gain_in_reach}] \
+        in_reach [expr {$offset_in_reach && $gain_in_reach}]]
 }
 
 # linearity

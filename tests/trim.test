@@ -47,60 +47,125 @@ test gain-factor-two {a span of 2 V is a gain error of +100 %, not +50 %} -body 
 
 # trim codes
 
-test codes-neutral {a perfect part keeps both codes at 8} -body {
-    dict get [trim::codes 0.0 0.0] offset
-} -result 8
+proc offset_outputs {offset_mv gain_error_pct} {
+    set values {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend values [part_output 0 $code 8 $offset_mv $gain_error_pct]
+    }
+    return $values
+}
 
-test codes-positive-offset {+4 mV takes the offset code down by two steps} -body {
-    dict get [trim::codes 4.0 0.0] offset
+proc gain_outputs {offset_mv gain_error_pct} {
+    set values {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend values [part_output 255 8 $code $offset_mv $gain_error_pct]
+    }
+    return $values
+}
+
+proc chosen {offset_mv gain_error_pct} {
+    trim::choose [offset_outputs $offset_mv $gain_error_pct] [gain_outputs $offset_mv $gain_error_pct]
+}
+
+test choose-neutral {a perfect part keeps both codes at 8} -body {
+    set codes [chosen 0.0 0.0]
+    list [dict get $codes offset] [dict get $codes gain] [dict get $codes in_reach]
+} -result {8 8 1}
+
+test choose-positive-offset {+4 mV takes the offset code down by two steps} -body {
+    dict get [chosen 4.0 0.0] offset
 } -result 6
 
-test codes-negative-offset {-4 mV takes the offset code up by two steps} -body {
-    dict get [trim::codes -4.0 0.0] offset
+test choose-negative-offset {-4 mV takes the offset code up by two steps} -body {
+    dict get [chosen -4.0 0.0] offset
 } -result 10
 
-test codes-gain {+0.8 % takes the gain code down by two steps} -body {
-    dict get [trim::codes 0.0 0.8] gain
+test choose-gain {+0.8 % takes the gain code down by two steps} -body {
+    dict get [chosen 0.0 0.8] gain
 } -result 6
 
-test codes-gain-negative {-1.2 % takes the gain code up by three steps} -body {
-    dict get [trim::codes 0.0 -1.2] gain
+test choose-gain-negative {-1.2 % takes the gain code up by three steps} -body {
+    dict get [chosen 0.0 -1.2] gain
 } -result 11
 
-test codes-residual-shrinks {a +4 mV part ends nearer 0.2 V after trim} -body {
+test choose-offset-free-of-gain {a gain error leaves the offset code alone} -body {
+    list [dict get [chosen 0.0 2.0] offset] [dict get [chosen 0.0 -2.0] offset]
+} -result {8 8}
+
+test choose-residual-shrinks {a +4 mV part ends nearer 0.2 V after trim} -body {
     set before [trim::offset_mv [part_output 0 8 8 4.0 0.0]]
-    set codes [trim::codes $before 0.0]
+    set codes [chosen 4.0 0.0]
     set after [trim::offset_mv [part_output 0 [dict get $codes offset] 8 4.0 0.0]]
     expr {abs($after) < abs($before) && abs($after) < 1.0}
 } -result 1
 
-test codes-gain-residual-shrinks {a +1.2 % part ends within 0.2 % after trim} -body {
-    set v0 [part_output 0 8 8 0.0 1.2]
-    set before [trim::gain_error_pct $v0 [part_output 255 8 8 0.0 1.2]]
-    set codes [trim::codes 0.0 $before]
-    set gain [dict get $codes gain]
+test choose-gain-residual-shrinks {a +1.2 % part ends within 0.2 % after trim} -body {
+    set gain [dict get [chosen 0.0 1.2] gain]
     set after [trim::gain_error_pct [part_output 0 8 $gain 0.0 1.2] [part_output 255 8 $gain 0.0 1.2]]
     expr {abs($after) < 0.2}
 } -result 1
 
-test codes-clamp-high {an offset beyond reach clamps to 0 and is reported} -body {
-    set codes [trim::codes 20.0 0.0]
+test choose-clamp-high {an offset beyond reach clamps to 0 and is reported} -body {
+    set codes [chosen 20.0 0.0]
     list [dict get $codes offset] [dict get $codes offset_clamped] [dict get $codes in_reach]
 } -result {0 1 0}
 
-test codes-clamp-low {a gain error beyond reach clamps to 15 and is reported} -body {
-    set codes [trim::codes 0.0 -4.0]
+test choose-clamp-low {a gain error beyond reach clamps to 15 and is reported} -body {
+    set codes [chosen 0.0 -4.0]
     list [dict get $codes gain] [dict get $codes gain_clamped] [dict get $codes in_reach]
 } -result {15 1 0}
 
-test codes-edge-of-reach {-13.7 mV is still within reach at code 15} -body {
-    set codes [trim::codes -13.7 0.0]
+test choose-edge-of-reach {-13.7 mV is still within reach at code 15} -body {
+    set codes [chosen -13.7 0.0]
     list [dict get $codes offset] [dict get $codes in_reach]
 } -result {15 1}
 
-test codes-garbled {a garbled measurement fails} -body {
-    trim::codes abc 0.0
+test choose-garbled {a garbled sweep point fails} -body {
+    set values [offset_outputs 0.0 0.0]
+    lset values 3 abc
+    trim::choose $values [gain_outputs 0.0 0.0]
 } -returnCodes error -match glob -result {*not a number*}
+
+test choose-short-sweep {a trim sweep of 15 points fails} -body {
+    trim::choose [lrange [offset_outputs 0.0 0.0] 0 end-1] [gain_outputs 0.0 0.0]
+} -returnCodes error -match glob -result {*15 points*}
+
+# Unequal steps: the step from code 9 to 10 is 3.5 mV and the others 1.5 mV.
+# Rounding by the nominal step of 1.96 mV would send a part at -5 mV to code
+# 11 (a residual of +1.5 mV here) and a part at -3 mV to code 10 (+2.0 mV).
+# The nearest codes are 10 (0 mV) and 9 (-1.5 mV).
+proc unequal_sweep {offset_mv} {
+    set values {}
+    set level [expr {0.2 + $offset_mv / 1000.0 - 8 * 0.0015}]
+    for {set code 0} {$code < 16} {incr code} {
+        lappend values $level
+        set level [expr {$level + ($code == 9 ? 0.0035 : 0.0015)}]
+    }
+    return $values
+}
+
+test nearest-unequal-rising {the measured nearest code wins over the nominal one} -body {
+    lassign [trim::nearest [unequal_sweep -5.0] 0.2] code in_reach
+    list $code $in_reach
+} -result {10 1}
+
+test nearest-unequal-falling {the same sweep read from a falling DAC gives the mirrored code} -body {
+    lassign [trim::nearest [lreverse [unequal_sweep -5.0]] 0.2] code in_reach
+    list $code $in_reach
+} -result {5 1}
+
+test nearest-unequal-below {below the large step the nearest code is taken in both orders} -body {
+    lassign [trim::nearest [unequal_sweep -3.0] 0.2] rising
+    lassign [trim::nearest [lreverse [unequal_sweep -3.0]] 0.2] falling
+    list $rising $falling
+} -result {9 6}
+
+test nearest-reach-unequal-ends {reach ends half the end step beyond the sweep, in both orders} -body {
+    set values {0.190 0.1905 0.191 0.1915 0.192 0.1925 0.193 0.1935 0.194 0.1945 0.195 0.1955 0.196 0.1965 0.197 0.199}
+    set falling [lreverse $values]
+    concat [trim::nearest $values 0.1999] [trim::nearest $values 0.2001] \
+        [trim::nearest $falling 0.18976] [trim::nearest $falling 0.18974]
+} -result {15 1 15 0 15 1 15 0}
 
 # monotonic rule
 
