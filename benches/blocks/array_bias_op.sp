@@ -9,7 +9,8 @@ rg0 b0 0 1k
 rg1 b1 0 1k
 rg2 b2 0 1k
 rg3 b3 vdd 1k
-xtrim vdd 0 pbias pcas aref b0 b1 b2 b3 trim_gain
+xtrim vdd 0 pbias pcas atrim b0 b1 b2 b3 trim_gain
+vtrim atrim aref 0
 
 xdut vdd 0 pbias pcas aref ng ncas array_bias
 
@@ -25,14 +26,15 @@ op
 
 * pmos id counts current out of the drain
 let ipmos = @m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmc2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmc4.msky130_fd_pr__pfet_01v8_lvt[id]
-let itrim = @m.xtrim.xms0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xtrim.xms1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xtrim.xms2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xtrim.xms3.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xtrim.xmn10.msky130_fd_pr__nfet_01v8[id]
+let itrim = i(vtrim)
 let iaref_ua = (ipmos + itrim) * 1e6
 let iu_na = -i(vsm) * 1e9
 
-* vds minus vdsat of the reference and unit sinks and cascodes
-let h1 = v(xdut.ns1) - @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
+* vds minus vdsat of the reference and unit sinks and cascodes; of each sink
+* the upper half, which the lower half's drop in triode leaves saturated
+let h1 = v(xdut.ns1) - v(xdut.nb1) - @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
 let h2 = v(aref) - v(xdut.ns1) - @m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-let h3 = v(xunit.src) - @m.xunit.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let h3 = v(xunit.src) - v(xunit.mid) - @m.xunit.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let h4 = v(xunit.tail) - v(xunit.src) - @m.xunit.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let headroom_mv = 1000 * min(min(h1, h2), min(h3, h4))
 let ng = v(ng)

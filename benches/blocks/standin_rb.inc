@@ -1,6 +1,7 @@
 * Bias stand-in of the buffer benches: the current of vref across 16 Rb
 * segments, copied into ten diode-connected mirror units, gives pbias and
-* follows the sheet resistance as bias_gen does; pcas is pbias - 0.25 V.
+* follows the sheet resistance as bias_gen does; pcas comes from an lvt diode
+* carrying one unit's current, as bias_gen makes it.
 * Included by buffer_op, buffer_ac and buffer_step.
 * reference current vref/rb, copied into ten diode-connected mirror units
 vrb rb_top 0 {vref}
@@ -42,4 +43,5 @@ xbu8 bu8 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8
 xbc8 pbias pcas bu8 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbu9 bu9 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbc9 pbias pcas bu9 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-bpcas pcas 0 v=v(pbias)-0.25
+fpcas pcas 0 vrb_sense 0.1
+xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1

@@ -15,21 +15,22 @@ r1 d1 b1 1k
 r2 d2 b2 1k
 r3 d3 b3 1k
 
-xtrim vdd 0 pbias pcas aref b0 b1 b2 b3 trim_gain
+* the trim's net current into aref through a 0 V source, since an extracted
+* trim cell has no device names to probe
+xtrim vdd 0 pbias pcas atrim b0 b1 b2 b3 trim_gain
+vtrim atrim aref 0
 xbias vdd 0 pbias pcas aref ng ncas array_bias
 
 .control
 set num_threads=1
 save @m.xbias.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xbias.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmc4.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xtrim.xmn10.msky130_fd_pr__nfet_01v8[id] @m.xtrim.xms0.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xtrim.xms1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtrim.xms2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xtrim.xms3.msky130_fd_pr__pfet_01v8_lvt[id] v(g) v(aref)
+save vtrim#branch v(g) v(aref)
 dc vg 0 15 1
 
 * pmos id counts current out of the drain
 let ipmos = (@m.xbias.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmc2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmc4.msky130_fd_pr__pfet_01v8_lvt[id])
-let itrim = (@m.xtrim.xms0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xtrim.xms1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xtrim.xms2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xtrim.xms3.msky130_fd_pr__pfet_01v8_lvt[id]) - @m.xtrim.xmn10.msky130_fd_pr__nfet_01v8[id]
+let itrim = vtrim#branch
 let iaref = ipmos + itrim
 let step = 100 * (iaref[1,15] - iaref[0,14]) / iaref[8]
 let iaref_g0_ua = iaref[0] * 1e6

@@ -45,7 +45,7 @@ The loop does not cross over at GBW. Sum sees Cf towards out and about 1.2 pF to
 
 Rz is two Rf segments (6.2 kOhm at tt, 5.5 kOhm at ff), at least 3.6 times 1/gm6 at code 0 at every corner. Its zero, 1 / (2 pi Cc (Rz - 1/gm6)), sits in the left half-plane at 6.6 MHz at tt, near f_nd, and returns most of the phase that f_nd takes.
 
-At 180 uA and ss, -10 C, 1.6 V, VSG6 is 0.81 V. The first stage keeps its gain only while M2C stays saturated, which holds n1 above v(x2) + VDSAT of M2C, 0.54 V there, so VSG6 can reach 1.06 V with the loop closed, 0.25 V more than it needs. The stage can pull n1 on down to 0.15 V, but only with M2C and M2 in triode, where the loop has no gain left. Because M6 is lvt, the load M3 and M4 is lvt as well, so n1 sits near vdd - VSG3 at every corner and M4 stays saturated (VSD4 is 0.41 V at its lowest, ff, code 0).
+At 180 uA and ss, -10 C, 1.6 V, VSG6 is 0.81 V. The first stage keeps its gain only while M2C stays saturated, which holds n1 above v(x2) + VDSAT of M2C, 0.54 V there, so VSG6 can reach 1.06 V with the loop's gain, 0.24 V more than it needs. The stage can pull n1 on down to 0.15 V, but only with M2C and M2 in triode, where the loop has no gain left. Because M6 is lvt, the load M3 and M4 is lvt as well, so n1 sits near vdd - VSG3 at every corner and M4 stays saturated (VSD4 is 0.41 V at its lowest, ff, code 0).
 
 The lvt pair alone has gm/gds of about 70, which gives 45 dB of first-stage gain. M1C and M2C cascode the pair, with their gate on nclamp (about 1.04 V at tt), which keeps VDS of M1 and M2 near 0.3 V. The second stage gain is set by the 8.3 kOhm of the load and Rf, about 14 dB at code 0. The DC loop gain is 57 dB to 73 dB.
 
@@ -55,9 +55,9 @@ The slew rate is I_tail / Cc, 2.4 V/us at tt and 1.9 V/us at ss, -10 C, 1.6 V (1
 
     t = 1 V / 1.9 V/us + 7 x 125 ns = 0.53 us + 0.88 us = 1.41 us
 
-The bench measures 1.14 us to 1.18 us there, since part of the step passes through Cf before the OTA slews.
+The bench measures 1.12 us to 1.17 us there, since part of the step passes through Cf before the OTA slews.
 
-While the OTA slews, Cf can deliver only Cf x SR (about 4 uA) of the 20 uA that the array switches, so sum falls. M25 holds it up. Its gate is made by M24, a quarter-size replica carrying 2 uA above a resistor of 4.6 Rb, so the replica source sits at 0.46 V at every corner (0.452 V to 0.463 V) because the resistor ratio, not the sheet resistance, sets it. The resistor uses 0.69 um wide segments, since 0.35 um segments drifted by 3 % against Rb across corners. M25 then carries about 8 uA with sum at 0.46 V and leaks 18.4 nA at ff, 70 C (5.2 nA at tt), which shifts out by 0.8 mV there. The offset trim, taken at 27 C and 1.8 V, sees only the 7.8 nA that the same ff part leaks there, so 10.6 nA times Rf (about 44 kOhm at ff) leaves about 0.47 mV after trim at ff, 70 C, inside the 3 mV of the offset row. The clamp units drop the cascode because nclamp (1.0 V to 1.1 V) leaves no room for it.
+While the OTA slews, Cf can deliver only Cf x SR (about 4 uA) of the 20 uA that the array switches, so sum falls. M25 holds it up. Its gate is made by M24, a quarter-size replica carrying 2 uA above a resistor of 4.6 Rb, so the replica source sits at 0.46 V at every corner (0.452 V to 0.463 V) because the resistor ratio, not the sheet resistance, sets it. The resistor uses 0.69 um wide segments, since 0.35 um segments drifted by 3 % against Rb across corners. M25 then carries about 8 uA with sum at 0.46 V and leaks 21.4 nA at ff, 70 C (6.3 nA at tt), which shifts out by 0.9 mV there. The offset trim, taken at 27 C and 1.8 V, sees only the 9.3 nA that the same ff part leaks there, so 12.1 nA times Rf (about 44 kOhm at ff) leaves about 0.53 mV after trim at ff, 70 C, inside the 3 mV of the offset row. The clamp units drop the cascode because nclamp (1.0 V to 1.1 V) leaves no room for it.
 
 ## Current
 
@@ -70,25 +70,25 @@ While the OTA slews, Cf can deliver only Cf x SR (about 4 uA) of the 20 uA that 
 
 ## Results
 
-From buffer_op, buffer_ac and buffer_step (signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run). The rows for n1 and VSG6 at their limits and the clamp leakage at 27 C come from buffer_op runs on the redrawn netlists with res_high_po_2p85 and res_high_po_0p69 (the commit that brought doc/notes/schematics.md, 2026-12-25); their other figures equal the rows above within the last digit. gm6, Cgg, Cn1, VSD4, Rz, the pole-zero pair and the zero frequency in the text above were read from the operating points and AC responses of these benches' decks in an earlier session and were not read again.
+From buffer_op, buffer_ac and buffer_step: signoff sim runs of 2026-12-25, one bench at one corner a run, on the netlists of commit 20f68f9 with the bias stand-in that makes pcas as bias_gen does (0.947 V at tt against 0.944 V in bias_gen_op). The earlier stand-in set pcas 0.58 V lower (the design review, finding 16). gm6, Cgg, Cn1, VSD4, Rz, the pole-zero pair and the zero frequency in the text above were read from the operating points and AC responses of these benches' decks in an earlier session and were not read again.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 | Bench |
 |---|---|---|---|---|
-| out at code 0 (V) | 0.2000 | 0.2001 | 0.2000 | buffer_op |
-| out at code 255 (V) | 1.1998 | 1.1999 | 1.1993 | buffer_op |
+| out at code 0 (V) | 0.2000 | 0.2001 | 0.1998 | buffer_op |
+| out at code 255 (V) | 1.1997 | 1.1999 | 1.1992 | buffer_op |
 | sum - vsum, code 0 / 255 (mV) | 0.28 / 0.05 | 0.20 / 0.01 | 0.75 / 0.12 | buffer_op |
 | I6 at code 0 / 255 (uA) | 56 / 183 | 53 / 178 | 61 / 191 | buffer_op |
 | VSG6 at code 255 (V) | 0.68 | 0.81 | 0.54 | buffer_op |
-| n1 with M2C at the edge of saturation (V) | 0.56 | 0.54 | 0.59 | buffer_op |
-| VSG6 reachable with gain, code 255 (V) | 1.24 | 1.06 | 1.39 | buffer_op |
+| n1 with M2C at the edge of saturation (V) | 0.57 | 0.54 | 0.59 | buffer_op |
+| VSG6 reachable with gain, code 255 (V) | 1.23 | 1.06 | 1.39 | buffer_op |
 | n1 lowest, loop open (V) | 0.19 | 0.15 | 0.23 | buffer_op |
-| idd without the load (uA) | 68.7 | 62.9 | 77.0 | buffer_op |
-| clamp leakage (nA) | 5.2 | 1.3 | 18.4 (7.8 at 27 C, 1.8 V) | buffer_op |
-| smallest VDS - VDSAT (mV) | 126 | 112 | 115 | buffer_op |
-| phase margin, code 0 / 255 (deg) | 76.6 / 88.6 | 84.9 / 96.4 | 68.2 / 80.0 | buffer_ac |
-| crossover, code 0 / 255 (MHz) | 2.31 / 2.65 | 2.17 / 2.46 | 2.49 / 2.88 | buffer_ac |
-| DC loop gain (dB) | 69.9 | 73.1 | 57.1 | buffer_ac |
-| settling, rise / fall (us) | 0.95 / 0.96 | 1.14 / 1.18 | 0.77 / 0.77 | buffer_step |
-| sum, lowest / highest (V) | 0.462 / 1.106 | 0.457 / 1.093 | 0.464 / 1.125 | buffer_step |
+| idd without the load (uA) | 68.7 | 62.8 | 77.1 | buffer_op |
+| clamp leakage (nA) | 6.3 | 1.7 | 21.4 (9.3 at 27 C, 1.8 V) | buffer_op |
+| smallest VDS - VDSAT (mV) | 121 | 95 | 114 | buffer_op |
+| phase margin, code 0 / 255 (deg) | 78.0 / 90.2 | 86.3 / 98.1 | 69.6 / 81.6 | buffer_ac |
+| crossover, code 0 / 255 (MHz) | 2.40 / 2.77 | 2.25 / 2.56 | 2.59 / 3.01 | buffer_ac |
+| DC loop gain (dB) | 69.8 | 73.1 | 57.0 | buffer_ac |
+| settling, rise / fall (us) | 0.93 / 0.96 | 1.12 / 1.17 | 0.75 / 0.76 | buffer_step |
+| sum, lowest / highest (V) | 0.465 / 1.115 | 0.461 / 1.101 | 0.467 / 1.135 | buffer_step |
 
 The loop gain in buffer_ac is taken from the closed-loop response, T = H / (1 - H) with H = v(sum) / v(vsum). At tt a check against Tian's method, with a zero-volt probe between sum and the gate of M1 on a copy of the cell, in an earlier session (not committed, not run again), gave 81.5 and 94.0 degrees at codes 0 and 255 (crossover 2.42 MHz and 2.82 MHz), so the closed-loop figure reads about 5 degrees low. The bench loads sum with ideal current sources that follow vref / Rb. Mismatch, noise and the extracted layout were not simulated.

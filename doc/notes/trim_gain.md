@@ -19,17 +19,17 @@ The step is 1/64 of a PMOS unit, 0.39 % of 4 uA, which is 2.3 % below the nomina
 
 ## Results
 
-From trim_gain_dc (signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run), with array_bias loading aref and the bias stand-in of the block benches. Steps are in percent of the current at g = 8.
+From trim_gain_dc (signoff sim runs of 2026-12-25 on the netlists of commit 20f68f9, one bench at one corner a run), with array_bias loading aref and the bias stand-in of the block benches. Steps are in percent of the current at g = 8.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
-| iaref_g0_ua | 3.8744 | 3.8741 | 3.8750 |
-| iaref_g8_ua | 4.0008 | 3.9981 | 4.0031 |
-| iaref_g15_ua | 4.1113 | 4.1066 | 4.1153 |
-| step_min_pct | 0.3945 | 0.3871 | 0.4000 |
-| step_max_pct | 0.3947 | 0.3878 | 0.4003 |
+| iaref_g0_ua | 3.8741 | 3.8721 | 3.8752 |
+| iaref_g8_ua | 4.0004 | 3.9959 | 4.0034 |
+| iaref_g15_ua | 4.1110 | 4.1043 | 4.1155 |
+| step_min_pct | 0.3945 | 0.3873 | 0.4000 |
+| step_max_pct | 0.3947 | 0.3876 | 0.4003 |
 
-The systematic error of the neutral point is +0.02 % at tt (limit 0.1 %), -0.05 % at ss and +0.08 % at ff. The corner values include the PMOS copy of the stand-in. Mismatch was not simulated for this block.
+The systematic error of the neutral point is +0.01 % at tt (limit 0.1 %), -0.10 % at ss and +0.09 % at ff. The corner values include the PMOS copy of the stand-in. Mismatch was not simulated for this block.
 
 ## Design failures
 
