@@ -28,7 +28,8 @@ set trim_temp 27
 # timing of the stimulus
 set edge 20e-9
 set hold_step 1.5e-6
-set hold_full_scale 6e-6
+set hold_full_scale 20e-6
+set hold_gain_step 10e-6
 set max_step 300e-9
 
 # The codes are stepped in a transient, as a tester steps them, because a DC
@@ -46,8 +47,9 @@ for {set gain 0} {$gain < 16} {incr gain} {
     dict lappend trim_levels otrim 8
     dict lappend trim_levels gtrim $gain
 }
-set trim_holds [lrepeat 32 $hold_step]
-lset trim_holds 16 $hold_full_scale
+# A gain code moves the array's gate line, which 306 sink gates load, so each
+# gain point waits for it; the offset code only moves the current into sum.
+set trim_holds [concat [lrepeat 16 $hold_step] [list $hold_full_scale] [lrepeat 15 $hold_gain_step]]
 
 set transfer_codes {}
 for {set code 0} {$code < 256} {incr code} {
@@ -65,12 +67,19 @@ proc pwl {points} {
     return "pwl(\n+ [join $lines "\n+ "])"
 }
 
-# leaves other than the one signoff hands over come from their schematics
+# signoff hands over the bench's cells (extracted where drawn); the other
+# leaves come from their schematics
 set leaves {bias_gen halfscale_source trim_offset trim_gain dac_unit array_bias bit_driver buffer}
-set held_cell buffer
+set channel [open $netlist r]
+set held_cells [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} [read $channel]]
+close $channel
+set held_cells [lmap {line name} $held_cells {string tolower $name}]
+if {"buffer" ni $held_cells} {
+    error "tester: $netlist holds no buffer"
+}
 set includes [list $header $netlist]
 foreach leaf $leaves {
-    if {$leaf eq $held_cell} continue
+    if {$leaf in $held_cells} continue
     set path [file join $root build xschem $leaf.spice]
     if {![file exists $path]} {
         error "tester: no netlist $path (run make netlists)"

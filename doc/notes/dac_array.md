@@ -1,8 +1,10 @@
 # Unit array
 
-The array holds 255 current units that pull from the summing node. Each unit (dac_unit) is an nfet_01v8 sink of W = 0.5 um and L = 20 um, an nfet_01v8 cascode of W = 0.5 um and L = 1 um, and a differential nfet_01v8 switch pair. The switch with gate on connects the cascode drain to sum, and the switch with gate off connects it to vdd, so the unit current is the same in both states and no code-dependent current reaches vsum or vref. Bit k steers 2^k units, and every unit is its own instance.
+The array holds 255 current units that pull from the summing node. Each unit (dac_unit) is an nfet_01v8 sink built from two series halves of W = 1 um and L = 20 um, an nfet_01v8 cascode of W = 0.5 um and L = 1 um, and a differential nfet_01v8 switch pair. The switch with gate on connects the cascode drain to sum, and the switch with gate off connects it to vdd, so the unit current is the same in both states and no code-dependent current reaches vsum or vref. Bit k steers 2^k units, and every unit is its own instance.
 
-The sink area of 10 um^2 gives a VT sigma of about 1.1 mV, which at a gm/Id of 10.6 /V is a current sigma of about 1.1 % a unit. One unit carries I_u = 78.43 nA, so the sink runs in moderate inversion with a VDSAT of about 0.16 V.
+One unit carries I_u = 78.43 nA. The two halves act as one device of W/L = 1/40 in moderate inversion, and the kit has no nfet_01v8 longer than 20 um, which is why the sink is split. Its 40 um^2 of gate give a current sigma of 0.86 % a unit, measured on 60 sinks of one mismatch sample at ss_m10C_1v60, against 1.65 % for the earlier single sink of W = 0.5 um, L = 20 um (10 um^2) and 0.31 % for four halves of W = 2 um. The DNL at the major carry is the difference of 128 and 127 units, so its sigma is sqrt(255) times the unit's, 0.14 LSB against 0.26 LSB before.
+
+The larger sink puts about 100 pF of gate on the line ng, four times as much. Two things slow down with it. At power-up the reference branch charges ng with 4 uA, so start-up takes 15 us at tt and 18 us at ss, -10 C, 1.6 V (startup bench, limit 20 us), against 6 us and 9 us before. A gain trim step moves ng with a time constant near 1.6 us, so the tester waits 10 us at each gain code and 20 us after the full-scale step; code steps do not move ng.
 
 ## Array bias
 
@@ -33,21 +35,21 @@ scripts/dac_array.tcl types out spice/dac_array.spice. The unit count of each bi
 
 The array draws 5.0 uA from vdd for its bias, plus (255 - c) I_u through the dump switches. The capacitance at sum is 0.38 pF at code 0 and 0.80 pF at code 255 (AC at 1 MHz, tt, with the 0.3 pF wire estimate, on a scratch deck in an earlier session).
 
-The replica's PMOS cascode needs pcas of at least about 0.2 V at ss, -10 C, 1.6 V, because ncas sits at 0.94 V there. With the benches' pcas stand-in (0.13 V at that corner, read in an earlier session) that cascode runs at a VSD of 48 mV, while its mirror device stays saturated and the ncas current is still 1.0 uA.
+The replica's PMOS cascode needs pcas of at least about 0.2 V at ss, -10 C, 1.6 V, because ncas sits at 0.94 V there. The benches' stand-in now makes pcas as bias_gen does, from an lvt diode carrying one unit's current (0.94 V at that corner in bias_gen_op). An earlier stand-in, two lvt diodes of W = 4, L = 1, made pcas 0.28 V lower at tt and left this cascode at a VSD of 48 mV at ss.
 
 ## Results
 
-Figures from the block benches (signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run) with a bias stand-in of ten PMOS units fed by an ideal 10 uA. Sum is held at 0.7 V.
+Figures from the block benches (signoff sim runs of 2026-12-25 on the netlists of commit 20f68f9, one bench at one corner a run) with a bias stand-in of ten PMOS units fed by an ideal 10 uA and pcas from an lvt diode. Sum is held at 0.7 V.
 
 | Figure | Bench | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|---|
-| iu_na | dac_unit_dc | 78.431 | 78.422 | 78.444 |
+| iu_na | dac_unit_dc | 78.425 | 78.380 | 78.449 |
 | iu_drop_pct (sum 0.7 V to 0.45 V) | dac_unit_dc | 0.027 | 0.026 | 0.027 |
-| rout_mohm | dac_unit_dc | 15384 | 18555 | 16239 |
-| iaref_ua (g = 8) | array_bias_op | 4.0008 | 3.9981 | 4.0031 |
+| rout_mohm | dac_unit_dc | 15378 | 18558 | 16237 |
+| iaref_ua (g = 8) | array_bias_op | 4.0004 | 3.9959 | 4.0034 |
 | ng (V) | array_bias_op | 0.708 | 0.748 | 0.665 |
 | ncas (V) | array_bias_op | 0.902 | 0.943 | 0.862 |
-| iu_na (copied unit) | array_bias_op | 78.448 | 78.392 | 78.497 |
+| iu_na (copied unit) | array_bias_op | 78.442 | 78.350 | 78.502 |
 | headroom_mv | array_bias_op | 111 | 107 | 116 |
 | t_rise_ns | bit_driver_tran | 2.18 | 2.87 | 2.04 |
 | t_fall_ns | bit_driver_tran | 11.0 | 12.9 | 10.2 |
