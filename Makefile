@@ -1,11 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/barrel_trim.toml
 CELLS := bias_gen halfscale_source trim_offset trim_gain dac_unit array_bias bit_driver buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := buffer trim_offset trim_gain
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all setup netlists transfer test tcltest signoff clean
+.PHONY: all setup netlists layout layout-plots transfer records crossings test tcltest signoff clean
 
 all: setup netlists spice/dac_array.spice transfer
 
@@ -21,6 +24,19 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
+# each cell in its own Magic folder, emptied first so that no stale generated
+# device cell is read back
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl >magic.log 2>&1
+	@test -s $@ || { cat build/layout/$*/magic.log; echo "magic wrote no layout for $*"; exit 1; }
+
+# the layout pictures in doc/, outside CI
+layout-plots: $(LAYOUTS)
+	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
+
 spice/dac_array.spice: scripts/dac_array.tcl
 	tclsh scripts/dac_array.tcl > $@.tmp && mv $@.tmp $@
 
@@ -28,10 +44,24 @@ transfer: netlists spice/dac_array.spice
 	signoff sim $(CONFIG) tester --corner tt_27C_1v80 --samples 0 --out build/transfer
 	@cat build/transfer/spec/table.md
 
+# mismatch records outside CI: 300 fixed-seed samples at ss_m10C_1v60, offset,
+# gain and trim reach at the trim point, and the array's DNL at the major carries
+RECORDS := build/records
+records: netlists spice/dac_array.spice
+	signoff sim benches/design.toml trim_reach --corner ss_m10C_1v60 --at temp=27 --at vdd=1.8 --samples 300 --out $(RECORDS)/trim_reach
+	signoff sim benches/design.toml array_dnl --corner ss_m10C_1v60 --samples 300 --out $(RECORDS)/array_dnl
+	python3 scripts/records.py $(RECORDS)/trim_reach/spec/trim_reach $(RECORDS)/array_dnl/spec/array_dnl > $(RECORDS)/summary.md
+	@cat $(RECORDS)/summary.md
+
+# crossings of the specification's ranges outside CI: every block bench at ten
+# crossings, the tester, settling and loop at the two worst
+crossings: netlists spice/dac_array.spice
+	bash scripts/crossings.sh
+
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists spice/dac_array.spice
+signoff: netlists layout spice/dac_array.spice
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \

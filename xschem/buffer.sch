@@ -140,16 +140,6 @@ N 1900 -300 1900 -170 {}
 N 1900 -110 1900 0 {}
 T {cf 2 pf
 rf cf near 100 ns} 1915 -95 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2060 -240 0 0 {name=Cwire_sum m=1 value=0.2p}
-N 2060 -300 2060 -270 {}
-N 2060 -210 2060 -180 {}
-C {devices/lab_pin.sym} 2060 -180 0 0 {name=l23 lab=vss}
-C {devices/capa.sym} 2000 60 0 0 {name=Cwire_out m=1 value=0.1p}
-N 2000 0 2000 30 {}
-N 2000 90 2000 300 {}
-T {estimated wire load} 2070 70 0 0 0.2 0.2 {}
-T {estimated
-wire load} 2075 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 -380 0 1 {name=M25 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 2160 -600 2160 -410 {}
 N 2160 -350 2160 -300 {}
