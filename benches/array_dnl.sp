@@ -1,4 +1,4 @@
-barrel-trim array with sum held, DNL at the major carries
+barrel-trim array with sum held, DNL at the carries into bits 6 and 7
 .include $ROOT/spice/dac_array.spice
 .include $ROOT/benches/blocks/standin_units.inc
 
@@ -40,7 +40,8 @@ xarray vdd vss sum pbias pcas aref code0 code1 code2 code3 code4 code5 code6 cod
 set num_threads=1
 save vhold#branch
 
-* one LSB from the two ends, then the step at every carry into bit 4 and above
+* one LSB from the two ends, then the step at the carries into bits 6 and 7,
+* whose sigma is 11 and 16 times a unit's
 dc vlevel 0 255 255
 let pulled = -i(vhold)
 let lsb = (pulled[1] - pulled[0]) / 255
@@ -49,7 +50,7 @@ echo "full_scale_ua = $&full_scale_ua"
 set lsb_a = "$&lsb"
 set dnl_max = 0
 set step_min = 10
-set carries = ( 15 31 47 63 79 95 111 127 143 159 175 191 207 223 239 )
+set carries = ( 63 127 191 )
 foreach below $carries
   let above = $below + 1
   dc vlevel $below $&above 1

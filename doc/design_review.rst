@@ -104,3 +104,97 @@ plan added the last two cases.
        within 50 mV of 1.2 V, and the ramp must reach it.
      - The startup bench prints live_ok, and the project's row startup_live
        holds it at every corner.
+
+Review of the landed macro
+--------------------------
+
+The macro as landed in commit bc87be9 was reviewed against its netlists, its
+benches and the records of its CI run. Each finding below names the case
+that fails, the fix, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 11
+     - Rb, Rf and Rz were res_high_po at W = 2 um, a width that the kit's
+       layout generator does not draw and that LVS cannot match, so the
+       buffer's layout could never match its schematic.
+     - high
+     - Every such segment is res_high_po_2p85 at L = 26.16 um (the same
+       resistance under the continuous models), and the clamp divider is
+       the named res_high_po_0p69 at the same L. Rb = Rf, 16 segments each.
+     - netgen comparisons of every redrawn netlist with the old one
+       (doc/notes/schematics.md); the block benches at three corners; the
+       buffer's LVS match in signoff/buffer.toml.
+   * - 12
+     - The leaf schematics were typed out by a writer library: devices on a
+       grid joined by labels, with no visible stage, so no reviewer could
+       read them.
+     - medium
+     - Each leaf is redrawn in xschem with wires, stages, supplies at top and
+       bottom and a reason beside every device; repeated devices are vector
+       instances. The writer library is gone.
+     - netgen: every new netlist matches the old one device for device
+       (doc/notes/schematics.md).
+   * - 13
+     - Gain trim without enough reach: over 40 samples the gain error before
+       trim spread from -2.45 % to +2.26 %, and a part beyond the reach
+       stays up to 0.5 % off. The codes were computed from nominal steps.
+     - high
+     - The tester takes both codes from the sweeps it measures on each part
+       (the code whose output lies nearest the target), so unequal steps
+       cost nothing, and a target more than half an end step beyond the
+       sweep counts as out of reach. The spread itself is not narrowed yet:
+       a 4/4 copy of an 8/8 diode carries 1.20 times its current, so the
+       pbias mirror units of six cells must grow together.
+     - tcltest cases choose-* and nearest-unequal-* (unequal steps in both
+       orders); the record of 300 samples of trim_reach
+       (doc/notes/mismatch_records.md).
+   * - 14
+     - DNL was judged only on parts without mismatch. Over 300 samples of
+       the array with sum held, the carries stayed within 0.5 LSB in 94.7 %
+       of parts (sigma of the DNL at code 128 0.256 LSB), because the unit
+       sink of W = 0.5 um, L = 20 um has a current sigma of 1.65 %.
+     - high
+     - A project row holds the tester's DNL over the 40 mismatch samples.
+       A sink of two series halves of W = 1 um, L = 20 um (0.86 % sigma)
+       put all 300 samples within 0.5 LSB but slowed start-up to 18 us
+       (limit 20 us), and a tester stall at ff, later traced to KLU's pivot
+       tolerance, took it out again; the finding stays open in
+       signoff/pending.
+     - Row dnl_mismatch (40 samples at ss_m10C_1v60); the records of 300
+       samples of array_dnl with both sinks (doc/notes/mismatch_records.md).
+   * - 15
+     - The buffer's sizing note gave M6 1.3 V of gate drive and said the
+       clamp's leakage is trimmed with the offset. M2C holds n1 above 0.54 V
+       with gain, so VSG6 reaches 1.06 V at ss, -10 C, 1.6 V, and the trim
+       at 27 C sees 9.3 nA of the 21.4 nA at ff, 70 C.
+     - low
+     - The note gives both figures and the 0.53 mV left after trim.
+     - buffer_op, which now prints the first stage's floor with and without
+       gain, at three corners and at ff, 27 C, 1.8 V.
+   * - 16
+     - The block benches' bias stand-ins set pcas 0.58 V (buffer benches)
+       and 0.28 V (array-side benches) below what bias_gen makes. At fs,
+       -10 C, 1.6 V the buffer's bias cascodes M12 and M13 read 1.2 mV out
+       of saturation, which the real bias does not do.
+     - medium
+     - Both stand-ins make pcas from an lvt diode of W = 1 um, L = 4 um
+       carrying one unit's current, as bias_gen does (0.947 V against
+       0.944 V at tt).
+     - buffer_op, buffer_ac, buffer_step and the array-side benches rerun at
+       three corners and at the crossings (doc/crossings.md).
+   * - 17
+     - Crossings of the specification's ranges beyond the three corners were
+       neither run nor listed, and a tester run cost 139 s to 218 s of CPU.
+     - medium
+     - make crossings runs every block bench at ten crossings and the macro
+       benches at the two worst; the tester's truncation tolerance cuts a
+       third of its CPU time.
+     - doc/crossings.md; doc/notes/tester.md; the tester's cpu_s in CI.

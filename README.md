@@ -20,16 +20,30 @@ The output depends only on the ratio of two res_high_po resistors built from the
 |---|---|---|
 | bias_gen | xschem leaf | folded-cascode OTA forcing vref across Rb (16 segments), PMOS mirror with lvt cascodes, replica pcas, start-up |
 | halfscale_source | xschem leaf | cascoded PMOS copy of 248/255 of I_ref into sum |
-| trim_offset | xschem leaf | 4-bit DAC pushing (15 - o) half-units into sum |
-| trim_gain | xschem leaf | 4-bit DAC in the array reference branch, 0.39 % a step |
-| dac_unit | xschem leaf | long-L nfet sink, cascode and differential switch pair |
+| trim_offset | xschem leaf, drawn | 4-bit DAC pushing (15 - o) half-units into sum |
+| trim_gain | xschem leaf, drawn | 4-bit DAC in the array reference branch, 0.39 % a step |
+| dac_unit | xschem leaf | nfet sink of two series halves (W = 1 um, L = 20 um), cascode and differential switch pair |
 | array_bias | xschem leaf | 51-unit reference branch, replica ncas, decoupled gate lines |
 | bit_driver | xschem leaf | make-before-break complementary switch driver |
-| buffer | xschem leaf | two-stage Miller OTA with Rf, Cf, Cc and Rz, clamp on sum |
+| buffer | xschem leaf, drawn | two-stage Miller OTA with Rf, Cf, Cc and Rz, clamp on sum |
 | dac_array | SPICE, typed out by scripts/dac_array.tcl | 255 unit instances, 8 bit drivers, array_bias |
 | barrel_trim | SPICE, hand-written | the macro |
 
 The leaf schematics in xschem/ are drawn in xschem and are the sources: signal flows left to right, vdd is at the top and vss at the bottom, each stage is labelled and every device carries the reason for its size beside it. Repeated devices are vector instances, so each copy has its own mismatch draw. Each drawing's netlist was compared with the netlist of the generated drawing it replaced, as recorded in doc/notes/schematics.md.
+
+## Layout
+
+The buffer and both trim DACs are drawn, each by one Magic Tcl script in layout/ that places the kit's generated devices and draws wires, vias and labels (`make layout` writes build/layout/CELL.gds). Each has its own configuration of kind analog in signoff/ with DRC in the kit's KLayout deck and Magic's full rules, LVS against its xschem netlist, a capacitance-only extraction and one row of its own on the extracted cell at the three corners.
+
+| Cell | Area (um2) | Placement | Own row |
+|---|---|---|---|
+| buffer | 20160 | input pair M1/M2 in one ABBAABBA diffusion with its cascodes above in common centroid, M3/M4 side by side with dummies, Rf's 16 segments in one row with dummies at both ends, Cc and Cf with their bottom plates on out | phase margin at code 0 from buffer_ac, at least 60 deg |
+| trim_offset | 3974 | the 17 bank diodes and the 15 binary sources in one 4 x 8 array with the bits spread through it and dummies at the row ends | every step within 10 % of a half unit |
+| trim_gain | 3246 | the 8 diode units and the binary sources interleaved in one row of 25 fingers with end dummies | every step within 10 % of 0.394 % |
+
+The areas come from the sign-off runs of the three configurations while the cells were drawn (2026-12-25). The macro's configuration simulates all three extracted in every bench that holds them, and the tester takes them from signoff's netlist while the other leaves come from their schematics. `make layout-plots` draws doc/layout_buffer.png, doc/layout_trim_offset.png and doc/layout_trim_gain.png with scripts/layout_png.py.
+
+The block benches, which probe devices by name, run on the schematics through benches/design.toml, which holds the three sign-off corners and the crossings.
 
 ## Pins
 
@@ -82,12 +96,15 @@ The project needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Tcl 8.6 and `s
 |---|---|
 | `make` | installs the distribution packages that are missing, netlists the xschem leaves, types out the array, and runs the production tester once at the typical corner, printing its table |
 | `make test` | the same set-up, then the tcltest cases of the tester's arithmetic and `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the three cells with Magic into build/layout/ (also run by `make test`) |
+| `make crossings` | outside CI: every block bench at ten crossings of the specification's ranges and the tester, settling and loop at the two worst, with the table in build/crossings/table.md (doc/crossings.md) |
+| `make records` | outside CI: 300 fixed-seed mismatch samples at ss_m10C_1v60 of the offset, gain error and trim reach at the trim point (trim_reach) and of the array's DNL at the major carries with sum held (array_dnl), summarised in build/records/summary.md (doc/notes/mismatch_records.md) |
 
 Both commands run scripts/setup.sh first, which installs Tcl, make and patch from the distribution (and its ngspice and xschem where the machine has none) and stops if signoff or the PDK is missing. CI runs `.ci/run`, which calls `make test`.
 
 ## Production tester
 
-tester/run_tester.tcl drives one ngspice session a part over a pipe, as a production tester drives its instrument. At the corner's process, 27 C and 1.8 V it steps the offset trim over code 0 and the gain trim over code 255, reads codes 0 and 255 with both trims at 8, computes o = 8 - round(offset/1.96 mV) and g = 8 - round(gain error/0.4 %), clamped to 0 and 15, and applies them. It then holds both codes, sets the corner's supply and temperature, and steps all 256 codes. Codes are stepped in a transient with 20 ns edges through 1 kOhm, and each code is read 1.5 us after its edge. A DC sweep needed gmin stepping at every code (doc/notes/tester.md). The deck uses KLU, which halved the run time and gave the same figures to the last printed digit. The arithmetic lives in tester/trim.tcl with tcltest cases in tests/trim.test. The monotonic rule is that every step is strictly positive, and DNL and INL are end-point figures.
+tester/run_tester.tcl drives one ngspice session a part over a pipe, as a production tester drives its instrument. At the corner's process, 27 C and 1.8 V it steps the offset trim over code 0 and the gain trim over code 255. The offset code is the one whose code 0 output lies nearest 0.2 V, and the gain code the one whose span (code 255 at that gain code minus code 0 at offset code 8) lies nearest 1.0 V, so unequal trim steps cost nothing. A target more than half an end step beyond either end of a sweep is out of reach, and the end code is kept. The tester then holds both codes, sets the corner's supply and temperature, and steps all 256 codes. Codes are stepped in a transient with 20 ns edges through 1 kOhm, and each code is read 1.5 us after its edge. A gain code moves the array's gate line, so each gain point is read 10 us after its edge and the first 20 us after the full-scale step. A DC sweep falls back to gmin stepping at every code (doc/notes/tester.md). The deck uses KLU and a truncation tolerance of 10, and each run leaves its transfer in transfer.txt. The arithmetic lives in tester/trim.tcl with tcltest cases in tests/trim.test. The monotonic rule is that every step is strictly positive, and DNL and INL are end-point figures.
 
 ## Documents
 

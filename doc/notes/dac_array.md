@@ -1,10 +1,8 @@
 # Unit array
 
-The array holds 255 current units that pull from the summing node. Each unit (dac_unit) is an nfet_01v8 sink built from two series halves of W = 1 um and L = 20 um, an nfet_01v8 cascode of W = 0.5 um and L = 1 um, and a differential nfet_01v8 switch pair. The switch with gate on connects the cascode drain to sum, and the switch with gate off connects it to vdd, so the unit current is the same in both states and no code-dependent current reaches vsum or vref. Bit k steers 2^k units, and every unit is its own instance.
+The array holds 255 current units that pull from the summing node. Each unit (dac_unit) is an nfet_01v8 sink of W = 0.5 um and L = 20 um, an nfet_01v8 cascode of W = 0.5 um and L = 1 um, and a differential nfet_01v8 switch pair. The switch with gate on connects the cascode drain to sum, and the switch with gate off connects it to vdd, so the unit current is the same in both states and no code-dependent current reaches vsum or vref. Bit k steers 2^k units, and every unit is its own instance.
 
-One unit carries I_u = 78.43 nA. The two halves act as one device of W/L = 1/40 in moderate inversion, and the kit has no nfet_01v8 longer than 20 um, which is why the sink is split. Its 40 um^2 of gate give a current sigma of 0.86 % a unit, measured on 60 sinks of one mismatch sample at ss_m10C_1v60, against 1.65 % for the earlier single sink of W = 0.5 um, L = 20 um (10 um^2) and 0.31 % for four halves of W = 2 um. The DNL at the major carry is the difference of 128 and 127 units, so its sigma is sqrt(255) times the unit's, 0.14 LSB against 0.26 LSB before.
-
-The larger sink puts about 100 pF of gate on the line ng, four times as much. Two things slow down with it. At power-up the reference branch charges ng with 4 uA, so start-up takes 15 us at tt and 18 us at ss, -10 C, 1.6 V (startup bench, limit 20 us), against 6 us and 9 us before. A gain trim step moves ng with a time constant near 1.6 us, so the tester waits 10 us at each gain code and 20 us after the full-scale step; code steps do not move ng.
+One unit carries I_u = 78.43 nA, so the sink runs in moderate inversion with a VDSAT of about 0.16 V. The sink area of 10 um^2 gave an estimate of 1.1 % of current sigma a unit, but 60 sinks of one mismatch sample at ss_m10C_1v60 spread by 1.65 %, since the kit's mismatch model weighs narrow devices more. The DNL at the major carry is the difference of 128 and 127 units, so its sigma is sqrt(255) times the unit's, 0.26 LSB, and over 300 samples 5.3 % of parts have a carry beyond 0.5 LSB (doc/notes/mismatch_records.md). signoff/pending lists it.
 
 ## Array bias
 
@@ -69,6 +67,8 @@ At ss the sweep's analysis took 12.3 s and the whole ngspice run 24.7 s of user 
 ## Design failures
 
 The figures below come from runs of the earlier versions that they describe, made in earlier sessions; those versions are no longer in the tree and were not run again.
+
+A sink of two series halves of W = 1 um, L = 20 um (the same W/L, four times the gate, commit d032451) brought the unit's sigma to 0.86 % and the DNL at code 128 to 0.118 LSB sigma, with all 300 samples within 0.5 LSB at the carries into bits 6 and 7 (2026-12-25, doc/notes/mismatch_records.md). It was taken out again on the same day. About 100 pF of gate on ng stretched start-up to 15 us at tt and 18 us at ss (limit 20 us), and a gain trim step then moved ng with a time constant near 1.6 us. And at ff, 27 C, 1.8 V the whole macro's transient needed 18,079 Newton iterations for the 2 us after the tester's full-scale step, against 1,887 with the single sink, so a tester run there had not finished after 10 minutes. That stall later proved to be KLU's at its default pivot tolerance: with a pivot tolerance of 0.1 the same deck took 1,831 iterations, and the single sink had stalled the same way on another device order. The two-halves sink is therefore still the fix for the DNL yield, with its start-up margin of 2 us to be checked at the crossings before it goes back in.
 
 The replica's cascode copies were first drawn as one device of 13 fingers (W = 6.5 um, nf = 13). After an alter at ss, -10 C, ngspice stopped with a fatal BSIM4 parameter check (negative Vsat in the model bin that the finger width selects), although a plain DC run had given no warning. The replica now uses 13 separate nf = 1 copies, which also match the unit cascode exactly.
 

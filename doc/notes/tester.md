@@ -9,3 +9,54 @@ The figures below come from runs of the earlier versions that they describe, mad
 The first tester swept the 256 codes as one DC analysis, each point starting from the last. At tt every point needed gmin stepping, at 800 to 2,500 Newton iterations a code, and one run had not finished after 10 minutes. Raising itl2 to 400, tighter or looser tolerances, rshunt, KLU, removing the clamp on sum, ideal bit drivers and nf = 1 devices in the buffer did not help. With the buffer replaced by an ideal amplifier, with the array's sum held by a source, or with the array replaced by an ideal current, the same sweep converged from point to point. The trouble is therefore the real buffer's loop meeting a switch that flips, where the first Newton steps put a large current into sum. The fix was to step the codes in a transient with 20 ns edges, which converges at every time point and reads each code 1.5 us after its edge. Its outputs at codes 100 and 101 agreed with DC operating points to within 1 uV.
 
 The transient tester then took 253 s of CPU at tt. KLU halved that to 127 s with the same figures, so the tester's deck uses it (it runs no .noise, which KLU breaks). That is still four times the plan's 30 s, and the miss is listed in signoff/pending. Before KLU, longer edges with shorter holds and larger time steps (100 ns edges, 1.0 us holds and 500 ns steps, or 200 ns, 1.2 us and 1 us) took 226 s and 322 s, and left the gain trim's steps less settled.
+
+## Cost of a run
+
+The figures in this section come from runs of 2026-12-25 on the leaf netlists of commit bc87be9. The tester of bc87be9 and the tester of commit 0be887e were each run once at tt_27C_1v80, ss_m10C_1v60 and ff_70C_1v98 with `signoff sim`, three runs at a time on 8 cores; the experiments over 20 codes ran the ss deck of those runs directly in ngspice, up to five at a time.
+
+| Part of a run at ss_m10C_1v60 | CPU | Source |
+|---|---|---|
+| Reading and expanding the deck | 4.2 s, of which 3.3 s expand the kit's device subcircuits | ngspice `rusage all` on the tester's deck |
+| Operating point at the start of each of the two transients | 2.4 s, 872 Newton iterations with dynamic gmin stepping | the same |
+| One code of the transient (1.5 us hold, 20 ns edge) | 23 time points, 107 iterations, about 0.3 s | codes 0 to 19 |
+
+Loading the deck costs about 4 s, not the 32 s that an earlier reading gave, so nearly all of a run is the transient. An iteration takes about 2.8 ms alone, and 80 % of that is device evaluation (matrix load), so the cost follows the iteration count. After each edge the solver restarts near 1 ns and doubles its step up to the 300 ns limit, which takes eight to ten time points a code.
+
+Over codes 0 to 19 at ss, against the tester of bc87be9 (2,130 iterations):
+
+| Variant | Iterations | Largest change of a reading |
+|---|---|---|
+| trtol = 20 | 1,313 | 0.0004 LSB |
+| trtol = 50 | 1,251 | 0.0003 LSB |
+| trtol = 50, 500 ns step limit | 1,187 | 0.0011 LSB |
+| trtol = 50, Gear integration | 1,130 | 0.0007 LSB |
+| 1.0 us holds | 2,177 | 0.0037 LSB |
+| 100 ns or 200 ns edges | 1,907 to 1,381 | 0.0006 LSB |
+| device bypass | 2,130, at 62 % of the time | 0.014 LSB |
+| edges from a B-source pwl, without breakpoints | 5,978 | 65 LSB (wrong) |
+
+Codes 0 to 19 hold no major carry. Around the carries at ff_70C_1v98 (codes 62 to 65 and 126 to 129, against 20 us holds as the settled value), trtol = 50 moved the reading at code 64 by 0.105 LSB, and trtol = 20 by 0.008 LSB. At ff the outputs are still settling at the end of a 1.5 us hold, by up to 0.015 LSB, so a looser tolerance changes the readings by an amount that does not fall steadily with the tolerance: over all 256 codes at ff, trtol = 12, 10 and 8 moved the readings by at most 0.011, 0.0101 and 0.018 LSB. The tester uses trtol = 10.
+
+A DC sweep was tried again. Every point of a sweep over the code, and every point of a sweep over a source that reaches nothing, starts dynamic gmin stepping (about 800 iterations a point), so even an unchanged circuit does not converge from its own solution; itl2 = 3000, reltol = 1e-4, abstol = 1e-10, gmin and rshunt did not change that. In bias_gen_op alone the start-up pull-down on pbias (XMS, off at 3 mV of gate drive) is enough to cause it: without it every point converges in 8 iterations. The whole macro without XMS still needs gmin stepping at every point, so the buffer's loop, as the earlier attempt found, causes it too.
+
+### Agreement with the earlier sweep
+
+Each tester read all 256 codes once at each corner, on the same netlists with the same trim codes (8 and 8). A third run with 6 us holds (the tester of bc87be9 otherwise) gives the settled transfer.
+
+| Corner | trtol = 10 against bc87be9 | bc87be9 against settled | trtol = 10 against settled | CPU, bc87be9 / trtol = 10 |
+|---|---|---|---|---|
+| tt_27C_1v80 | 0.0026 LSB (code 160) | 0.0055 LSB | 0.0035 LSB | 173.8 s / 113.7 s |
+| ss_m10C_1v60 | 0.0033 LSB (code 224) | 0.0032 LSB | 0.0050 LSB | 165.1 s / 113.0 s |
+| ff_70C_1v98 | 0.0101 LSB (code 184) | 0.0148 LSB | 0.0088 LSB | 201.8 s / 123.1 s |
+
+At ff the new sweep misses the 0.01 LSB agreement by 0.0001 LSB at one code. There the earlier sweep is itself 0.0148 LSB from the settled transfer and the new one 0.0088 LSB, so the difference is the settling tail at the end of the hold, which both sweeps read. signoff/pending lists the miss.
+
+The CPU times are the tester's cpu_s with three or more runs on the machine, so a third less CPU a run. The budget of 60 s alone at ss_m10C_1v60 is not met; signoff/pending gives the figures.
+
+### Holds of the trim sweeps
+
+A gain code changes the current of the array's reference branch, and the gate line ng, which carries the gates of 306 sinks, follows it with a time constant of about a microsecond. Read 1.5 us after each edge, the gain sweep of bc87be9 lagged: its smallest gain step was 0.88 of the largest at ss (tester run on bc87be9's netlists, above). With a sink of four times the gate area, which was tried and taken out again (doc/notes/dac_array.md), the lag reached a whole step, the tester chose a gain code one step off and the part ended at +0.37 % of gain error at tt. The tester therefore reads each gain point 10 us after its edge and the first one 20 us after the full-scale step. With that sink the steps were then 3.94 mV to 3.95 mV from the first, and the gain error after trim was -0.025 % at tt and -0.100 % at ss (signoff sim runs of 2026-12-25). The offset sweep and the transfer keep their 1.5 us holds, since neither moves ng. Settled holds cost little, because the solver takes its longest steps there.
+
+### KLU's pivot tolerance
+
+At ff, 27 C, 1.8 V, KLU at its default pivot tolerance stalled the Newton iterations after the tester's full-scale step on some device orders of the netlists: 8,824 transient iterations to 25 us against 1,704 with ngspice's own sparse solver, on a settled waveform, so a run did not finish in 10 minutes. The same stall hit the extracted trim_offset (12,853 iterations to 25.5 us) and a unit sink of two halves. With `.option pivrel=0.1` KLU took 1,704, 1,738 and 1,831 iterations on those decks, and the tester sets it. Without KLU a run cost about 2.5 times the CPU time (282 s to 320 s with several runs on the machine), with readings equal to those with KLU to the last figure of the agreement table above.

@@ -1,0 +1,29 @@
+# Mismatch records
+
+Two short benches are run over 300 fixed-seed mismatch samples at ss_m10C_1v60, outside CI, by `make records` (benches/design.toml, scripts/records.py). trim_reach sets up the whole macro at the trim point (ss transistors, res and cap high, 27 C, 1.8 V) and reads the output at code 0 for offset codes 0, 8 and 15 and at code 255 for gain codes 0, 8 and 15, in six operating points. It prints the offset and gain error before trim and the range that each trim DAC reaches on that part, widened by half an end step, which is the tester's rule for a target in reach. array_dnl holds sum at 0.7 V by a source, drives the array and array_bias from the bias stand-in with the gain trim at code 8, and reads the current at codes 0 and 255 and across the carries into bits 6 and 7 (63 to 64, 127 to 128, 191 to 192). The sigma of the DNL at those carries is 11 and 16 times a unit's, so they hold nearly all of the array's DNL risk; the carries into bits 4 and 5 were read in the first record and never came near the limit.
+
+## Trim reach
+
+Record of 2026-12-25 (make records on the tree of the commit that brought this file, with the landed single unit sink), 300 samples:
+
+| Figure | Mean | Sigma | Min | Max |
+|---|---|---|---|---|
+| offset before trim (mV) | 0.51 | 4.23 | -13.62 | 12.81 |
+| gain error before trim (%) | -0.011 | 1.018 | -2.967 | 3.348 |
+| inside both trim reaches (1 = yes) | 1 | 0 | 1 | 1 |
+
+All 300 parts lie inside both reaches, so the share is 100 %. The margin is thin on the gain side: the part at -2.967 % had 0.03 % of reach to spare, and a normal distribution with the measured sigma would leave about 0.4 % of parts outside the gain reach. An earlier record with a different unit sink (below) held one part of 300 outside, at -15.98 mV of offset before trim, beyond the offset trim's lower end of about -14.7 mV.
+
+The offset spread comes mostly from the half-scale source's ten PMOS units against bias_gen's ten reference units, and the gain spread from the four-unit PMOS copy in array_bias, the reference units and the bias OTA's offset. Both would halve if every pbias mirror unit grew from W = 4, L = 4 to W = 8, L = 8 together. They must grow together: a W = 4, L = 4 copy of a W = 8, L = 8 diode carries 1.20 times its current at tt (1.18 at ss, 1.23 at ff), so growing only some of them would move every ratio in the macro. That change touches bias_gen, array_bias, halfscale_source, trim_offset, trim_gain and the buffer, with two of the drawn layouts, and was not made.
+
+## Array DNL at the major carries
+
+| Record | Sink | Carries read | Samples within 0.5 LSB | Sigma of DNL at 128 (LSB) | Largest abs(DNL) (LSB) |
+|---|---|---|---|---|---|
+| 2026-12-25, commit 33f59f3's array | W = 0.5 um, L = 20 um | every carry into bits 4 to 7 | 284 of 300 (94.7 %) | 0.256 | 0.709 |
+| 2026-12-25, commit d032451's array | two series halves of W = 1 um, L = 20 um | bits 6 and 7 | 300 of 300 | 0.118 | 0.310 |
+| 2026-12-25, the landed array (make records on the tree of the commit that brought this file) | W = 0.5 um, L = 20 um | bits 6 and 7 | 272 of 300 (90.7 %) | 0.276 | 0.876 |
+
+The landed sink is the single W = 0.5 um, L = 20 um device, so about one part in ten to twenty has a carry beyond 0.5 LSB, while none is non-monotonic (the smallest step over 300 samples was 0.18 LSB in the last record). The two-halves sink met the target but was taken out again (doc/notes/dac_array.md), and signoff/pending lists the DNL yield.
+
+The trim_reach record of the two-halves design (also 300 samples, same day) gave 4.32 mV and 1.005 % of sigma before trim, with 299 of 300 inside the reach.
