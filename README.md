@@ -41,7 +41,7 @@ The buffer and both trim DACs are drawn, each by one Magic Tcl script in layout/
 | trim_offset | 3974 | the 17 bank diodes and the 15 binary sources in one 4 x 8 array with the bits spread through it and dummies at the row ends | every step within 10 % of a half unit |
 | trim_gain | 3246 | the 8 diode units and the binary sources interleaved in one row of 25 fingers with end dummies | every step within 10 % of 0.394 % |
 
-The areas come from the sign-off runs of the three configurations while the cells were drawn (2026-12-25). The macro's configuration simulates all three extracted in every bench that holds them, and the tester takes them from signoff's netlist while the other leaves come from their schematics. `make layout-plots` draws doc/layout_buffer.png, doc/layout_trim_offset.png and doc/layout_trim_gain.png with scripts/layout_png.py.
+The areas come from the CI run of commit d19e374, in which each of the three configurations ended SIGNOFF PASS. The macro's configuration simulates all three extracted in every bench that holds them, and the tester takes them from signoff's netlist while the other leaves come from their schematics. `make layout-plots` draws doc/layout_buffer.png, doc/layout_trim_offset.png and doc/layout_trim_gain.png with scripts/layout_png.py.
 
 The block benches, which probe devices by name, run on the schematics through benches/design.toml, which holds the three sign-off corners and the crossings.
 
@@ -59,34 +59,32 @@ The block benches, which probe devices by name, run on the schematics through be
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 396e515 (2026-12-25), with an empty HOME. All blocks were simulated as schematics (no layout is drawn yet), with junction areas and estimated wire loads. The run ended SIGNOFF OPEN, with model_agreement the only open row, because the model is not built yet. The whole `.ci/run` took 34 min of wall time on 8 cores (250 min of CPU), of which `make test` took 2,062 s.
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit d19e374 (2026-12-25), with an empty HOME. The buffer, trim_offset and trim_gain were simulated from their extracted layouts (capacitance only) in every bench that holds them, the other blocks as schematics with junction areas and estimated wire loads. The run ended SIGNOFF OPEN for barrel_trim with model_agreement (the model is not built yet) and dnl_mismatch open, both listed in signoff/pending, and SIGNOFF PASS for signoff/buffer.toml, signoff/trim_offset.toml and signoff/trim_gain.toml. The whole `make test` took 46 min of wall time on 8 cores and 316 min of CPU.
 
 | Row | Limit | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|---|
 | function_typical, monotonic after trim (1 = yes) | 1 | 1 | | |
 | function, monotonic after trim | 1 | 1 | 1 | 1 |
-| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0037 | 0.0018 | 0.0099 |
-| offset after trim (mV) | -3 to 3 | 0.055 | 0.112 | 0.110 |
-| gain_error after trim (%) | -0.5 to 0.5 | -0.022 | -0.100 | -0.012 |
-| offset_before_trim (mV, stretch) | -13.7 to 15.7 | 0.057 | 0.117 | 0.115 |
-| gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.053 | -0.078 | -0.041 |
+| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0040 | 0.0037 | 0.0061 |
+| offset after trim (mV) | -3 to 3 | 0.041 | 0.098 | 0.070 |
+| gain_error after trim (%) | -0.5 to 0.5 | -0.022 | -0.099 | -0.011 |
+| offset_before_trim (mV, stretch) | -13.7 to 15.7 | 0.044 | 0.115 | 0.088 |
+| gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.022 | -0.030 | -0.023 |
 | mismatch_yield, 40 samples | 0.95 | | 1.0 (40 of 40) | |
-| settling_rise (us) | 2 | | 1.15 | |
-| settling_fall (us) | 2 | | 1.17 | |
-| phase_margin_code0 (deg) | 60 | 81.6 | 90.0 | 73.2 |
-| phase_margin_code255 (deg) | 60 | 90.6 | 99.3 | 82.3 |
-| supply_current at code 255 (uA) | 360 | 232.5 | | |
-| bias_stability (deg) | 60 | 70.2 | 69.1 | 71.1 |
-| startup (us) | 20 | 6.4 | 9.4 | 4.0 |
+| settling_rise (us) | 2 | | 1.20 | |
+| settling_fall (us) | 2 | | 1.27 | |
+| phase_margin_code0 (deg) | 60 | 81.6 | 89.6 | 73.6 |
+| phase_margin_code255 (deg) | 60 | 91.1 | 99.4 | 83.0 |
+| supply_current at code 255 (uA) | 360 | 232.6 | | |
+| bias_stability (deg) | 60 | 70.0 | 68.8 | 71.0 |
+| startup (us) | 20 | 7.2 | 10.4 | 4.6 |
 | model_agreement (mV) | 2 | not built | not built | not built |
-| inl_after_trim_tight, 40 samples (stretch) | 0.95 | | 1.0 | |
+| inl_after_trim_tight, 40 samples (stretch) | 0.95 | | 0.975 | |
 | mismatch_yield_1v55, 40 samples (stretch) | 0.95 | | 1.0 | |
 
-The project adds its own rows, also met in that run: trim_steps (every step of both trim DACs right in sign and within half a step, 1 at every corner), mismatch_trimmed (40 of 40 samples monotonic and within the offset and gain limits after trim), startup_live (1 at every corner) and bias_ota_gain (65.9 dB at ss, 68.2 dB at tt and ff, at least 55 dB). The planted fault msb_126_units was caught by function_typical.
+The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, startup_live 1 at every corner, bias_ota_gain 68.2 dB, 65.9 dB and 68.2 dB (at least 55), and dnl_mismatch, which is not met: 3 of the 40 samples exceed 0.5 LSB, the largest at 0.669 LSB (range 0.101 to 0.669), because the unit sink's current sigma is 1.65 % (doc/notes/mismatch_records.md). The planted fault msb_126_units was caught by function_typical. In the drawn cells' configurations, the buffer's phase margin on its extracted layout was 69.0 degrees at its worst corner (ff) and its planted fault input_pair_centroid was caught by LVS, and every step of both trim DACs was within 10 % of nominal at three corners (areas in the layout table above).
 
-Over the 40 mismatch samples at ss_m10C_1v60 (from the same run) the largest abs(DNL) was 0.46 LSB, the largest abs(INL) 0.32 LSB and the smallest step 0.54 LSB. Before trim the offset spread from -9.7 mV to 8.1 mV and the gain error from -2.45 % to 2.26 %, against a trim reach of -2.8 % to 3.2 %, and after trim from -1.25 mV to 1.27 mV and -0.38 % to 0.19 %. The gain-error spread before trim is the largest risk to yield beyond these samples.
-
-In the same run a tester run took 178 s of CPU at ss_m10C_1v60 without mismatch, 187 s at tt and 218 s at ff, and 157 s to 199 s a sample at ss (150 s to 191 s at 1.55 V), with up to eight runs at once on 8 cores. Alone on the machine, the tester at ss_m10C_1v60 took 139 s of CPU on the same commit (signoff sim, one run, before that CI run). The plan's budget was 30 s, which is not met; signoff/pending lists it. Loading the tester's ss deck alone (ngspice -b with no analysis, on the deck of that signoff sim run) took 32 s of CPU, for parsing the deck and expanding the kit's device subcircuits, and the 256-code transient takes most of the rest.
+In the same run a tester run took 193 s to 235 s of CPU (median 213 s over 83 runs, 219 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores. The budget of 60 s alone at ss_m10C_1v60 is not met, nor is the CI budget of 120 CPU-minutes and 20 minutes, and signoff/pending lists both with what was tried (doc/notes/tester.md).
 
 ## Tools and use
 
