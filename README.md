@@ -22,7 +22,7 @@ The output depends only on the ratio of two res_high_po resistors built from the
 | halfscale_source | xschem leaf | cascoded PMOS copy of 248/255 of I_ref into sum |
 | trim_offset | xschem leaf, drawn | 4-bit DAC pushing (15 - o) half-units into sum |
 | trim_gain | xschem leaf, drawn | 4-bit DAC in the array reference branch, 0.39 % a step |
-| dac_unit | xschem leaf | nfet sink of two series halves (W = 1 um, L = 20 um), cascode and differential switch pair |
+| dac_unit | xschem leaf | long-L nfet sink (W = 0.5 um, L = 20 um), cascode and differential switch pair |
 | array_bias | xschem leaf | 51-unit reference branch, replica ncas, decoupled gate lines |
 | bit_driver | xschem leaf | make-before-break complementary switch driver |
 | buffer | xschem leaf, drawn | two-stage Miller OTA with Rf, Cf, Cc and Rz, clamp on sum |
@@ -96,7 +96,7 @@ The project needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Tcl 8.6 and `s
 | `make test` | the same set-up, then the tcltest cases of the tester's arithmetic and `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the three cells with Magic into build/layout/ (also run by `make test`) |
 | `make crossings` | outside CI: every block bench at ten crossings of the specification's ranges and the tester, settling and loop at the two worst, with the table in build/crossings/table.md (doc/crossings.md) |
-| `make records` | outside CI: 300 fixed-seed mismatch samples at ss_m10C_1v60 of the offset, gain error and trim reach at the trim point (trim_reach) and of the array's DNL at the major carries with sum held (array_dnl), summarised in build/records/summary.md (doc/notes/mismatch_records.md) |
+| `make records` | outside CI: 300 fixed-seed mismatch samples at ss_m10C_1v60 of the offset, gain error and trim reach at the trim point (trim_reach) and of the array's DNL at the carries into bits 6 and 7 with sum held (array_dnl), summarised in build/records/summary.md (doc/notes/mismatch_records.md) |
 
 Both commands run scripts/setup.sh first, which installs Tcl, make and patch from the distribution (and its ngspice and xschem where the machine has none) and stops if signoff or the PDK is missing. CI runs `.ci/run`, which calls `make test`.
 

@@ -32,4 +32,4 @@ Devices that the benches probe by name keep their old instance names (xm6, xm25,
 
 ## Benches after the change
 
-At tt_27C_1v80 (signoff sim, one run each, on the redrawn netlists with the new resistors), bias_gen_op gives iref = 10.007 uA, array_bias_op iaref = 4.0008 uA, buffer_op 0.20002 V and 1.1998 V at codes 0 and 255 with 5.22 nA of clamp leakage, buffer_ac 76.2 and 88.1 degrees of phase margin, and buffer_step 0.95 us and 0.96 us of settling. These are the figures that doc/buffer_sizing.md held before the change, within 0.5 degrees.
+At tt_27C_1v80 (signoff sim, one run each, on the redrawn netlists with the new resistors and the bias stand-ins of that day, before finding 16 of the design review mended their pcas), bias_gen_op gives iref = 10.007 uA, array_bias_op iaref = 4.0008 uA, buffer_op 0.20002 V and 1.1998 V at codes 0 and 255 with 5.22 nA of clamp leakage, buffer_ac 76.2 and 88.1 degrees of phase margin, and buffer_step 0.95 us and 0.96 us of settling. These are the figures that doc/buffer_sizing.md held before the change, within 0.5 degrees.
