@@ -49,4 +49,5 @@ N 250 90 380 90 {lab=vss}
 N 380 -20 380 200 {lab=vss}
 T {cascode and sink} 420 -50 0 0 0.3 0.3 {}
 T {weak inversion keeps vdsat low} 420 -10 0 0 0.2 0.2 {}
-T {10 um2 gate for 1 % sigma} 420 80 0 0 0.2 0.2 {}
+T {long l for output resistance;
+10 um2 gate, 1.65 % sigma measured} 420 80 0 0 0.2 0.2 {}
