@@ -45,7 +45,8 @@ transfer: netlists spice/dac_array.spice
 	@cat build/transfer/spec/table.md
 
 # mismatch records outside CI: 300 fixed-seed samples at ss_m10C_1v60, offset,
-# gain and trim reach at the trim point, and the array's DNL at the major carries
+# gain and trim reach at the trim point, and the array's DNL at the carries into
+# bits 6 and 7
 RECORDS := build/records
 records: netlists spice/dac_array.spice
 	signoff sim benches/design.toml trim_reach --corner ss_m10C_1v60 --at temp=27 --at vdd=1.8 --samples 300 --out $(RECORDS)/trim_reach

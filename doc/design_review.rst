@@ -195,6 +195,8 @@ that fails, the fix, and the test or run that covers it.
        neither run nor listed, and a tester run cost 139 s to 218 s of CPU.
      - medium
      - make crossings runs every block bench at ten crossings and the macro
-       benches at the two worst; the tester's truncation tolerance cuts a
-       third of its CPU time.
+       benches at the two worst. The tester's truncation tolerance cut a
+       third of its transient's iterations, but the longer gain holds and
+       the extracted trim DACs took it back (193 s to 235 s a run in CI),
+       so the cost stays open in signoff/pending.
      - doc/crossings.md; doc/notes/tester.md; the tester's cpu_s in CI.

@@ -33,7 +33,7 @@ The leaf schematics in xschem/ are drawn in xschem and are the sources: signal f
 
 ## Layout
 
-The buffer and both trim DACs are drawn, each by one Magic Tcl script in layout/ that places the kit's generated devices and draws wires, vias and labels (`make layout` writes build/layout/CELL.gds). Each has its own configuration of kind analog in signoff/ with DRC in the kit's KLayout deck and Magic's full rules, LVS against its xschem netlist, a capacitance-only extraction and one row of its own on the extracted cell at the three corners.
+The buffer and both trim DACs are drawn, each by one Magic Tcl script in layout/ that places the kit's generated devices and draws wires, vias and labels (`make layout` writes build/layout/CELL.gds). Each has its own configuration of kind analog in signoff/ with DRC in the kit's KLayout deck and Magic's full rules, LVS against its xschem netlist, a capacitance-only extraction and rows of its own on the extracted cell at the three corners.
 
 | Cell | Area (um2) | Placement | Own row |
 |---|---|---|---|

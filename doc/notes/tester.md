@@ -51,7 +51,7 @@ Each tester read all 256 codes once at each corner, on the same netlists with th
 
 At ff the new sweep misses the 0.01 LSB agreement by 0.0001 LSB at one code. There the earlier sweep is itself 0.0148 LSB from the settled transfer and the new one 0.0088 LSB, so the difference is the settling tail at the end of the hold, which both sweeps read. signoff/pending lists the miss.
 
-The CPU times are the tester's cpu_s with three or more runs on the machine, so a third less CPU a run. The budget of 60 s alone at ss_m10C_1v60 is not met; signoff/pending gives the figures.
+The CPU times are the tester's cpu_s with three or more runs on the machine: the new sweep took a third less CPU a run than the earlier one. The longer gain holds and the extracted trim DACs added later bring a run back to 193 s to 235 s in the CI run of d19e374. The budget of 60 s alone at ss_m10C_1v60 is not met; signoff/pending gives the figures.
 
 ### Holds of the trim sweeps
 
