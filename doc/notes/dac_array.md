@@ -66,9 +66,11 @@ At ss the sweep's analysis took 12.3 s and the whole ngspice run 24.7 s of user 
 
 ## Design failures
 
-The figures below come from runs of the earlier versions that they describe, made in earlier sessions; those versions are no longer in the tree and were not run again.
+The figures below come from runs of the earlier versions that they describe. Those versions are no longer in the tree and were not run again.
 
 A sink of two series halves of W = 1 um, L = 20 um (the same W/L, four times the gate, commit d032451) brought the unit's sigma to 0.86 % and the DNL at code 128 to 0.118 LSB sigma, with all 300 samples within 0.5 LSB at the carries into bits 6 and 7 (2026-12-25, doc/notes/mismatch_records.md). It was taken out again on the same day. About 100 pF of gate on ng stretched start-up to 15 us at tt and 18 us at ss (limit 20 us), and a gain trim step then moved ng with a time constant near 1.6 us. And at ff, 27 C, 1.8 V the whole macro's transient needed 18,079 Newton iterations for the 2 us after the tester's full-scale step, against 1,887 with the single sink, so a tester run there had not finished after 10 minutes. That stall later proved to be KLU's at its default pivot tolerance: with a pivot tolerance of 0.1 the same deck took 1,831 iterations, and the single sink had stalled the same way on another device order. The two-halves sink is therefore still the fix for the DNL yield, with its start-up margin of 2 us to be checked at the crossings before it goes back in.
+
+The two halves were tried a second time on 2026-12-25, after the pivot tolerance had been found, in runs on the tree of commit 1284594 with the dac_unit and array_bias drawings of commit d032451. Their start-up, run at every crossing with `signoff sim benches/design.toml startup` on the schematics, stayed inside the limit of 20 us everywhere, at 18.0 us at ss_m10C_1v60 and 19.4 us at ss_70C_1v60 at worst, and the tester on the schematics (make crossings) read ss_m10C_1v55 and ff_70C_1v60 with every row met (240 s and 231 s of CPU). With the buffer and both trim DACs extracted, though, the tester at ff_70C_1v98 stalled again at the trim point, in the 20 us after the full-scale step while ng follows the first gain code. A direct ngspice run of that deck up to 28.3 us took 35,966 transient iterations with KLU at a pivot tolerance of 0.1, about as many at a pivot tolerance of 1, with Gear integration and at the default truncation tolerance, and 1,904 iterations with ngspice's own sparse solver, which gave a smooth waveform where KLU's jittered by several millivolts at sum. Without KLU a tester run costs about 2.5 times the CPU time (doc/notes/tester.md), so CI would take near 80 minutes on 8 cores. The single sink therefore stays, and the DNL yield stays open in signoff/pending after these three attempts.
 
 The replica's cascode copies were first drawn as one device of 13 fingers (W = 6.5 um, nf = 13). After an alter at ss, -10 C, ngspice stopped with a fatal BSIM4 parameter check (negative Vsat in the model bin that the finger width selects), although a plain DC run had given no warning. The replica now uses 13 separate nf = 1 copies, which also match the unit cascode exactly.
 
