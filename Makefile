@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := buffer trim_offset trim_gain
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all setup netlists layout layout-plots transfer records crossings test tcltest signoff clean
+.PHONY: all setup netlists layout layout-plots model transfer records crossings datasheet test tcltest signoff clean
 
 all: setup netlists spice/dac_array.spice transfer
 
@@ -40,6 +40,12 @@ layout-plots: $(LAYOUTS)
 spice/dac_array.spice: scripts/dac_array.tcl
 	tclsh scripts/dac_array.tcl > $@.tmp && mv $@.tmp $@
 
+model: build/model/barrel_trim.osdi
+
+build/model/barrel_trim.osdi: model/barrel_trim.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 transfer: netlists spice/dac_array.spice
 	signoff sim $(CONFIG) tester --corner tt_27C_1v80 --samples 0 --out build/transfer
 	@cat build/transfer/spec/table.md
@@ -59,10 +65,28 @@ records: netlists spice/dac_array.spice
 crossings: netlists spice/dac_array.spice
 	bash scripts/crossings.sh
 
+# datasheet benches outside CI at the three sign-off corners, two runs at a
+# time, then doc/plots from them and from the tester's transfers in a signoff
+# build folder (SIGNOFF_BUILD, named in the plots by SIGNOFF_LABEL)
+datasheet: netlists layout spice/dac_array.spice
+	for corner in tt_27C_1v80 ss_m10C_1v60 ff_70C_1v98; do \
+	  for bench in noise psrr idd rout edges loop_gain; do echo "$$corner $$bench"; done; \
+	done | xargs -P 2 -n 2 sh -c 'mkdir -p build/datasheet/$$0 && signoff sim benches/datasheet.toml $$1 --corner $$0 --samples 0 --out build/datasheet/$$0/$$1 >build/datasheet/$$0/$$1.log 2>&1 || { cat build/datasheet/$$0/$$1.log; exit 255; }; tail -n 2 build/datasheet/$$0/$$1.log'
+	@python=; for candidate in $(PYTHON_EXE) python3; do \
+	  $$candidate -c 'import matplotlib' 2>/dev/null && { python=$$candidate; break; }; \
+	done; \
+	test -n "$$python" || { echo "datasheet: no Python with matplotlib"; exit 1; }; \
+	commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD || commit="the working tree of $$commit with uncommitted changes"; \
+	$$python scripts/datasheet_plots.py \
+	  --signoff $(or $(SIGNOFF_BUILD),build/signoff/barrel_trim) \
+	  --signoff-label "$(or $(SIGNOFF_LABEL),signoff run in $(or $(SIGNOFF_BUILD),build/signoff/barrel_trim))" \
+	  --datasheet build/datasheet --datasheet-label "make datasheet of $$(date +%F) on $$commit" --out doc/plots
+
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists layout spice/dac_array.spice
+signoff: netlists layout model spice/dac_array.spice
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \

@@ -201,3 +201,15 @@ that fails, the fix, and the test or run that covers it.
        the extracted trim DACs took it back (193 s to 235 s a run in CI),
        so the cost stays open in signoff/pending.
      - doc/crossings.md; doc/notes/tester.md; the tester's cpu_s in CI.
+   * - 18
+     - The output noise of an electrode-bias source was never looked at. The
+       datasheet's noise bench puts 26 uV rms to 57 uV rms from 0.5 Hz to
+       150 Hz at the output, 3.5 uV/sqrt(Hz) to 7.9 uV/sqrt(Hz) at 10 Hz,
+       mostly flicker noise of the bias OTA's NMOS sinks and of the array
+       reference's PMOS copies; the poly resistors give under 30 nV/sqrt(Hz).
+     - medium
+     - Not fixed. The specification sets no noise limit, and the datasheet
+       states the figures so that an integrator can filter the output or
+       ask for a lower-noise variant (larger mirror and OTA devices, which
+       also narrows the untrimmed spread of finding 13).
+     - benches/datasheet/noise.sp at three corners (doc/datasheet_benches.md).

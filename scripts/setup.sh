@@ -20,7 +20,7 @@ if [ -n "$missing" ]; then
 fi
 
 # signoff and the PDK come with the machine and from no registry
-for tool in tclsh stdbuf ngspice xschem magic netgen klayout signoff; do
+for tool in tclsh stdbuf ngspice xschem magic netgen klayout openvaf signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }

@@ -1,0 +1,71 @@
+barrel-trim supply rejection at codes 0, 128 and 255
+.include $ROOT/spice/dac_array.spice
+.include $ROOT/spice/barrel_trim.spice
+
+vsupply vdd 0 dc {vdd} ac 1
+vground vss 0 0
+vreference vref 0 {vref}
+vsumlevel vsum 0 {vsum}
+
+* one source a code pin, so that the code can be set between analyses. The pin
+* sources carry no ac, as drivers on a quiet supply would.
+vbit0 bit0 0 0
+vbit1 bit1 0 0
+vbit2 bit2 0 0
+vbit3 bit3 0 0
+vbit4 bit4 0 0
+vbit5 bit5 0 0
+vbit6 bit6 0 0
+vbit7 bit7 0 0
+vhigh high 0 {vdd}
+vlow low 0 0
+rcode0 bit0 code0 1k
+rcode1 bit1 code1 1k
+rcode2 bit2 code2 1k
+rcode3 bit3 code3 1k
+rcode4 bit4 code4 1k
+rcode5 bit5 code5 1k
+rcode6 bit6 code6 1k
+rcode7 bit7 code7 1k
+roffset0 low trim_offset0 1k
+roffset1 low trim_offset1 1k
+roffset2 low trim_offset2 1k
+roffset3 high trim_offset3 1k
+rgain0 low trim_gain0 1k
+rgain1 low trim_gain1 1k
+rgain2 low trim_gain2 1k
+rgain3 high trim_gain3 1k
+
+xdut vdd vss vref vsum code0 code1 code2 code3 code4 code5 code6 code7
++ trim_offset0 trim_offset1 trim_offset2 trim_offset3 trim_gain0 trim_gain1 trim_gain2 trim_gain3 out barrel_trim
+rload out vss 10k
+cload out vss 10p
+
+.control
+set num_threads=1
+save out vdd
+op
+let supply = v(vdd)
+set supply_level = "$&supply"
+
+foreach code 0 128 255
+  if $code = 128
+    alter vbit7 dc = $supply_level
+  end
+  if $code = 255
+    foreach bit 0 1 2 3 4 5 6 7
+      alter vbit{$bit} dc = $supply_level
+    end
+  end
+  op
+  ac dec 20 1 10meg
+  let rejection_db = -db(v(out))
+  meas ac psrr_50 find rejection_db at=50
+  meas ac psrr_100k find rejection_db at=100k
+  echo "psrr_code{$code}_50hz_db = $&psrr_50"
+  echo "psrr_code{$code}_100khz_db = $&psrr_100k"
+  wrdata psrr_code{$code}.txt rejection_db
+  destroy all
+end
+.endc
+.end

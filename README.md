@@ -28,6 +28,7 @@ The output depends only on the ratio of two res_high_po resistors built from the
 | buffer | xschem leaf, drawn | two-stage Miller OTA with Rf, Cf, Cc and Rz, clamp on sum |
 | dac_array | SPICE, typed out by scripts/dac_array.tcl | 255 unit instances, 8 bit drivers, array_bias |
 | barrel_trim | SPICE, hand-written | the macro |
+| barrel_trim model | Verilog-A for OpenVAF, model/barrel_trim.va | the transfer function with weights, trim steps, Rf/Rb, loop offset, gain and poles measured by block simulations (doc/notes/model.md) |
 
 The leaf schematics in xschem/ are drawn in xschem and are the sources: signal flows left to right, vdd is at the top and vss at the bottom, each stage is labelled and every device carries the reason for its size beside it. Repeated devices are vector instances, so each copy has its own mismatch draw. Each drawing's netlist was compared with the netlist of the generated drawing it replaced, as recorded in doc/notes/schematics.md.
 
@@ -59,7 +60,7 @@ The block benches, which probe devices by name, run on the schematics through be
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit d19e374 (2026-12-25), with an empty HOME. The buffer, trim_offset and trim_gain were simulated from their extracted layouts (capacitance only) in every bench that holds them, the other blocks as schematics with junction areas and estimated wire loads. The run ended SIGNOFF OPEN for barrel_trim with model_agreement (the model is not built yet) and dnl_mismatch open, both listed in signoff/pending, and SIGNOFF PASS for signoff/buffer.toml, signoff/trim_offset.toml and signoff/trim_gain.toml. The whole `make test` took 46 min of wall time on 8 cores and 316 min of CPU.
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit d19e374 (2026-12-25), with an empty HOME. The buffer, trim_offset and trim_gain were simulated from their extracted layouts (capacitance only) in every bench that holds them, the other blocks as schematics with junction areas and estimated wire loads. The run ended SIGNOFF OPEN for barrel_trim with model_agreement (the model was not built yet) and dnl_mismatch open, both listed in signoff/pending, and SIGNOFF PASS for signoff/buffer.toml, signoff/trim_offset.toml and signoff/trim_gain.toml. The whole `make test` took 46 min of wall time on 8 cores and 316 min of CPU.
 
 | Row | Limit | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|---|
@@ -78,9 +79,11 @@ Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` in
 | supply_current at code 255 (uA) | 360 | 232.6 | | |
 | bias_stability (deg) | 60 | 70.0 | 68.8 | 71.0 |
 | startup (us) | 20 | 7.2 | 10.4 | 4.6 |
-| model_agreement (mV) | 2 | not built | not built | not built |
+| model_agreement (mV) | 2 | 0.035 | 0.027 | 0.150 |
 | inl_after_trim_tight, 40 samples (stretch) | 0.95 | | 0.975 | |
 | mismatch_yield_1v55, 40 samples (stretch) | 0.95 | | 1.0 | |
+
+The model_agreement row is the exception: its figures come from `signoff sim` runs of the model bench on 2026-12-25 on the netlists of commit 7af2daa, one corner a run (doc/notes/model.md), since the model came after that CI run. The same runs put rf_rb, a row of the project's own, at 0.999996, 0.999998 and 0.99998 (within 1 % of 1), and the planted fault rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, moved it to 0.9375 at every corner, where the row fails (`signoff run --only faults`, same day).
 
 The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, startup_live 1 at every corner, bias_ota_gain 68.2 dB, 65.9 dB and 68.2 dB (at least 55), and dnl_mismatch, which is not met: 3 of the 40 samples exceed 0.5 LSB, the largest at 0.669 LSB (range 0.101 to 0.669), because the unit sink's current sigma is 1.65 % (doc/notes/mismatch_records.md). The planted fault msb_126_units was caught by function_typical. In the drawn cells' configurations, the buffer's phase margin on its extracted layout was 69.0 degrees at its worst corner (ff) and its planted fault input_pair_centroid was caught by LVS, and every step of both trim DACs was within 10 % of nominal at three corners (areas in the layout table above).
 
@@ -88,13 +91,15 @@ In the same run a tester run took 193 s to 235 s of CPU (median 213 s over 83 ru
 
 ## Tools and use
 
-The project needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Tcl 8.6 and `signoff`, the project's sign-off command (read `signoff help`). The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Magic, netgen, KLayout, OpenVAF, Tcl 8.6 and `signoff`, the project's sign-off command (read `signoff help`). The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. The plots of `make datasheet` need matplotlib in $PYTHON_EXE or python3; CI does not draw them.
 
 | Command | What it does |
 |---|---|
 | `make` | installs the distribution packages that are missing, netlists the xschem leaves, types out the array, and runs the production tester once at the typical corner, printing its table |
 | `make test` | the same set-up, then the tcltest cases of the tester's arithmetic and `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the three cells with Magic into build/layout/ (also run by `make test`) |
+| `make model` | compiles model/barrel_trim.va with OpenVAF into build/model/barrel_trim.osdi (also run by `make test`) |
+| `make datasheet` | outside CI: the datasheet's own benches (noise, supply rejection, supply current against code, output resistance, edges, loop gain) at the three corners through benches/datasheet.toml, then the plots in doc/plots/ (doc/datasheet_benches.md) |
 | `make crossings` | outside CI: every block bench at ten crossings of the specification's ranges and the tester, settling and loop at the two worst, with the table in build/crossings/table.md (doc/crossings.md) |
 | `make records` | outside CI: 300 fixed-seed mismatch samples at ss_m10C_1v60 of the offset, gain error and trim reach at the trim point (trim_reach) and of the array's DNL at the carries into bits 6 and 7 with sum held (array_dnl), summarised in build/records/summary.md (doc/notes/mismatch_records.md) |
 
@@ -102,12 +107,13 @@ Both commands run scripts/setup.sh first, which installs Tcl, make and patch fro
 
 ## Production tester
 
-tester/run_tester.tcl drives one ngspice session a part over a pipe, as a production tester drives its instrument. At the corner's process, 27 C and 1.8 V it steps the offset trim over code 0 and the gain trim over code 255. The offset code is the one whose code 0 output lies nearest 0.2 V, and the gain code the one whose span (code 255 at that gain code minus code 0 at offset code 8) lies nearest 1.0 V, so unequal trim steps cost nothing. A target more than half an end step beyond either end of a sweep is out of reach, and the end code is kept. The tester then holds both codes, sets the corner's supply and temperature, and steps all 256 codes. Codes are stepped in a transient with 20 ns edges through 1 kOhm, and each code is read 1.5 us after its edge. A gain code moves the array's gate line, so each gain point is read 10 us after its edge and the first 20 us after the full-scale step. A DC sweep falls back to gmin stepping at every code (doc/notes/tester.md). The deck uses KLU and a truncation tolerance of 10, and each run leaves its transfer in transfer.txt. The arithmetic lives in tester/trim.tcl with tcltest cases in tests/trim.test. The monotonic rule is that every step is strictly positive, and DNL and INL are end-point figures.
+tester/run_tester.tcl drives one ngspice session a part over a pipe (its deck and trim schedule in tester/macro.tcl, which the model bench shares), as a production tester drives its instrument. At the corner's process, 27 C and 1.8 V it steps the offset trim over code 0 and the gain trim over code 255. The offset code is the one whose code 0 output lies nearest 0.2 V, and the gain code the one whose span (code 255 at that gain code minus code 0 at offset code 8) lies nearest 1.0 V, so unequal trim steps cost nothing. A target more than half an end step beyond either end of a sweep is out of reach, and the end code is kept. The tester then holds both codes, sets the corner's supply and temperature, and steps all 256 codes. Codes are stepped in a transient with 20 ns edges through 1 kOhm, and each code is read 1.5 us after its edge. A gain code moves the array's gate line, so each gain point is read 10 us after its edge and the first 20 us after the full-scale step. A DC sweep falls back to gmin stepping at every code (doc/notes/tester.md). The deck uses KLU and a truncation tolerance of 10, and each run leaves its transfer in transfer.txt. The arithmetic lives in tester/trim.tcl with tcltest cases in tests/trim.test. The monotonic rule is that every step is strictly positive, and DNL and INL are end-point figures.
 
 ## Documents
 
 | Document | Content |
 |---|---|
+| doc/datasheet.md | the datasheet: pins, transfer function, trim procedure, electrical characteristics and plots |
 | doc/hand_calculations.md | first-order numbers that the blocks were sized from |
 | doc/buffer_sizing.md | the buffer's Miller design plan |
 | doc/design_review.rst | the review's findings and the test or run that covers each |

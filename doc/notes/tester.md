@@ -1,6 +1,6 @@
 # Production tester
 
-The tester trims and tests one part in one ngspice session, which it drives over a pipe. Its arithmetic is in tester/trim.tcl and its sequence in tester/run_tester.tcl. The README gives the sequence and the measured run times.
+The tester trims and tests one part in one ngspice session, which it drives over a pipe. Its arithmetic is in tester/trim.tcl, its sequence in tester/run_tester.tcl, and the deck and the trim schedule in tester/macro.tcl, which the model bench shares. Moving them there left the tester's deck, its commands and its transfer.txt at tt_27C_1v80 byte for byte the same (two direct runs on one netlist, 2026-12-25). The README gives the sequence and the measured run times.
 
 ## Design failures
 
@@ -60,3 +60,5 @@ A gain code changes the current of the array's reference branch, and the gate li
 ### KLU's pivot tolerance
 
 At ff, 27 C, 1.8 V, KLU at its default pivot tolerance stalled the Newton iterations after the tester's full-scale step on some device orders of the netlists: 8,824 transient iterations to 25 us against 1,704 with ngspice's own sparse solver, on a settled waveform, so a run did not finish in 10 minutes. The same stall hit the extracted trim_offset (12,853 iterations to 25.5 us) and a unit sink of two halves. With `.option pivrel=0.1` KLU took 1,704, 1,738 and 1,831 iterations on those decks, and the tester sets it. Without KLU a run cost about 2.5 times the CPU time (282 s to 320 s with several runs on the machine), with readings equal to those with KLU to the last figure of the agreement table above.
+
+The unit sink of two series halves stalls KLU even at a pivot tolerance of 0.1 once the buffer and both trim DACs are extracted: 35,966 transient iterations up to 28.3 us of the trim point at ff_70C_1v98, with the node sum jittering by several millivolts, against 1,904 iterations and a smooth waveform with ngspice's own sparse solver. A pivot tolerance of 1, Gear integration and the default truncation tolerance did not help (direct ngspice runs of that deck, 2026-12-25, doc/notes/dac_array.md).

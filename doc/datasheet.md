@@ -1,0 +1,134 @@
+# barrel-trim datasheet
+
+barrel-trim is an 8-bit current-steering DAC hard macro on SKY130 for electrode bias and calibration voltages. A buffered output of 0.2 V to 1.2 V drives 10 kOhm in parallel with 10 pF from a single 1.6 V to 1.98 V supply over -10 C to 70 C. Two 4-bit trim codes on macro pins set offset and gain in production, and the output stays monotonic after trim.
+
+## Features
+
+- 8-bit binary array of 255 cascoded NMOS unit sinks of 78.4 nA with make-before-break differential switches dumping into vdd, so no code-dependent current reaches vref or vsum
+- span set by the ratio of two res_high_po resistors of 16 equal segments (Rf/Rb), by mirror ratios and by the 0.5 V reference, so it does not move with sheet resistance or process corner
+- offset trim of 1.96 mV a step and gain trim of 0.39 % a step, both neutral at code 8
+- two-stage Miller buffer with a phase margin of 73 degrees or more into 10 kOhm and 10 pF, settling to 0.5 LSB within 1.27 us
+- 233 uA from the supply at code 255, 126 uA at code 0 (tt)
+- no clocked logic; every pin is static
+
+## Pins
+
+| Pin | Direction | Level | Load or drive |
+|---|---|---|---|
+| vdd | supply | 1.6 V to 1.98 V | 114 uA to 250 uA over codes and corners |
+| vss | supply | 0 V | |
+| vref | input | 0.5 V | a MOSFET gate, no DC current |
+| vsum | input | 0.7 V | a MOSFET gate, no DC current |
+| code0 to code7 | input | CMOS, vss to vdd, code0 is the LSB | a bit driver's first inverter |
+| trim_offset0 to trim_offset3 | input | CMOS, 8 is neutral | a bit driver's first inverter |
+| trim_gain0 to trim_gain3 | input | CMOS, 8 is neutral | a bit driver's first inverter |
+| out | output | 0.2 V to 1.2 V | 10 kOhm in parallel with 10 pF to vss |
+
+The code and trim pins must be static CMOS levels. vref and vsum are the chip's own references: their noise and supply rejection add to the figures below, which take them as ideal.
+
+## Block diagram
+
+    vref ──► bias_gen ── pbias, pcas ──┬──────────────┬──────────────┬──────────────┐
+             OTA, Rb, start-up          │              │              │              │
+                                 halfscale_source  trim_offset    trim_gain      buffer bias
+                                        │              │              │
+                      sum (0.7 V) ◄─────┴──────────────┘          dac_array
+                       │  ◄── 255 unit sinks of 78.4 nA steered by code[7:0]
+                       ├──── Rf ∥ Cf ────┐
+    vsum (0.7 V) ──► buffer (+) (−)      ├──► out ──► 10 kOhm ∥ 10 pF
+                     two-stage Miller OTA┘
+
+bias_gen forces vref across Rb and copies I_ref = vref/Rb (10 uA at Rb = 50 kOhm) through cascoded PMOS mirrors. The half-scale source and the offset trim DAC push I_ref into sum at offset code 8, the array pulls c units of 2 I_ref/255, and the buffer holds sum at vsum and turns the net current into the output through Rf.
+
+## Transfer function
+
+With code c, offset code o and gain code g:
+
+    Vout = vsum + (Rf/Rb) * vref * ( (2*c*(1 + 0.004*(g - 8)) + (o - 8)) / 255 - 1 )
+
+At Rf = Rb, vref = 0.5 V and vsum = 0.7 V, code 0 gives 0.2 V and code 255 gives 1.2 V, and one LSB is 1.0 V/255 = 3.92 mV. Each offset code above 8 raises every output by half an LSB, and each gain code above 8 raises the span by 0.4 % of its nominal (0.39 % measured, below).
+
+## Trim procedure
+
+The part is trimmed once in production at 27 C and 1.8 V, and the codes are held over supply and temperature.
+
+1. Set the gain code to 8 and the code to 0. Step the offset code from 0 to 15 and read the output at each. Keep the offset code whose output lies nearest 0.2 V.
+2. Set the offset code to 8 and the code to 255. Step the gain code from 0 to 15 and read the output at each. The span at gain code k is the code-255 output at k minus the code-0 output at offset code 8. Keep the gain code whose span lies nearest 1.0 V.
+3. A target more than half an end step beyond either end of a sweep is out of reach, and the end code is kept.
+
+Choosing the nearest measured point, rather than dividing the error by a nominal step, makes unequal trim steps cost nothing. The offset trim reaches from about -13.7 mV to +15.7 mV of error before trim and the gain trim from about -2.8 % to +3.2 %; the residual after trim is at most half a step, 0.98 mV and 0.20 %, at the trim point. The production tester (tester/run_tester.tcl) follows this procedure on the transistors, with a 1.5 us wait after each offset step and 10 us after each gain step, since a gain code moves the array's gate line.
+
+## Electrical characteristics
+
+Figures from the CI run of commit d19e374 (`signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone, 2026-12-25), on the buffer, trim_offset and trim_gain extracted from their layouts (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. The circuits have not changed since. Min and max are over the corners tt_27C_1v80 (typical), ss_m10C_1v60 and ff_70C_1v98, after trim, with nominal devices unless a row names samples.
+
+| Parameter | Min | Typ | Max | Limit | Unit |
+|---|---|---|---|---|---|
+| Resolution | | 8 | | | bit |
+| Monotonic after trim | yes | yes | yes | yes | |
+| Output at code 0 minus 0.2 V (offset after trim) | 0.041 | 0.041 | 0.098 | -3 to 3 | mV |
+| Gain error after trim | -0.099 | -0.022 | -0.011 | -0.5 to 0.5 | % of full scale |
+| Largest abs(DNL) | 0.0037 | 0.0040 | 0.0061 | 0.5 | LSB |
+| Largest abs(INL), end point | 0.0058 | 0.0075 | 0.043 | | LSB |
+| Offset before trim, both codes at 8 | 0.044 | 0.044 | 0.115 | -13.7 to 15.7 (trim reach) | mV |
+| Gain error before trim | -0.030 | -0.022 | -0.022 | -2.8 to 3.2 (trim reach) | % |
+| Settling, code 0 to 255, to 0.5 LSB | | | 1.20 (ss) | 2 | us |
+| Settling, code 255 to 0, to 0.5 LSB | | | 1.27 (ss) | 2 | us |
+| Buffer loop phase margin, code 0 | 73.6 | 81.6 | 89.6 | at least 60 | deg |
+| Buffer loop phase margin, code 255 | 83.0 | 91.1 | 99.4 | at least 60 | deg |
+| Bias loop phase margin | 68.8 | 70.0 | 71.0 | at least 60 | deg |
+| Supply current at code 255 (tt) | | 232.6 | | 360 | uA |
+| Start-up from a 10 us supply ramp at code 255, after the ramp | 4.6 | 7.2 | 10.4 | 20 | us |
+
+The INL row is read from the tester's transfers of the CI run of commit dd78e5b, which holds the same circuits. The settling rows are judged at ss_m10C_1v60 only.
+
+### Mismatch
+
+Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the CI run of commit dd78e5b (same circuits as d19e374), every part was monotonic with abs(INL) within 1.5 LSB and trimmed inside the offset and gain limits; at 1.55 V the same held for all 40. The largest abs(DNL) was 0.669 LSB (median of the 40 parts 0.264 LSB) and the largest abs(INL) 0.550 LSB (median 0.221 LSB). Offset after trim spread from -1.17 mV to 1.09 mV and gain error from -0.39 % to 0.20 %. Three of the 40 parts have a DNL beyond 0.5 LSB at a major carry, set by the unit sink's current sigma of 1.65 %; that project row is open (signoff/pending). Over 300 samples of the array alone, 272 kept every carry within 0.5 LSB (doc/notes/mismatch_records.md).
+
+### Integration figures
+
+From one run of `make datasheet` (benches/datasheet.toml) on the working tree of commit 7af2daa, 2026-12-25, on the same netlists as above (buffer and trim DACs extracted), without mismatch. The details are in doc/datasheet_benches.md.
+
+| Parameter | Code | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 | Unit |
+|---|---|---|---|---|---|
+| Output noise density at 10 Hz | 0 / 128 / 255 | 3498 / 3976 / 7620 | 3489 / 4146 / 7920 | 3539 / 3779 / 7260 | nV/sqrt(Hz) |
+| Output noise density at 1 kHz | 0 / 128 / 255 | 463 / 499 / 989 | 452 / 522 / 1024 | 480 / 472 / 945 | nV/sqrt(Hz) |
+| Output noise, 0.5 Hz to 150 Hz | 0 / 128 / 255 | 26.1 / 29.6 / 56.7 | 26.0 / 30.9 / 59.0 | 26.4 / 28.2 / 54.1 | uV rms |
+| Output noise, 0.5 Hz to 10 kHz | 0 / 128 / 255 | 43.6 / 47.4 / 93.1 | 42.6 / 49.4 / 96.1 | 45.1 / 45.1 / 89.3 | uV rms |
+| Supply rejection at 50 Hz | 0 / 128 / 255 | 63.2 / 72.8 / 58.8 | 62.1 / 66.5 / 55.1 | 62.8 / 94.5 / 62.7 | dB |
+| Supply rejection at 100 kHz | 0 / 128 / 255 | 46.9 / 32.6 / 26.6 | 41.6 / 30.6 / 25.5 | 44.8 / 34.1 / 27.1 | dB |
+| Supply current | 0 / 128 / 255 | 125.6 / 179.8 / 232.6 | 114.0 / 167.9 / 220.6 | 142.0 / 196.7 / 249.5 | uA |
+| Output resistance at DC (1 Hz) | 0 / 128 / 255 | 3.09 / 1.49 / 1.05 | 2.26 / 1.23 / 0.94 | 12.6 / 3.52 / 1.90 | Ohm |
+| Loop unity-gain frequency | 0 / 255 | 2.63 / 2.74 | 2.43 / 2.55 | 2.86 / 3.04 | MHz |
+
+The supply current rises with code because the output stage supplies the load, 20 uA at code 0 and 120 uA at code 255 into 10 kOhm; the array's units draw the same current from vdd in either switch state. The output noise is set by MOSFET current noise, not by the resistors: Rb contributes 28 nV/sqrt(Hz) to 29.5 nV/sqrt(Hz) at codes 0 and 255, about sqrt(4kTR) for 50 kOhm, and cancels at code 128. Below a few kilohertz the flicker noise of the bias generator's OTA and of the array reference's PMOS copies dominates, so code 255 is the noisiest code. Power-up takes the start-up time in the table above.
+
+## Behavioural model
+
+model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.035 mV at tt, 0.027 mV at ss and 0.150 mV at ff (limit 2 mV), in `signoff sim` runs of 2026-12-25 on the netlists of commit 7af2daa. The measured offset step was 1.963 mV at tt (e0 = 0.0039259 of vref) and the gain step 0.395 % (d0).
+
+## Layout
+
+| Cell | Area (um2) |
+|---|---|
+| buffer | 20160 |
+| trim_offset | 3974 |
+| trim_gain | 3246 |
+
+The areas come from the CI run of commit d19e374, in which each cell passed DRC, LVS against its schematic and extraction. The array, the bias generator and the half-scale source are not drawn yet.
+
+## Plots
+
+Each plot's caption names the run that made it. scripts/datasheet_plots.py draws them (`make datasheet`), and scripts/layout_png.py draws the layouts (`make layout-plots`).
+
+| Plot | Content |
+|---|---|
+| ![transfer](plots/transfer.png) | output against code after trim at the three corners |
+| ![dnl](plots/dnl_corners.png) ![inl](plots/inl_corners.png) | DNL and INL after trim at the three corners |
+| ![dnl samples](plots/dnl_samples.png) ![inl samples](plots/inl_samples.png) | DNL and INL of the 40 mismatch samples at ss_m10C_1v60 |
+| ![rise](plots/settling_rise.png) ![fall](plots/settling_fall.png) | both full-scale edges |
+| ![loop 0](plots/loop_code0.png) ![loop 255](plots/loop_code255.png) | loop gain and phase at codes 0 and 255 |
+| ![noise](plots/noise_density.png) | output noise density |
+| ![idd](plots/idd_code.png) | supply current against code |
+| ![buffer](layout_buffer.png) ![trim_offset](layout_trim_offset.png) ![trim_gain](layout_trim_gain.png) | the three drawn cells |
