@@ -39,6 +39,8 @@ Codes 0 to 19 hold no major carry. Around the carries at ff_70C_1v98 (codes 62 t
 
 A DC sweep was tried again. Every point of a sweep over the code, and every point of a sweep over a source that reaches nothing, starts dynamic gmin stepping (about 800 iterations a point), so even an unchanged circuit does not converge from its own solution; itl2 = 3000, reltol = 1e-4, abstol = 1e-10, gmin and rshunt did not change that. In bias_gen_op alone the start-up pull-down on pbias (XMS, off at 3 mV of gate drive) is enough to cause it: without it every point converges in 8 iterations. The whole macro without XMS still needs gmin stepping at every point, so the buffer's loop, as the earlier attempt found, causes it too.
 
+Edges of 200 ns instead of 20 ns were tried on the whole transfer on 2026-12-25 (`signoff sim` on the tree of commit aa7b6c1 with only the edge changed, one run at each corner, three at a time with two other simulations on the machine). The readings stayed within 0.0033, 0.0036 and 0.0066 LSB of the CI run of commit dd78e5b at tt, ss and ff, but a run took 216 s, 167 s and 217 s of CPU against 195 s, 193 s and 211 s in that CI run, so the longer edge saves too little to tell from the load, and the tester keeps 20 ns.
+
 ### Agreement with the earlier sweep
 
 Each tester read all 256 codes once at each corner, on the same netlists with the same trim codes (8 and 8). A third run with 6 us holds (the tester of bc87be9 otherwise) gives the settled transfer.
