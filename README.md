@@ -62,6 +62,8 @@ The block benches, which probe devices by name, run on the schematics through be
 
 Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit d19e374 (2026-12-25), with an empty HOME. The buffer, trim_offset and trim_gain were simulated from their extracted layouts (capacitance only) in every bench that holds them, the other blocks as schematics with junction areas and estimated wire loads. The run ended SIGNOFF OPEN for barrel_trim with model_agreement (the model was not built yet) and dnl_mismatch open, both listed in signoff/pending, and SIGNOFF PASS for signoff/buffer.toml, signoff/trim_offset.toml and signoff/trim_gain.toml. The whole `make test` took 46 min of wall time on 8 cores and 316 min of CPU.
 
+doc/datasheet.md gives the same rows as minimum, typical and maximum over the corners, with the integrator's figures (noise, supply rejection, supply current against code, output resistance) and the plots.
+
 | Row | Limit | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|---|
 | function_typical, monotonic after trim (1 = yes) | 1 | 1 | | |
