@@ -60,8 +60,8 @@ records: netlists spice/dac_array.spice
 	python3 scripts/records.py $(RECORDS)/trim_reach/spec/trim_reach $(RECORDS)/array_dnl/spec/array_dnl > $(RECORDS)/summary.md
 	@cat $(RECORDS)/summary.md
 
-# crossings of the specification's ranges outside CI: every block bench at ten
-# crossings, the tester, settling and loop at the two worst
+# crossings of the specification's ranges outside CI: every block bench and the
+# start-up at ten crossings, the tester, settling and loop at the two worst
 crossings: netlists spice/dac_array.spice
 	bash scripts/crossings.sh
 

@@ -164,11 +164,10 @@ that fails, the fix, and the test or run that covers it.
      - high
      - A project row holds the tester's DNL over the 40 mismatch samples.
        A sink of two series halves of W = 1 um, L = 20 um (0.86 % sigma)
-       put all 300 samples within 0.5 LSB, and its start-up stayed within
-       20 us at every crossing (19.4 us at worst), but with the drawn cells
-       extracted it stalls KLU in the tester at ff at any pivot tolerance,
-       and without KLU CI would take near 80 minutes. After three attempts
-       the finding stays open in signoff/pending.
+       put all 300 samples within 0.5 LSB, and its start-up stays within
+       20 us at every crossing (19.4 us at worst). With the drawn cells
+       extracted it stalled KLU in the tester at ff until the tester gave
+       every node 1 fS to ground (rshunt); it landed at the fourth attempt.
      - Row dnl_mismatch (40 samples at ss_m10C_1v60); the records of 300
        samples of array_dnl with both sinks (doc/notes/mismatch_records.md).
    * - 15

@@ -90,7 +90,7 @@ set load 10e3
 # by bias_gen and loaded as in the macro; an extra load current at out gives
 # the closed loop's output resistance.
 write_file [file join $run_dir buffer_block.sp] "barrel-trim buffer block in closed loop
-.option klu pivrel=0.1
+.option klu pivrel=0.1 rshunt=1e15
 [include_lines $leaf_includes]
 
 vsupply vdd 0 {vdd}
@@ -185,7 +185,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 
 write_file [file join $run_dir array_block.sp] "barrel-trim array block into a held sum
-.option klu pivrel=0.1
+.option klu pivrel=0.1 rshunt=1e15
 [include_lines $leaf_includes]
 .include [file join $root spice dac_array.spice]
 

@@ -1,11 +1,12 @@
 #!/bin/bash
-# Runs the block benches at every crossing and the macro benches at the two
-# worst, each run in its own folder, JOBS at a time, then writes the table.
+# Runs the block benches and the macro's start-up at every crossing and the
+# macro benches at the two worst, each run in its own folder, JOBS at a time, then writes the table.
 set -u
 config=benches/design.toml
 out=${OUT:-build/crossings}
 jobs=${JOBS:-8}
-blocks="bias_gen_op bias_loop halfscale_op trim_offset_dc trim_gain_dc dac_unit_dc array_bias_op bit_driver_tran buffer_op buffer_ac"
+# start-up is the macro's, run everywhere, since the array's gate line sets it
+blocks="bias_gen_op bias_loop halfscale_op trim_offset_dc trim_gain_dc dac_unit_dc array_bias_op bit_driver_tran buffer_op buffer_ac startup"
 crossings="ss_m10C_1v55 ff_70C_1v60 ss_70C_1v60 ff_m10C_1v98 ss_m10C_1v60_rclow ff_70C_1v98_rchigh sf_m10C_1v60 sf_70C_1v60 fs_m10C_1v60 fs_70C_1v60"
 macro="tester settling loop"
 worst=${WORST:-"ss_m10C_1v55 ff_70C_1v60"}

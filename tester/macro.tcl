@@ -96,10 +96,12 @@ proc macro::write_deck {deck title includes schedules transfer_pwl} {
     # KLU halves the run time of this deck, and the tester runs no .noise. At its
     # default pivot tolerance KLU stalled the Newton iterations at ff, 27 C after
     # the full-scale step on some device orders; a pivot tolerance of 0.1 does
-    # not. A truncation tolerance of 10 lets the step grow back sooner after each
+    # not. With the extracted cells and the two-halves unit sink it still stalled
+    # until every node got 1 fS to ground (rshunt); 1 pS moved out by 30 uV.
+    # A truncation tolerance of 10 lets the step grow back sooner after each
     # edge and cuts a quarter of the iterations; at 20 the settling tail after a
     # major carry already moves by 0.008 LSB, and at 50 by 0.1 LSB at ff.
-    puts $channel ".option klu trtol=10 pivrel=0.1"
+    puts $channel ".option klu trtol=10 pivrel=0.1 rshunt=1e15"
     foreach path $includes {
         puts $channel ".include $path"
     }

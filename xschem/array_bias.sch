@@ -37,17 +37,24 @@ N 300 -80 500 -80 {lab=aref}
 N 500 -80 500 -10 {lab=aref}
 C {devices/lab_wire.sym} 200 -80 0 0 {name=l2 lab=aref}
 C {sky130_fd_pr/nfet_01v8.sym} 480 20 0 0 {name=MN[2..102..2] L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=MN[1..101..2] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=MN[1..101..2] L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 230 0 0 {name=MNB[1..51] L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 20 0 0 {name=l3 lab=ncas}
 N 500 20 630 20 {lab=vss}
 N 630 20 630 280 {lab=vss}
 N 500 50 500 130 {lab=ns[1..51]}
 C {devices/lab_wire.sym} 500 90 0 0 {name=l4 lab=ns[1..51]}
-N 500 160 500 190 {lab=vss}
-N 500 190 500 280 {lab=vss}
+N 500 190 500 200 {lab=nb[1..51]}
+C {devices/lab_wire.sym} 500 195 0 0 {name=l9 lab=nb[1..51]}
+N 500 260 500 280 {lab=vss}
+N 500 160 540 160 {lab=vss}
+N 500 230 540 230 {lab=vss}
+N 540 160 540 280 {lab=vss}
+N 440 160 440 230 {lab=ng}
+N 440 230 460 230 {lab=ng}
 T {copies of unit cascode} 645 10 0 0 0.2 0.2 {}
-T {copies of unit sink,
-51 pairs} 645 150 0 0 0.2 0.2 {}
+T {copies of the unit sink,
+both halves, 51 pairs} 645 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 300 -20 0 0 {name=R1 L=26.16 model=res_high_po_2p85 spiceprefix=X mult=1}
 N 300 -80 300 -50 {lab=aref}
 N 300 10 300 160 {lab=ng}

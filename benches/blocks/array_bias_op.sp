@@ -31,9 +31,9 @@ let iaref_ua = (ipmos + itrim) * 1e6
 let iu_na = -i(vsm) * 1e9
 
 * vds minus vdsat of the reference and unit sinks and cascodes
-let h1 = v(xdut.ns1) - @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
+let h1 = v(xdut.ns1) - v(xdut.nb1) - @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
 let h2 = v(aref) - v(xdut.ns1) - @m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-let h3 = v(xunit.src) - @m.xunit.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let h3 = v(xunit.src) - v(xunit.mid) - @m.xunit.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let h4 = v(xunit.tail) - v(xunit.src) - @m.xunit.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let headroom_mv = 1000 * min(min(h1, h2), min(h3, h4))
 let ng = v(ng)

@@ -3,7 +3,7 @@ vsupply vdd 0 {vdd}
 vpgate pgate 0 0
 vpdrain pdrain 0 {vdd - 0.9}
 xpunit pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-* the unit sink as dac_unit holds it,
+* the unit sink as dac_unit holds it (two series halves of W = 1, L = 20),
 * its cascode gate at the level array_bias makes and its switch on into 0.7 V
 vngate ngate 0 0
 vncas ncas 0 0.9

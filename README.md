@@ -22,7 +22,7 @@ The output depends only on the ratio of two res_high_po resistors built from the
 | halfscale_source | xschem leaf | cascoded PMOS copy of 248/255 of I_ref into sum |
 | trim_offset | xschem leaf, drawn | 4-bit DAC pushing (15 - o) half-units into sum |
 | trim_gain | xschem leaf, drawn | 4-bit DAC in the array reference branch, 0.39 % a step |
-| dac_unit | xschem leaf | long-L nfet sink (W = 0.5 um, L = 20 um), cascode and differential switch pair |
+| dac_unit | xschem leaf | long-L nfet sink in two series halves (W = 1 um, L = 20 um each), cascode and differential switch pair |
 | array_bias | xschem leaf | 51-unit reference branch, replica ncas, decoupled gate lines |
 | bit_driver | xschem leaf | make-before-break complementary switch driver |
 | buffer | xschem leaf, drawn | two-stage Miller OTA with Rf, Cf, Cc and Rz, clamp on sum |

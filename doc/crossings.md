@@ -1,6 +1,6 @@
 # Crossings
 
-The three sign-off corners leave out crossings that the specification's ranges allow: 1.55 V at ss, -10 C, the low supply at ff, 70 C, ss hot and ff cold, passives against transistors, and the skewed processes. `make crossings` (scripts/crossings.sh, benches/design.toml) ran every block bench once at ten crossings, on the schematics, and the whole macro's tester, settling and loop benches at the two crossings that the block results show to be worst. The run was made on 2026-12-25 on the tree of the commit that brought this file (the design of commit a34ed10 with the single unit sink of commit 20f68f9). Its two tester runs used the tester without KLU, which otherwise matches the committed tester; every other run is as committed.
+The three sign-off corners leave out crossings that the specification's ranges allow: 1.55 V at ss, -10 C, the low supply at ff, 70 C, ss hot and ff cold, passives against transistors, and the skewed processes. `make crossings` (scripts/crossings.sh, benches/design.toml) runs every block bench and the macro's start-up once at ten crossings, on the schematics, and the whole macro's tester, settling and loop benches at the two crossings that the block results show to be worst. The run recorded here was made on 2026-12-25 on the tree of commit 1284594 with the two-halves unit sink of commit d032451 in dac_unit and array_bias, which are the leaf netlists of the commit that brought this version of the file. Its two tester runs predate the tester's shunt of 1 fS a node (doc/notes/tester.md), which moves a reading by about 0.03 uV.
 
 | Crossing | Process | Supply (V) | Temperature (C) | res and cap |
 |---|---|---|---|---|
@@ -21,15 +21,17 @@ Every block works at every crossing, and no row is missed. The smallest margins 
 |---|---|---|
 | bias_gen smallest VDS - VDSAT | ss_m10C_1v60_rclow | 65 mV |
 | buffer smallest VDS - VDSAT | fs_70C_1v60 | 73 mV |
+| array smallest VDS - VDSAT (array_bias_op) | ff_m10C_1v98 | 97 mV |
 | buffer DC loop gain (buffer_ac) | fs_70C_1v60 | 50.9 dB |
 | buffer phase margin, code 0 | ff_70C_1v60 | 69.5 deg |
 | bias loop phase margin | ss_m10C_1v60_rclow | 67.5 deg |
 | half-scale error at offset code 8 | sf_70C_1v60 | -0.46 half units (0.9 mV before trim) |
 | switch tail low point (bit_driver_tran) | ss_m10C_1v55 | 0.576 V |
+| start-up after the supply ramp (limit 20 us) | ss_70C_1v60 | 19.4 us |
 
 The first run of the crossings found the buffer's bias cascodes M12 and M13 1.2 mV out of saturation at fs, -10 C, 1.6 V. The cause was the buffer benches' bias stand-in, which set pcas 0.58 V below what bias_gen makes; with the stand-in mended, the margin there is 98 mV (the design review, finding 16).
 
-ss_m10C_1v55 has the least headroom in bias_gen and in the switch tails, and ff_70C_1v60 the least loop gain and phase margin with the most clamp leakage, so the whole macro ran there. Both pass every row: monotonic with a smallest step of 0.994 and 0.995 LSB, abs(DNL) at most 0.0051 and 0.0042 LSB, offset after trim 0.15 mV and 0.38 mV, gain error after trim -0.11 % and -0.07 %, both trims in reach with every step right, settling 1.10 us / 1.19 us and 0.76 us / 0.77 us (rise / fall), and loop phase margin 91.6 and 74.7 degrees at code 0.
+ss_m10C_1v55 has the least headroom in bias_gen and in the switch tails, and ff_70C_1v60 the least loop gain and phase margin with the most clamp leakage, so the whole macro ran there. Both pass every row: monotonic with a smallest step of 0.994 and 0.995 LSB, abs(DNL) at most 0.0053 and 0.0042 LSB, offset after trim 0.15 mV and 0.38 mV, gain error after trim -0.11 % and -0.07 %, both trims in reach with every step right, settling 1.06 us / 1.19 us and 0.73 us / 0.77 us (rise / fall), and loop phase margin 91.6 and 74.7 degrees at code 0. The start-up, which the gate line of the two-halves sink sets, is slowest slow and hot, 0.6 us inside its limit.
 
 ## Table
 
@@ -47,9 +49,9 @@ The table below is build/crossings/table.md as scripts/crossings.py wrote it for
 | bias_gen_op.startup_us | 11.325 | 11.025 | 11.725 | 10.035 | 11.268 | 10.125 | 11.125 | 11.525 | 11.175 | 11.575 |
 | bias_gen_op.idd_ua | 13.722 | 17.428 | 13.201 | 18.517 | 18.257 | 13.475 | 15.477 | 14.949 | 15.584 | 14.975 |
 | bias_gen_op.startup_off_na | 2.7735e-06 | 0.0014789 | 0.00063621 | 1.0699e-05 | 2.7942e-06 | 0.0017777 | 1.9534e-05 | 0.0027515 | 1.1504e-06 | 0.00031129 |
-| bias_loop.ugf_hz | 6.2199e+05 | 5.6642e+05 | 4.5879e+05 | 8.1021e+05 | 7.8832e+05 | 4.6522e+05 | 7.0774e+05 | 5.2103e+05 | 6.6383e+05 | 4.9059e+05 |
-| bias_loop.ugf_phase | -111.33 | -109.17 | -107.95 | -112.32 | -112.51 | -107.81 | -112.21 | -108.8 | -111.64 | -108.41 |
-| bias_loop.pm_deg | 68.671 | 70.83 | 72.052 | 67.675 | 67.493 | 72.194 | 67.786 | 71.199 | 68.363 | 71.593 |
+| bias_loop.ugf_hz | 6.2197e+05 | 5.6641e+05 | 4.5878e+05 | 8.1019e+05 | 7.883e+05 | 4.6521e+05 | 7.0772e+05 | 5.2102e+05 | 6.6382e+05 | 4.9059e+05 |
+| bias_loop.ugf_phase | -111.33 | -109.17 | -107.95 | -112.33 | -112.51 | -107.81 | -112.21 | -108.8 | -111.64 | -108.41 |
+| bias_loop.pm_deg | 68.672 | 70.829 | 72.052 | 67.675 | 67.493 | 72.193 | 67.786 | 71.198 | 68.363 | 71.592 |
 | halfscale_op.iref_ua | 8.9755 | 11.42 | 8.6274 | 11.88 | 11.972 | 8.5612 | 10.175 | 9.7801 | 10.175 | 9.7801 |
 | halfscale_op.ihalf_ua | 8.7324 | 11.097 | 8.3822 | 11.558 | 11.631 | 8.3283 | 9.8893 | 9.4951 | 9.9099 | 9.5116 |
 | halfscale_op.isum_o8_ua | 8.9749 | 11.409 | 8.6182 | 11.886 | 11.956 | 8.5662 | 10.165 | 9.7626 | 10.186 | 9.7796 |
@@ -61,30 +63,30 @@ The table below is build/crossings/table.md as scripts/crossings.py wrote it for
 | trim_offset_dc.isum_o15_na | -0.0028108 | -0.010296 | -0.0056313 | -0.0028416 | -0.0028107 | -0.010391 | -0.0029076 | -0.017935 | -0.0028038 | -0.0042259 |
 | trim_offset_dc.step_min_hu | 0.98408 | 0.99806 | 0.99664 | 1.0041 | 0.98643 | 1.0124 | 0.98673 | 0.99661 | 0.98888 | 0.99822 |
 | trim_offset_dc.step_max_hu | 0.98417 | 0.99815 | 0.99674 | 1.0043 | 0.98652 | 1.0125 | 0.98696 | 0.99679 | 0.9891 | 0.99839 |
-| trim_gain_dc.iaref_g0_ua | 3.8717 | 3.874 | 3.8735 | 3.8748 | 3.8721 | 3.8752 | 3.8719 | 3.8735 | 3.8731 | 3.8739 |
-| trim_gain_dc.iaref_g8_ua | 3.9952 | 3.9997 | 3.9988 | 4.0022 | 3.9959 | 4.0034 | 3.9959 | 3.999 | 3.9974 | 3.9995 |
-| trim_gain_dc.iaref_g15_ua | 4.1032 | 4.1098 | 4.1084 | 4.1137 | 4.1043 | 4.1155 | 4.1045 | 4.1088 | 4.1061 | 4.1094 |
-| trim_gain_dc.step_min_pct | 0.38612 | 0.39292 | 0.39064 | 0.39779 | 0.38731 | 0.40002 | 0.38752 | 0.39199 | 0.38834 | 0.39237 |
-| trim_gain_dc.step_max_pct | 0.3864 | 0.39312 | 0.39264 | 0.39807 | 0.38761 | 0.40028 | 0.38821 | 0.39233 | 0.38857 | 0.39256 |
-| dac_unit_dc.iu_na | 78.371 | 78.423 | 78.41 | 78.439 | 78.38 | 78.449 | 78.38 | 78.415 | 78.4 | 78.419 |
-| dac_unit_dc.iu_drop_pct | 0.02489 | 0.027109 | 0.025972 | 0.028912 | 0.026393 | 0.027141 | 0.02674 | 0.025659 | 0.027669 | 0.027072 |
-| dac_unit_dc.rout_mohm | 28832 | 16357 | 18498 | 13551 | 18558 | 16237 | 14721 | 17470 | 22438 | 18328 |
-| array_bias_op.iaref_ua | 3.9952 | 3.9997 | 3.9987 | 4.0022 | 3.9959 | 4.0034 | 3.9959 | 3.999 | 3.9974 | 3.9995 |
-| array_bias_op.ng | 0.74818 | 0.66494 | 0.72178 | 0.69709 | 0.74819 | 0.66502 | 0.68316 | 0.6535 | 0.7617 | 0.73248 |
+| trim_gain_dc.iaref_g0_ua | 3.8716 | 3.8738 | 3.8734 | 3.8747 | 3.872 | 3.8751 | 3.8717 | 3.8733 | 3.8731 | 3.8739 |
+| trim_gain_dc.iaref_g8_ua | 3.9951 | 3.9996 | 3.9987 | 4.0021 | 3.9959 | 4.0033 | 3.9957 | 3.9988 | 3.9974 | 3.9994 |
+| trim_gain_dc.iaref_g15_ua | 4.1032 | 4.1096 | 4.1083 | 4.1136 | 4.1043 | 4.1154 | 4.1043 | 4.1086 | 4.1061 | 4.1093 |
+| trim_gain_dc.step_min_pct | 0.38612 | 0.39289 | 0.39153 | 0.39778 | 0.38731 | 0.39999 | 0.38758 | 0.39199 | 0.38837 | 0.39236 |
+| trim_gain_dc.step_max_pct | 0.3864 | 0.39309 | 0.39176 | 0.39804 | 0.3876 | 0.40025 | 0.38819 | 0.3923 | 0.38855 | 0.39255 |
+| dac_unit_dc.iu_na | 78.372 | 78.421 | 78.41 | 78.438 | 78.38 | 78.447 | 78.377 | 78.411 | 78.402 | 78.419 |
+| dac_unit_dc.iu_drop_pct | 0.017835 | 0.02017 | 0.018964 | 0.021328 | 0.018915 | 0.020193 | 0.019566 | 0.019 | 0.019963 | 0.019777 |
+| dac_unit_dc.rout_mohm | 39719 | 21804 | 25000 | 18275 | 25648 | 21644 | 19979 | 23340 | 30820 | 24833 |
+| array_bias_op.iaref_ua | 3.9951 | 3.9996 | 3.9987 | 4.0021 | 3.9959 | 4.0033 | 3.9957 | 3.9988 | 3.9974 | 3.9994 |
+| array_bias_op.ng | 0.75261 | 0.67875 | 0.72717 | 0.70629 | 0.75263 | 0.67884 | 0.69651 | 0.6698 | 0.76199 | 0.73571 |
 | array_bias_op.ncas | 0.94259 | 0.86181 | 0.94401 | 0.86537 | 0.94261 | 0.86188 | 0.8614 | 0.85967 | 0.94454 | 0.94399 |
-| array_bias_op.iu_na | 78.334 | 78.431 | 78.408 | 78.478 | 78.35 | 78.502 | 78.355 | 78.416 | 78.376 | 78.421 |
-| array_bias_op.headroom_mv | 107.08 | 115.62 | 121.83 | 103.22 | 107.23 | 115.57 | 108.35 | 121.42 | 101.08 | 114.83 |
-| bit_driver_tran.t_rise | 3.0575e-09 | 2.3064e-09 | 2.6662e-09 | 1.9825e-09 | 2.8741e-09 | 2.0387e-09 | 3.0113e-09 | 2.7377e-09 | 2.2429e-09 | 2.1801e-09 |
-| bit_driver_tran.t_fall | 1.3519e-08 | 1.2833e-08 | 1.7185e-08 | 7.621e-09 | 1.2857e-08 | 1.015e-08 | 1.0372e-08 | 1.3762e-08 | 1.2078e-08 | 1.5818e-08 |
+| array_bias_op.iu_na | 78.334 | 78.427 | 78.407 | 78.475 | 78.349 | 78.499 | 78.35 | 78.411 | 78.378 | 78.421 |
+| array_bias_op.headroom_mv | 107.24 | 108.16 | 121.23 | 96.817 | 107.39 | 108.11 | 105.09 | 117.26 | 97.462 | 110.28 |
+| bit_driver_tran.t_rise | 3.0574e-09 | 2.3064e-09 | 2.6662e-09 | 1.9825e-09 | 2.8741e-09 | 2.0387e-09 | 3.0112e-09 | 2.7377e-09 | 2.2429e-09 | 2.1801e-09 |
+| bit_driver_tran.t_fall | 1.3519e-08 | 1.2833e-08 | 1.7185e-08 | 7.6209e-09 | 1.2857e-08 | 1.015e-08 | 1.0372e-08 | 1.3762e-08 | 1.2078e-08 | 1.5818e-08 |
 | bit_driver_tran.t_cross1 | 1.0923e-07 | 1.0766e-07 | 1.0871e-07 | 1.0659e-07 | 1.0893e-07 | 1.0687e-07 | 1.0757e-07 | 1.0752e-07 | 1.0862e-07 | 1.0865e-07 |
 | bit_driver_tran.t_cross2 | 6.0961e-07 | 6.0755e-07 | 6.0846e-07 | 6.0716e-07 | 6.0912e-07 | 6.072e-07 | 6.0914e-07 | 6.0854e-07 | 6.0759e-07 | 6.0712e-07 |
 | bit_driver_tran.v_cross1 | 1.244 | 1.3287 | 1.3572 | 1.5306 | 1.2899 | 1.5866 | 1.221 | 1.3003 | 1.3316 | 1.3853 |
 | bit_driver_tran.v_cross2 | 1.2327 | 1.367 | 1.3622 | 1.6603 | 1.2946 | 1.7048 | 1.264 | 1.3518 | 1.3457 | 1.3958 |
-| bit_driver_tran.tail_min | 0.57562 | 0.691 | 0.66737 | 0.69824 | 0.62014 | 0.6987 | 0.67191 | 0.69853 | 0.64122 | 0.67603 |
-| bit_driver_tran.t_rise_ns | 3.0575 | 2.3064 | 2.6662 | 1.9825 | 2.8741 | 2.0387 | 3.0113 | 2.7377 | 2.2429 | 2.1801 |
-| bit_driver_tran.t_fall_ns | 13.519 | 12.832 | 17.185 | 7.621 | 12.857 | 10.15 | 10.372 | 13.762 | 12.078 | 15.818 |
+| bit_driver_tran.tail_min | 0.57582 | 0.69103 | 0.66738 | 0.69825 | 0.62026 | 0.69871 | 0.67193 | 0.69855 | 0.64123 | 0.67602 |
+| bit_driver_tran.t_rise_ns | 3.0574 | 2.3064 | 2.6662 | 1.9825 | 2.8741 | 2.0387 | 3.0112 | 2.7377 | 2.2429 | 2.1801 |
+| bit_driver_tran.t_fall_ns | 13.519 | 12.833 | 17.185 | 7.6209 | 12.857 | 10.15 | 10.372 | 13.762 | 12.078 | 15.818 |
 | bit_driver_tran.cross_v | 1.2327 | 1.3287 | 1.3572 | 1.5306 | 1.2899 | 1.5866 | 1.221 | 1.3003 | 1.3316 | 1.3853 |
-| bit_driver_tran.tail_min_v | 0.57561 | 0.691 | 0.66737 | 0.69824 | 0.62014 | 0.6987 | 0.67191 | 0.69853 | 0.64122 | 0.67602 |
+| bit_driver_tran.tail_min_v | 0.57582 | 0.69103 | 0.66738 | 0.69825 | 0.62026 | 0.69871 | 0.67193 | 0.69855 | 0.64123 | 0.67602 |
 | buffer_op.out_code0_v | 0.20011 | 0.19993 | 0.19974 | 0.20009 | 0.20011 | 0.1998 | 0.20008 | 0.19961 | 0.2002 | 0.20055 |
 | buffer_op.out_code255_v | 1.1999 | 1.1993 | 1.1995 | 1.1999 | 1.1999 | 1.1992 | 1.1999 | 1.1994 | 1.1999 | 1.1994 |
 | buffer_op.vsum_error_mv | 0.19981 | 0.71645 | 0.28436 | 0.28269 | 0.21242 | 0.65804 | 0.20469 | 0.27413 | 0.31484 | 1.1755 |
@@ -109,42 +111,49 @@ The table below is build/crossings/table.md as scripts/crossings.py wrote it for
 | buffer_ac.ugf_code0_hz | 2.2475e+06 | 2.5952e+06 | 1.8042e+06 | 3.193e+06 | 3.3446e+06 | 1.7102e+06 | 2.6181e+06 | 2.1308e+06 | 2.6463e+06 | 2.0979e+06 |
 | buffer_ac.ugf_code255_hz | 2.5231e+06 | 2.8943e+06 | 2.027e+06 | 3.682e+06 | 3.748e+06 | 2.0086e+06 | 2.966e+06 | 2.3849e+06 | 2.9835e+06 | 2.3714e+06 |
 | buffer_ac.dc_gain_db | 73.096 | 57.635 | 68.524 | 70.846 | 75.121 | 56.911 | 73.599 | 70.552 | 68.635 | 50.879 |
+| startup.over | none | none | none | none | none | none | none | none | none | none |
+| startup.live | 1.199 | 1.1997 | 1.1998 | 1.1998 | 1.1998 | 1.1996 | 1.1997 | 1.2001 | 1.1988 | 1.1993 |
+| startup.under | 2.8267e-05 | 2.4421e-05 | 2.9436e-05 | 2.1565e-05 | 2.4239e-05 | 2.6566e-05 | 2.5735e-05 | 2.6933e-05 | 2.5482e-05 | 2.693e-05 |
+| startup.live_output_v | 1.199 | 1.1997 | 1.1998 | 1.1998 | 1.1998 | 1.1996 | 1.1997 | 1.2001 | 1.1988 | 1.1993 |
+| startup.live_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| startup.settle_from_start_us | 28.267 | 24.421 | 29.436 | 21.564 | 24.239 | 26.566 | 25.735 | 26.933 | 25.483 | 26.93 |
+| startup.settle_us | 18.267 | 14.421 | 19.436 | 11.565 | 14.239 | 16.566 | 15.735 | 16.933 | 15.482 | 16.93 |
 | tester.monotonic | 1 | 1 |  |  |  |  |  |  |  |  |
-| tester.step_min_lsb | 0.99381 | 0.99516 |  |  |  |  |  |  |  |  |
-| tester.dnl_abs_max_lsb | 0.0051193 | 0.0041518 |  |  |  |  |  |  |  |  |
-| tester.inl_abs_max_lsb | 0.0079695 | 0.038351 |  |  |  |  |  |  |  |  |
+| tester.step_min_lsb | 0.99371 | 0.99511 |  |  |  |  |  |  |  |  |
+| tester.dnl_abs_max_lsb | 0.0052509 | 0.004157 |  |  |  |  |  |  |  |  |
+| tester.inl_abs_max_lsb | 0.0078679 | 0.038698 |  |  |  |  |  |  |  |  |
 | tester.offset_mv | 0.1505 | 0.3791 |  |  |  |  |  |  |  |  |
-| tester.gain_error_pct | -0.11275 | -0.06881 |  |  |  |  |  |  |  |  |
+| tester.gain_error_pct | -0.11315 | -0.07341 |  |  |  |  |  |  |  |  |
 | tester.offset_before_mv | 0.1213 | 0.1039 |  |  |  |  |  |  |  |  |
-| tester.gain_error_before_pct | -0.02993 | -0.02299 |  |  |  |  |  |  |  |  |
+| tester.gain_error_before_pct | -0.03273 | -0.02699 |  |  |  |  |  |  |  |  |
 | tester.trim_offset_code | 8 | 8 |  |  |  |  |  |  |  |  |
 | tester.trim_gain_code | 8 | 8 |  |  |  |  |  |  |  |  |
 | tester.trim_in_reach | 1 | 1 |  |  |  |  |  |  |  |  |
 | tester.trim_steps_ok | 1 | 1 |  |  |  |  |  |  |  |  |
 | tester.offset_step_min | 0.99853 | 0.9998 |  |  |  |  |  |  |  |  |
 | tester.offset_step_max | 0.99975 | 1.0007 |  |  |  |  |  |  |  |  |
-| tester.gain_step_min | 0.985 | 0.98625 |  |  |  |  |  |  |  |  |
-| tester.gain_step_max | 0.98575 | 0.987 |  |  |  |  |  |  |  |  |
+| tester.gain_step_min | 0.98175 | 0.98575 |  |  |  |  |  |  |  |  |
+| tester.gain_step_max | 0.986 | 0.9875 |  |  |  |  |  |  |  |  |
 | tester.mismatch_pass | 1 | 1 |  |  |  |  |  |  |  |  |
 | tester.mismatch_pass_tight | 1 | 1 |  |  |  |  |  |  |  |  |
 | tester.trimmed_pass | 1 | 1 |  |  |  |  |  |  |  |  |
 | tester.vout_code0_v | 0.20015 | 0.20038 |  |  |  |  |  |  |  |  |
 | tester.vout_code255_v | 1.199 | 1.1997 |  |  |  |  |  |  |  |  |
-| tester.cpu_s | 321.99 | 293.15 |  |  |  |  |  |  |  |  |
+| tester.cpu_s | 240.46 | 230.8 |  |  |  |  |  |  |  |  |
 | settling.high_final | 1.199 | 1.1997 |  |  |  |  |  |  |  |  |
-| settling.rise_over | 2.1009e-06 | 1.7668e-06 |  |  |  |  |  |  |  |  |
-| settling.rise_under | 1.7988e-06 | 1.5328e-06 |  |  |  |  |  |  |  |  |
+| settling.rise_over | 2.066e-06 | 1.7384e-06 |  |  |  |  |  |  |  |  |
+| settling.rise_under | 1.8009e-06 | 1.533e-06 |  |  |  |  |  |  |  |  |
 | settling.low_final | 0.20015 | 0.20038 |  |  |  |  |  |  |  |  |
 | settling.fall_under | 7.203e-06 | 6.7826e-06 |  |  |  |  |  |  |  |  |
-| settling.fall_over | 6.6978e-06 | 6.4661e-06 |  |  |  |  |  |  |  |  |
-| settling.sum_min | 0.46031 | 0.46193 |  |  |  |  |  |  |  |  |
-| settling.ng_start | 0.73857 | 0.6782 |  |  |  |  |  |  |  |  |
-| settling.ng_max | 0.73866 | 0.67837 |  |  |  |  |  |  |  |  |
-| settling.ng_min | 0.73834 | 0.67785 |  |  |  |  |  |  |  |  |
-| settling.rise_us | 1.0959 | 0.76178 |  |  |  |  |  |  |  |  |
-| settling.fall_us | 1.188 | 0.7676 |  |  |  |  |  |  |  |  |
-| settling.sum_min_v | 0.46031 | 0.46193 |  |  |  |  |  |  |  |  |
-| settling.ng_excursion_mv | 0.2311 | 0.3521 |  |  |  |  |  |  |  |  |
+| settling.fall_over | 6.6978e-06 | 6.466e-06 |  |  |  |  |  |  |  |  |
+| settling.sum_min | 0.46036 | 0.46214 |  |  |  |  |  |  |  |  |
+| settling.ng_start | 0.74329 | 0.6923 |  |  |  |  |  |  |  |  |
+| settling.ng_max | 0.74333 | 0.69243 |  |  |  |  |  |  |  |  |
+| settling.ng_min | 0.74312 | 0.69198 |  |  |  |  |  |  |  |  |
+| settling.rise_us | 1.061 | 0.73339 |  |  |  |  |  |  |  |  |
+| settling.fall_us | 1.188 | 0.76758 |  |  |  |  |  |  |  |  |
+| settling.sum_min_v | 0.46036 | 0.46214 |  |  |  |  |  |  |  |  |
+| settling.ng_excursion_mv | 0.1735 | 0.3105 |  |  |  |  |  |  |  |  |
 | settling.out_high_v | 1.199 | 1.1997 |  |  |  |  |  |  |  |  |
 | settling.out_low_v | 0.20015 | 0.20038 |  |  |  |  |  |  |  |  |
 | loop.ugf_code0 | 2.6645e+06 | 3.0332e+06 |  |  |  |  |  |  |  |  |
@@ -153,9 +162,9 @@ The table below is build/crossings/table.md as scripts/crossings.py wrote it for
 | loop.pm_code0_deg | 91.563 | 74.673 |  |  |  |  |  |  |  |  |
 | loop.ugf_code0_hz | 2.6645e+06 | 3.0332e+06 |  |  |  |  |  |  |  |  |
 | loop.loop_gain_code0_db | 67.996 | 57.48 |  |  |  |  |  |  |  |  |
-| loop.ugf_code255 | 2.8491e+06 | 3.0842e+06 |  |  |  |  |  |  |  |  |
-| loop.phase_code255 | -77.995 | -96.386 |  |  |  |  |  |  |  |  |
-| loop.gain_code255 | 69.537 | 68.964 |  |  |  |  |  |  |  |  |
-| loop.pm_code255_deg | 102 | 83.614 |  |  |  |  |  |  |  |  |
-| loop.ugf_code255_hz | 2.8491e+06 | 3.0842e+06 |  |  |  |  |  |  |  |  |
-| loop.loop_gain_code255_db | 69.537 | 68.964 |  |  |  |  |  |  |  |  |
+| loop.ugf_code255 | 2.8377e+06 | 3.0646e+06 |  |  |  |  |  |  |  |  |
+| loop.phase_code255 | -78.13 | -96.632 |  |  |  |  |  |  |  |  |
+| loop.gain_code255 | 69.538 | 68.967 |  |  |  |  |  |  |  |  |
+| loop.pm_code255_deg | 101.87 | 83.368 |  |  |  |  |  |  |  |  |
+| loop.ugf_code255_hz | 2.8377e+06 | 3.0646e+06 |  |  |  |  |  |  |  |  |
+| loop.loop_gain_code255_db | 69.538 | 68.966 |  |  |  |  |  |  |  |  |

@@ -1,12 +1,14 @@
 # Unit array
 
-The array holds 255 current units that pull from the summing node. Each unit (dac_unit) is an nfet_01v8 sink of W = 0.5 um and L = 20 um, an nfet_01v8 cascode of W = 0.5 um and L = 1 um, and a differential nfet_01v8 switch pair. The switch with gate on connects the cascode drain to sum, and the switch with gate off connects it to vdd, so the unit current is the same in both states and no code-dependent current reaches vsum or vref. Bit k steers 2^k units, and every unit is its own instance.
+The array holds 255 current units that pull from the summing node. Each unit (dac_unit) is an nfet_01v8 sink of two series halves of W = 1 um and L = 20 um (the W/L of one W = 0.5 um, L = 20 um device with four times its gate), an nfet_01v8 cascode of W = 0.5 um and L = 1 um, and a differential nfet_01v8 switch pair. The switch with gate on connects the cascode drain to sum, and the switch with gate off connects it to vdd, so the unit current is the same in both states and no code-dependent current reaches vsum or vref. Bit k steers 2^k units, and every unit is its own instance.
 
-One unit carries I_u = 78.43 nA, so the sink runs in moderate inversion with a VDSAT of about 0.16 V. The sink area of 10 um^2 gave an estimate of 1.1 % of current sigma a unit, but 60 sinks of one mismatch sample at ss_m10C_1v60 spread by 1.65 %, since the kit's mismatch model weighs narrow devices more. The DNL at the major carry is the difference of 128 and 127 units, so its sigma is sqrt(255) times the unit's, 0.26 LSB, and over 300 samples 5.3 % of parts have a carry beyond 0.5 LSB (doc/notes/mismatch_records.md). signoff/pending lists it.
+One unit carries I_u = 78.43 nA, so the sink runs in moderate inversion with a VDSAT of about 0.16 V. A single sink of W = 0.5 um, L = 20 um (10 um^2) spread by 1.65 % of current sigma a unit at ss_m10C_1v60, more than the 1.1 % that its area suggests, since the kit's mismatch model weighs narrow devices more. The DNL at the major carry is the difference of 128 and 127 units, so its sigma is sqrt(255) times the unit's. The two halves (40 um^2) bring the unit to 0.86 % and the DNL at code 128 to 0.118 LSB of sigma, and 300 of 300 samples of array_dnl kept the carries into bits 6 and 7 within 0.5 LSB (doc/notes/mismatch_records.md). The kit bins nfet_01v8 only up to L = 20 um, so the longer device is two in series.
+
+The price is the gate line: ng carries about 100 pF of sink gate, which the array's reference current of 4 uA charges at start-up and which follows a gain trim step with a time constant near 1.6 us. Start-up takes 18.0 us at ss_m10C_1v60 and 19.4 us at the worst crossing, ss_70C_1v60, against the limit of 20 us (doc/crossings.md). The tester reads each gain point 10 us after its edge (doc/notes/tester.md).
 
 ## Array bias
 
-array_bias copies I_ref through four PMOS mirror units (pfet_01v8 W = 4 um, L = 4 um with pfet_01v8_lvt cascodes W = 4 um, L = 1 um) into node aref, which carries 4.0 uA at the neutral gain trim code. Fifty-one copies of the unit sink and cascode are diode-connected at aref, so every array unit carries I_aref / 51.
+array_bias copies I_ref through four PMOS mirror units (pfet_01v8 W = 4 um, L = 4 um with pfet_01v8_lvt cascodes W = 4 um, L = 1 um) into node aref, which carries 4.0 uA at the neutral gain trim code. Fifty-one copies of the unit sink (both halves) and cascode are diode-connected at aref, so every array unit carries I_aref / 51.
 
 The cascode gate ncas comes from a replica fed by a fifth PMOS unit. Thirteen diode-connected copies of the unit cascode (77 nA each, the unit's current density) sit on an nfet_01v8 of W = 0.5 um and L = 6 um whose gate is also at ncas. That device works in triode and sets the sink VDS near 0.27 V, while the cascode copies track VT and body effect of the cascodes they bias. The sink VDS then stays between 0.26 V and 0.29 V at the three corners, and the unit holds its current with sum down to 0.45 V.
 
@@ -26,8 +28,8 @@ scripts/dac_array.tcl types out spice/dac_array.spice. The unit count of each bi
 |---|---|---|---|---|
 | dac_array | sum | inout | 0.7 V (bench) | sinks c times I_u at code c |
 | dac_array | pbias, pcas | input | from bias_gen | five PMOS unit gates |
-| dac_array | aref | inout | 0.708 / 0.748 / 0.665 V | gain trim current enters here |
-| array_bias | ng | output | equal to aref | 3.2 pF to vss |
+| dac_array | aref | inout | 0.716 / 0.753 / 0.679 V | gain trim current enters here |
+| array_bias | ng | output | equal to aref | 3.2 pF to vss, about 100 pF of sink gate |
 | array_bias | ncas | output | 0.902 / 0.943 / 0.862 V | 1.8 pF to vss |
 | bit_driver | on, off | output | CMOS | drive up to 128 switch gates |
 
@@ -37,25 +39,26 @@ The replica's PMOS cascode needs pcas of at least about 0.2 V at ss, -10 C, 1.6 
 
 ## Results
 
-Figures from the block benches (signoff sim runs of 2026-12-25 on the netlists of commit 20f68f9, one bench at one corner a run) with a bias stand-in of ten PMOS units fed by an ideal 10 uA and pcas from an lvt diode. Sum is held at 0.7 V.
+Figures from the block benches (signoff sim runs of 2026-12-25 on benches/design.toml, on the netlists of the commit that brought this table, one bench at one corner a run) with a bias stand-in of ten PMOS units fed by an ideal 10 uA and pcas from an lvt diode. Sum is held at 0.7 V. The bit driver rows come from the runs on commit 20f68f9, since the bit driver did not change.
 
 | Figure | Bench | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|---|
-| iu_na | dac_unit_dc | 78.425 | 78.380 | 78.449 |
-| iu_drop_pct (sum 0.7 V to 0.45 V) | dac_unit_dc | 0.027 | 0.026 | 0.027 |
-| rout_mohm | dac_unit_dc | 15378 | 18558 | 16237 |
-| iaref_ua (g = 8) | array_bias_op | 4.0004 | 3.9959 | 4.0034 |
-| ng (V) | array_bias_op | 0.708 | 0.748 | 0.665 |
+| iu_na | dac_unit_dc | 78.424 | 78.380 | 78.447 |
+| iu_drop_pct (sum 0.7 V to 0.45 V) | dac_unit_dc | 0.019 | 0.019 | 0.020 |
+| rout_mohm | dac_unit_dc | 20870 | 25648 | 21644 |
+| iaref_ua (g = 8) | array_bias_op | 4.0004 | 3.9959 | 4.0033 |
+| ng (V) | array_bias_op | 0.716 | 0.753 | 0.679 |
 | ncas (V) | array_bias_op | 0.902 | 0.943 | 0.862 |
-| iu_na (copied unit) | array_bias_op | 78.442 | 78.350 | 78.502 |
-| headroom_mv | array_bias_op | 111 | 107 | 116 |
+| iu_na (copied unit) | array_bias_op | 78.440 | 78.349 | 78.499 |
+| headroom_mv | array_bias_op | 107 | 107 | 108 |
+| vgs_lsb_v (unit sink at I_u) | unit_devices | 0.716 | 0.753 | 0.679 |
 | t_rise_ns | bit_driver_tran | 2.18 | 2.87 | 2.04 |
 | t_fall_ns | bit_driver_tran | 11.0 | 12.9 | 10.2 |
 | cross_v | bit_driver_tran | 1.48 | 1.29 | 1.59 |
 
-headroom_mv is the smallest VDS - VDSAT of the reference and unit sinks and cascodes. The sink sets it in every case.
+headroom_mv is the smallest VDS - VDSAT of the reference and unit sinks and cascodes; for a sink of two halves it is the upper half's VDS less its VDSAT, since the upper half saturates first. The sink sets it in every case.
 
-A DC sweep of all 256 codes through the whole dac_array (bits driven through 1 kOhm, gain trim at code 8), on a scratch deck in an earlier session that is not committed and was not run again, gave the figures below without mismatch. One mismatch sample (seed 1, ss) gave a largest |DNL| of 0.17 LSB, at code 128.
+A DC sweep of all 256 codes through the whole dac_array (bits driven through 1 kOhm, gain trim at code 8), on a scratch deck in an earlier session that is not committed and was not run again, with the single W = 0.5 um sink of that time, gave the figures below without mismatch. One mismatch sample (seed 1, ss) gave a largest |DNL| of 0.17 LSB, at code 128.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
@@ -68,9 +71,13 @@ At ss the sweep's analysis took 12.3 s and the whole ngspice run 24.7 s of user 
 
 The figures below come from runs of the earlier versions that they describe. Those versions are no longer in the tree and were not run again.
 
-A sink of two series halves of W = 1 um, L = 20 um (the same W/L, four times the gate, commit d032451) brought the unit's sigma to 0.86 % and the DNL at code 128 to 0.118 LSB sigma, with all 300 samples within 0.5 LSB at the carries into bits 6 and 7 (2026-12-25, doc/notes/mismatch_records.md). It was taken out again on the same day. About 100 pF of gate on ng stretched start-up to 15 us at tt and 18 us at ss (limit 20 us), and a gain trim step then moved ng with a time constant near 1.6 us. And at ff, 27 C, 1.8 V the whole macro's transient needed 18,079 Newton iterations for the 2 us after the tester's full-scale step, against 1,887 with the single sink, so a tester run there had not finished after 10 minutes. That stall later proved to be KLU's at its default pivot tolerance: with a pivot tolerance of 0.1 the same deck took 1,831 iterations, and the single sink had stalled the same way on another device order. The two-halves sink is therefore still the fix for the DNL yield, with its start-up margin of 2 us to be checked at the crossings before it goes back in.
+The single sink of W = 0.5 um, L = 20 um (commits 20f68f9 to 6f725fe) had 1.65 % of current sigma a unit, so in the 300-sample record 28 of 300 parts had a carry beyond 0.5 LSB, and 3 of the 40 samples of the CI run of d19e374 missed the row dnl_mismatch (largest 0.669 LSB). Cause: 10 um^2 of gate on a narrow device. Fix: the two series halves above, which took four attempts to land.
 
-The two halves were tried a second time on 2026-12-25, after the pivot tolerance had been found, in runs on the tree of commit 1284594 with the dac_unit and array_bias drawings of commit d032451. Their start-up, run at every crossing with `signoff sim benches/design.toml startup` on the schematics, stayed inside the limit of 20 us everywhere, at 18.0 us at ss_m10C_1v60 and 19.4 us at ss_70C_1v60 at worst, and the tester on the schematics (make crossings) read ss_m10C_1v55 and ff_70C_1v60 with every row met (240 s and 231 s of CPU). With the buffer and both trim DACs extracted, though, the tester at ff_70C_1v98 stalled again at the trim point, in the 20 us after the full-scale step while ng follows the first gain code. A direct ngspice run of that deck up to 28.3 us took 35,966 transient iterations with KLU at a pivot tolerance of 0.1, about as many at a pivot tolerance of 1, with Gear integration and at the default truncation tolerance, and 1,904 iterations with ngspice's own sparse solver, which gave a smooth waveform where KLU's jittered by several millivolts at sum. Without KLU a tester run costs about 2.5 times the CPU time (doc/notes/tester.md), so CI would take near 80 minutes on 8 cores. The single sink therefore stays, and the DNL yield stays open in signoff/pending after these three attempts.
+The halves were first tried in commit d032451 and taken out over a stall of the whole macro's transient at ff, 27 C, 1.8 V after the tester's full-scale step (18,079 Newton iterations for 2 us, against 1,887 with the single sink). A pivot tolerance of 0.1 for KLU cured that deck (1,831 iterations), and the single sink had stalled the same way on another device order.
+
+The two halves were tried a second time on 2026-12-25, after the pivot tolerance had been found, in runs on the tree of commit 1284594 with the dac_unit and array_bias drawings of commit d032451. Their start-up, run at every crossing with `signoff sim benches/design.toml startup` on the schematics, stayed inside the limit of 20 us everywhere, at 18.0 us at ss_m10C_1v60 and 19.4 us at ss_70C_1v60 at worst, and the tester on the schematics (make crossings) read ss_m10C_1v55 and ff_70C_1v60 with every row met (240 s and 231 s of CPU). With the buffer and both trim DACs extracted, though, the tester at ff_70C_1v98 stalled again at the trim point, in the 20 us after the full-scale step while ng follows the first gain code. A direct ngspice run of that deck up to 28.3 us took 35,966 transient iterations with KLU at a pivot tolerance of 0.1, about as many at a pivot tolerance of 1, with Gear integration and at the default truncation tolerance, and 1,904 iterations with ngspice's own sparse solver, which gave a smooth waveform where KLU's jittered by several millivolts at sum. Without KLU a tester run costs about 2.5 times the CPU time (doc/notes/tester.md), so CI would take near 80 minutes on 8 cores. The single sink was therefore kept in commit 7af2daa.
+
+The fourth attempt, the same day, found the cure. Every node of the deck given 1 fS to ground (ngspice's rshunt) took KLU through the same 28.3 us in 1,904 iterations, as many as the sparse solver and with its smooth waveform, and moved the single-sink readings by 0.03 uV; 1 pS moved them by 30 uV. The extracted cells hold nets that reach nothing but capacitors and dummy devices, which probably leave KLU's reused pivot order without a DC path on some rows; this was not traced further. The tester and the model bench set rshunt = 1e15, and the halves are back in.
 
 The replica's cascode copies were first drawn as one device of 13 fingers (W = 6.5 um, nf = 13). After an alter at ss, -10 C, ngspice stopped with a fatal BSIM4 parameter check (negative Vsat in the model bin that the finger width selects), although a plain DC run had given no warning. The replica now uses 13 separate nf = 1 copies, which also match the unit cascode exactly.
 

@@ -21,9 +21,9 @@ The offset spread comes mostly from the half-scale source's ten PMOS units again
 | Record | Sink | Carries read | Samples within 0.5 LSB | Sigma of DNL at 128 (LSB) | Largest abs(DNL) (LSB) |
 |---|---|---|---|---|---|
 | 2026-12-25, commit 33f59f3's array | W = 0.5 um, L = 20 um | every carry into bits 4 to 7 | 284 of 300 (94.7 %) | 0.256 | 0.709 |
-| 2026-12-25, commit d032451's array | two series halves of W = 1 um, L = 20 um | bits 6 and 7 | 300 of 300 | 0.118 | 0.310 |
-| 2026-12-25, the landed array (make records on the tree of commit d19e374) | W = 0.5 um, L = 20 um | bits 6 and 7 | 272 of 300 (90.7 %) | 0.276 | 0.876 |
+| 2026-12-25, commit d032451's array, the landed one | two series halves of W = 1 um, L = 20 um | bits 6 and 7 | 300 of 300 | 0.118 | 0.310 |
+| 2026-12-25, the array of commit d19e374 (make records on its tree) | W = 0.5 um, L = 20 um | bits 6 and 7 | 272 of 300 (90.7 %) | 0.276 | 0.876 |
 
-The landed sink is the single W = 0.5 um, L = 20 um device, so about one part in ten to twenty has a carry beyond 0.5 LSB, while none is non-monotonic (the smallest step over 300 samples was 0.18 LSB in the last record). The two-halves sink met the target, but with the drawn cells extracted it stalls the macro's transient under KLU, and without KLU the tester costs more than CI can carry (doc/notes/dac_array.md), and signoff/pending lists the DNL yield.
+With the single W = 0.5 um, L = 20 um device about one part in ten to twenty had a carry beyond 0.5 LSB, while none was non-monotonic (the smallest step over 300 samples was 0.18 LSB in the last record). The landed sink is the two-halves one, whose array is the same netlist as commit d032451's, so the second row of the table is its record.
 
 The trim_reach record of the two-halves design (also 300 samples, same day) gave 4.32 mV and 1.005 % of sigma before trim, with 299 of 300 inside the reach.

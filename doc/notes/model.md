@@ -56,7 +56,7 @@ Runs of 2026-12-25 with `signoff sim` on a copy of the committed tree of that da
 | max_error_mv (code) | 0.035 (85) | 0.027 (85) | 0.150 (85) |
 | cpu_s | 102.0 | 103.9 | 109.7 |
 
-The limit is 2 mV. At ff both end points agree to about 1 uV and the transistors bow up to 0.15 mV from the straight line between them, which the model, linear in code, does not follow. The gain trim bits read about 1.2 % under nominal at tt, as the tester's smallest gain step (0.9865 of nominal) does. Holding each code 12 us at ff instead of 6 us moved the transistor readings by at most 18 uV. The CPU times were taken with other simulations on the machine; of each, about 70 s is the macro's transient.
+These runs had the single unit sink of that commit. With the two-halves sink and the shunt of 1 fS a node that the decks now set, a run at ss_m10C_1v60 on the netlists of the commit after 6f725fe gave max_error_mv = 0.0267 and rf_rb = 0.999998. The limit is 2 mV. At ff both end points agree to about 1 uV and the transistors bow up to 0.15 mV from the straight line between them, which the model, linear in code, does not follow. The gain trim bits read about 1.2 % under nominal at tt, as the tester's smallest gain step (0.9865 of nominal) does. Holding each code 12 us at ff instead of 6 us moved the transistor readings by at most 18 uV. The CPU times were taken with other simulations on the machine; of each, about 70 s is the macro's transient.
 
 The row rf_rb of the project's own holds the measured ratio within 1 % of 1 at every corner. Its planted fault, tests/faults/rf_15_segments.patch, leaves a metal1 strap across one of Rf's 16 segments in the buffer's layout, so the extracted Rf has 15 segments and rf_rb drops to about 0.94.
 

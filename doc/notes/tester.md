@@ -63,4 +63,4 @@ A gain code changes the current of the array's reference branch, and the gate li
 
 At ff, 27 C, 1.8 V, KLU at its default pivot tolerance stalled the Newton iterations after the tester's full-scale step on some device orders of the netlists: 8,824 transient iterations to 25 us against 1,704 with ngspice's own sparse solver, on a settled waveform, so a run did not finish in 10 minutes. The same stall hit the extracted trim_offset (12,853 iterations to 25.5 us) and a unit sink of two halves. With `.option pivrel=0.1` KLU took 1,704, 1,738 and 1,831 iterations on those decks, and the tester sets it. Without KLU a run cost about 2.5 times the CPU time (282 s to 320 s with several runs on the machine), with readings equal to those with KLU to the last figure of the agreement table above.
 
-The unit sink of two series halves stalls KLU even at a pivot tolerance of 0.1 once the buffer and both trim DACs are extracted: 35,966 transient iterations up to 28.3 us of the trim point at ff_70C_1v98, with the node sum jittering by several millivolts, against 1,904 iterations and a smooth waveform with ngspice's own sparse solver. A pivot tolerance of 1, Gear integration and the default truncation tolerance did not help (direct ngspice runs of that deck, 2026-12-25, doc/notes/dac_array.md).
+The unit sink of two series halves stalls KLU even at a pivot tolerance of 0.1 once the buffer and both trim DACs are extracted: 35,966 transient iterations up to 28.3 us of the trim point at ff_70C_1v98, with the node sum jittering by several millivolts, against 1,904 iterations and a smooth waveform with ngspice's own sparse solver. A pivot tolerance of 1, Gear integration and the default truncation tolerance did not help. A shunt of 1 fS from every node to ground (rshunt = 1e15) did: 1,904 iterations with KLU, and the single-sink deck's readings moved by 0.03 uV (1 pS moved them by 30 uV). The tester and the model bench set it (direct ngspice runs of that deck, 2026-12-25, doc/notes/dac_array.md).
