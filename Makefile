@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := buffer trim_offset trim_gain
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all setup netlists layout layout-plots model transfer records crossings datasheet test tcltest signoff clean
+.PHONY: all setup netlists layout layout-plots model transfer records model-sigmas model-records crossings datasheet test tcltest signoff clean
 
 all: setup netlists spice/dac_array.spice transfer
 
@@ -59,6 +59,22 @@ records: netlists spice/dac_array.spice
 	signoff sim benches/design.toml array_dnl --corner ss_m10C_1v60 --samples 300 --out $(RECORDS)/array_dnl
 	python3 scripts/records.py $(RECORDS)/trim_reach/spec/trim_reach $(RECORDS)/array_dnl/spec/array_dnl > $(RECORDS)/summary.md
 	@cat $(RECORDS)/summary.md
+
+# mismatch record on the model outside CI: the block sigmas over 300 samples
+# (model-sigmas, copied into scripts/model_records.py), then 10,000 parts drawn
+# from them, trimmed at the trim point and read at
+# ss_m10C_1v60 and at 1.55 V, on the model bench's nominal figures of each
+MODEL_RECORDS := build/model_records
+model-sigmas: netlists spice/dac_array.spice
+	signoff sim benches/design.toml macro_blocks --corner ss_m10C_1v60 --samples 300 --out $(MODEL_RECORDS)/blocks
+	python3 scripts/model_records.py sigmas --blocks $(MODEL_RECORDS)/blocks
+
+model-records: netlists layout spice/dac_array.spice model
+	signoff sim $(CONFIG) model --corner ss_m10C_1v60 --at temp=27 --at vdd=1.8 -j 1 --out $(MODEL_RECORDS)/trim_point
+	signoff sim $(CONFIG) model --corner ss_m10C_1v60 -j 1 --out $(MODEL_RECORDS)/corner
+	signoff sim $(CONFIG) model --corner ss_m10C_1v60 --at vdd=1.55 -j 1 --out $(MODEL_RECORDS)/low_supply
+	python3 scripts/model_records.py --out $(MODEL_RECORDS) parts --trim $(MODEL_RECORDS)/trim_point \
+	  --corner $(MODEL_RECORDS)/corner --low $(MODEL_RECORDS)/low_supply
 
 # crossings of the specification's ranges outside CI: every block bench and the
 # start-up at ten crossings, the tester, settling and loop at the two worst

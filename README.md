@@ -60,7 +60,7 @@ The block benches, which probe devices by name, run on the schematics through be
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit d19e374 (2026-12-25), with an empty HOME. The buffer, trim_offset and trim_gain were simulated from their extracted layouts (capacitance only) in every bench that holds them, the other blocks as schematics with junction areas and estimated wire loads. The run ended SIGNOFF OPEN for barrel_trim with model_agreement (the model was not built yet) and dnl_mismatch open, both listed in signoff/pending, and SIGNOFF PASS for signoff/buffer.toml, signoff/trim_offset.toml and signoff/trim_gain.toml. The whole `make test` took 46 min of wall time on 8 cores and 316 min of CPU.
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 38c5477 (2026-12-25), with an empty HOME. The buffer, trim_offset and trim_gain were simulated from their extracted layouts (capacitance only) in every bench that holds them, the other blocks as schematics with junction areas and estimated wire loads. The run ended SIGNOFF PASS for barrel_trim, with every row met and both planted faults caught, and SIGNOFF PASS for signoff/buffer.toml, signoff/trim_offset.toml and signoff/trim_gain.toml. The whole `make test` took 56 min of wall time on 8 cores and 372 min of CPU.
 
 doc/datasheet.md gives the same rows as minimum, typical and maximum over the corners, with the integrator's figures (noise, supply rejection, supply current against code, output resistance) and the plots.
 
@@ -68,28 +68,28 @@ doc/datasheet.md gives the same rows as minimum, typical and maximum over the co
 |---|---|---|---|---|
 | function_typical, monotonic after trim (1 = yes) | 1 | 1 | | |
 | function, monotonic after trim | 1 | 1 | 1 | 1 |
-| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0040 | 0.0037 | 0.0061 |
+| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0041 | 0.0037 | 0.0063 |
 | offset after trim (mV) | -3 to 3 | 0.041 | 0.098 | 0.070 |
-| gain_error after trim (%) | -0.5 to 0.5 | -0.022 | -0.099 | -0.011 |
+| gain_error after trim (%) | -0.5 to 0.5 | -0.025 | -0.100 | -0.016 |
 | offset_before_trim (mV, stretch) | -13.7 to 15.7 | 0.044 | 0.115 | 0.088 |
-| gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.022 | -0.030 | -0.023 |
+| gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.026 | -0.034 | -0.028 |
 | mismatch_yield, 40 samples | 0.95 | | 1.0 (40 of 40) | |
-| settling_rise (us) | 2 | | 1.20 | |
+| settling_rise (us) | 2 | | 1.17 | |
 | settling_fall (us) | 2 | | 1.27 | |
 | phase_margin_code0 (deg) | 60 | 81.6 | 89.6 | 73.6 |
-| phase_margin_code255 (deg) | 60 | 91.1 | 99.4 | 83.0 |
-| supply_current at code 255 (uA) | 360 | 232.6 | | |
+| phase_margin_code255 (deg) | 60 | 90.9 | 99.2 | 82.7 |
+| supply_current at code 255 (uA) | 360 | 232.5 | | |
 | bias_stability (deg) | 60 | 70.0 | 68.8 | 71.0 |
-| startup (us) | 20 | 7.2 | 10.4 | 4.6 |
-| model_agreement (mV) | 2 | 0.035 | 0.027 | 0.150 |
-| inl_after_trim_tight, 40 samples (stretch) | 0.95 | | 0.975 | |
+| startup (us) | 20 | 15.2 | 18.0 | 12.8 |
+| model_agreement (mV) | 2 | 0.035 | 0.027 | 0.147 |
+| inl_after_trim_tight, 40 samples (stretch) | 0.95 | | 1.0 | |
 | mismatch_yield_1v55, 40 samples (stretch) | 0.95 | | 1.0 | |
 
-The model_agreement row is the exception: its figures come from `signoff sim` runs of the model bench on 2026-12-25 on the netlists of commit 7af2daa, one corner a run (doc/notes/model.md), since the model came after that CI run. The same runs put rf_rb, a row of the project's own, at 0.999996, 0.999998 and 0.99998 (within 1 % of 1), and the planted fault rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, moved it to 0.9375 at every corner, where the row fails (`signoff run --only faults`, same day).
+The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, dnl_mismatch at most 0.356 LSB over the 40 samples (range 0.035 to 0.356, limit 0.5), startup_live 1 at every corner, bias_ota_gain 68.2 dB, 65.9 dB and 68.2 dB (at least 55), and rf_rb 0.999996, 0.999998 and 0.99998 (within 1 % of 1). The planted fault msb_126_units was caught by function_typical, and rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, by rf_rb, which it moved to 0.9375 at every corner. In the drawn cells' configurations, the buffer's phase margin on its extracted layout was 69.0 degrees at its worst corner (ff) and its planted fault input_pair_centroid was caught by LVS, and every step of both trim DACs was within 10 % of nominal at three corners (areas in the layout table above).
 
-The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, startup_live 1 at every corner, bias_ota_gain 68.2 dB, 65.9 dB and 68.2 dB (at least 55), and dnl_mismatch, which is not met: 3 of the 40 samples exceed 0.5 LSB, the largest at 0.669 LSB (range 0.101 to 0.669), because the unit sink's current sigma is 1.65 % (doc/notes/mismatch_records.md). The planted fault msb_126_units was caught by function_typical. In the drawn cells' configurations, the buffer's phase margin on its extracted layout was 69.0 degrees at its worst corner (ff) and its planted fault input_pair_centroid was caught by LVS, and every step of both trim DACs was within 10 % of nominal at three corners (areas in the layout table above).
+Start-up is the row with the least margin: the gate line of the two-halves unit sink carries about 100 pF, and at the crossing ss_70C_1v60 it takes 19.4 us against the limit of 20 us (doc/crossings.md).
 
-In the same run a tester run took 193 s to 235 s of CPU (median 213 s over 83 runs, 219 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores. The budget of 60 s alone at ss_m10C_1v60 is not met, nor is the CI budget of 120 CPU-minutes and 20 minutes, and signoff/pending lists both with what was tried (doc/notes/tester.md).
+In the same run a tester run took 210 s to 273 s of CPU (median 247 s over 83 runs, 259 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 133 s to 149 s. The budget of 60 s alone at ss_m10C_1v60 is not met, nor is the CI budget of 120 CPU-minutes and 20 minutes, and signoff/pending lists both with what was tried (doc/notes/tester.md).
 
 ## Tools and use
 
@@ -101,6 +101,7 @@ The project needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Magic, netgen,
 | `make test` | the same set-up, then the tcltest cases of the tester's arithmetic and `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the three cells with Magic into build/layout/ (also run by `make test`) |
 | `make model` | compiles model/barrel_trim.va with OpenVAF into build/model/barrel_trim.osdi (also run by `make test`) |
+| `make model-sigmas`, `make model-records` | outside CI: the block sigmas over 300 mismatch samples (macro_blocks), then 10,000 parts on the model, trimmed and read at ss_m10C_1v60 and 1.55 V, in build/model_records/summary.md (doc/notes/model_records.md) |
 | `make datasheet` | outside CI: the datasheet's own benches (noise, supply rejection, supply current against code, output resistance, edges, loop gain) at the three corners through benches/datasheet.toml, then the plots in doc/plots/ (doc/datasheet_benches.md) |
 | `make crossings` | outside CI: every block bench at ten crossings of the specification's ranges and the tester, settling and loop at the two worst, with the table in build/crossings/table.md (doc/crossings.md) |
 | `make records` | outside CI: 300 fixed-seed mismatch samples at ss_m10C_1v60 of the offset, gain error and trim reach at the trim point (trim_reach) and of the array's DNL at the carries into bits 6 and 7 with sum held (array_dnl), summarised in build/records/summary.md (doc/notes/mismatch_records.md) |

@@ -4,7 +4,7 @@ barrel-trim is an 8-bit current-steering DAC hard macro on SKY130 for electrode 
 
 ## Features
 
-- 8-bit binary array of 255 cascoded NMOS unit sinks of 78.4 nA with make-before-break differential switches dumping into vdd, so no code-dependent current reaches vref or vsum
+- 8-bit binary array of 255 cascoded NMOS unit sinks of 78.4 nA (each two series halves of 20 um gate length, 0.86 % matching) with make-before-break differential switches dumping into vdd, so no code-dependent current reaches vref or vsum
 - span set by the ratio of two res_high_po resistors of 16 equal segments (Rf/Rb), by mirror ratios and by the 0.5 V reference, so it does not move with sheet resistance or process corner
 - offset trim of 1.96 mV a step and gain trim of 0.39 % a step, both neutral at code 8
 - two-stage Miller buffer with a phase margin of 73 degrees or more into 10 kOhm and 10 pF, settling to 0.5 LSB within 1.27 us
@@ -60,53 +60,53 @@ Choosing the nearest measured point, rather than dividing the error by a nominal
 
 ## Electrical characteristics
 
-Figures from the CI run of commit d19e374 (`signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone, 2026-12-25), on the buffer, trim_offset and trim_gain extracted from their layouts (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. The circuits have not changed since. Min and max are over the corners tt_27C_1v80 (typical), ss_m10C_1v60 and ff_70C_1v98, after trim, with nominal devices unless a row names samples.
+Figures from the CI run of commit 38c5477 (`signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone, 2026-12-25), on the buffer, trim_offset and trim_gain extracted from their layouts (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Min and max are over the corners tt_27C_1v80 (typical), ss_m10C_1v60 and ff_70C_1v98, after trim, with nominal devices unless a row names samples.
 
 | Parameter | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|
 | Resolution | | 8 | | | bit |
 | Monotonic after trim | yes | yes | yes | yes | |
 | Output at code 0 minus 0.2 V (offset after trim) | 0.041 | 0.041 | 0.098 | -3 to 3 | mV |
-| Gain error after trim | -0.099 | -0.022 | -0.011 | -0.5 to 0.5 | % of full scale |
-| Largest abs(DNL) | 0.0037 | 0.0040 | 0.0061 | 0.5 | LSB |
+| Gain error after trim | -0.100 | -0.025 | -0.016 | -0.5 to 0.5 | % of full scale |
+| Largest abs(DNL) | 0.0037 | 0.0041 | 0.0063 | 0.5 | LSB |
 | Largest abs(INL), end point | 0.0058 | 0.0075 | 0.043 | | LSB |
 | Offset before trim, both codes at 8 | 0.044 | 0.044 | 0.115 | -13.7 to 15.7 (trim reach) | mV |
-| Gain error before trim | -0.030 | -0.022 | -0.022 | -2.8 to 3.2 (trim reach) | % |
-| Settling, code 0 to 255, to 0.5 LSB | | | 1.20 (ss) | 2 | us |
+| Gain error before trim | -0.034 | -0.026 | -0.026 | -2.8 to 3.2 (trim reach) | % |
+| Settling, code 0 to 255, to 0.5 LSB | | | 1.17 (ss) | 2 | us |
 | Settling, code 255 to 0, to 0.5 LSB | | | 1.27 (ss) | 2 | us |
 | Buffer loop phase margin, code 0 | 73.6 | 81.6 | 89.6 | at least 60 | deg |
-| Buffer loop phase margin, code 255 | 83.0 | 91.1 | 99.4 | at least 60 | deg |
+| Buffer loop phase margin, code 255 | 82.7 | 90.9 | 99.2 | at least 60 | deg |
 | Bias loop phase margin | 68.8 | 70.0 | 71.0 | at least 60 | deg |
-| Supply current at code 255 (tt) | | 232.6 | | 360 | uA |
-| Start-up from a 10 us supply ramp at code 255, after the ramp | 4.6 | 7.2 | 10.4 | 20 | us |
+| Supply current at code 255 (tt) | | 232.5 | | 360 | uA |
+| Start-up from a 10 us supply ramp at code 255, after the ramp | 12.8 | 15.2 | 18.0 | 20 | us |
 
-The INL row is read from the tester's transfers of the CI run of commit dd78e5b, which holds the same circuits. The settling rows are judged at ss_m10C_1v60 only.
+The INL row is read from the tester's transfers of the same run. The settling rows are judged at ss_m10C_1v60 only. Start-up is set by the array's gate line, about 100 pF of unit-sink gate charged by the 4 uA reference branch; at the crossing ss, 70 C, 1.6 V it takes 19.4 us (doc/crossings.md).
 
 ### Mismatch
 
-Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the CI run of commit dd78e5b (same circuits as d19e374), every part was monotonic with abs(INL) within 1.5 LSB and trimmed inside the offset and gain limits; at 1.55 V the same held for all 40. The largest abs(DNL) was 0.669 LSB (median of the 40 parts 0.264 LSB) and the largest abs(INL) 0.550 LSB (median 0.221 LSB). Offset after trim spread from -1.17 mV to 1.09 mV and gain error from -0.39 % to 0.20 %. Three of the 40 parts have a DNL beyond 0.5 LSB at a major carry, set by the unit sink's current sigma of 1.65 %; that project row is open (signoff/pending). Over 300 samples of the array alone, 272 kept every carry within 0.5 LSB (doc/notes/mismatch_records.md).
+Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the same CI run, every part was monotonic with abs(INL) within 0.5 LSB and trimmed inside the offset and gain limits, and at 1.55 V the same held for all 40. The largest abs(DNL) was 0.356 LSB (median of the 40 parts 0.127 LSB) and the largest abs(INL) 0.208 LSB (median 0.103 LSB). Offset after trim spread from -1.33 mV to 1.37 mV and gain error from -0.32 % to 0.22 %. Over 300 samples of the array alone with the two-halves unit sink, every part kept its major carries within 0.5 LSB (doc/notes/mismatch_records.md), and over 10,000 parts drawn in the model (doc/notes/model_records.md) every part was monotonic, 99.98 % kept abs(DNL) within 0.5 LSB (largest 0.52 LSB), and 99.56 % lay inside both trim reaches and met every limit after trim at 1.6 V and 1.55 V.
 
 ### Integration figures
 
-From one run of `make datasheet` (benches/datasheet.toml) on the working tree of commit 7af2daa, 2026-12-25, on the same netlists as above (buffer and trim DACs extracted), without mismatch. The details are in doc/datasheet_benches.md.
+From one run of `make datasheet` (benches/datasheet.toml) on the working tree of commit 38c5477, 2026-12-25, on the same netlists as above (buffer and trim DACs extracted), without mismatch. The details are in doc/datasheet_benches.md.
 
 | Parameter | Code | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 | Unit |
 |---|---|---|---|---|---|
-| Output noise density at 10 Hz | 0 / 128 / 255 | 3498 / 3976 / 7620 | 3489 / 4146 / 7920 | 3539 / 3779 / 7260 | nV/sqrt(Hz) |
-| Output noise density at 1 kHz | 0 / 128 / 255 | 463 / 499 / 989 | 452 / 522 / 1024 | 480 / 472 / 945 | nV/sqrt(Hz) |
-| Output noise, 0.5 Hz to 150 Hz | 0 / 128 / 255 | 26.1 / 29.6 / 56.7 | 26.0 / 30.9 / 59.0 | 26.4 / 28.2 / 54.1 | uV rms |
-| Output noise, 0.5 Hz to 10 kHz | 0 / 128 / 255 | 43.6 / 47.4 / 93.1 | 42.6 / 49.4 / 96.1 | 45.1 / 45.1 / 89.3 | uV rms |
-| Supply rejection at 50 Hz | 0 / 128 / 255 | 63.2 / 72.8 / 58.8 | 62.1 / 66.5 / 55.1 | 62.8 / 94.5 / 62.7 | dB |
-| Supply rejection at 100 kHz | 0 / 128 / 255 | 46.9 / 32.6 / 26.6 | 41.6 / 30.6 / 25.5 | 44.8 / 34.1 / 27.1 | dB |
-| Supply current | 0 / 128 / 255 | 125.6 / 179.8 / 232.6 | 114.0 / 167.9 / 220.6 | 142.0 / 196.7 / 249.5 | uA |
+| Output noise density at 10 Hz | 0 / 128 / 255 | 3498 / 3642 / 7030 | 3489 / 3774 / 7259 | 3539 / 3487 / 6744 | nV/sqrt(Hz) |
+| Output noise density at 1 kHz | 0 / 128 / 255 | 463 / 429 / 871 | 452 / 447 / 896 | 480 / 409 / 840 | nV/sqrt(Hz) |
+| Output noise, 0.5 Hz to 150 Hz | 0 / 128 / 255 | 26.1 / 27.2 / 52.4 | 26.0 / 28.1 / 54.1 | 26.4 / 26.0 / 50.3 | uV rms |
+| Output noise, 0.5 Hz to 10 kHz | 0 / 128 / 255 | 43.6 / 41.9 / 83.6 | 42.6 / 43.4 / 85.8 | 45.1 / 40.0 / 80.7 | uV rms |
+| Supply rejection at 50 Hz | 0 / 128 / 255 | 63.2 / 72.7 / 58.8 | 62.1 / 66.9 / 55.4 | 62.8 / 95.3 / 62.6 | dB |
+| Supply rejection at 100 kHz | 0 / 128 / 255 | 46.9 / 36.2 / 29.7 | 41.6 / 33.8 / 28.6 | 44.8 / 37.6 / 30.0 | dB |
+| Supply current | 0 / 128 / 255 | 125.6 / 179.8 / 232.5 | 114.0 / 167.9 / 220.6 | 142.0 / 196.7 / 249.5 | uA |
 | Output resistance at DC (1 Hz) | 0 / 128 / 255 | 3.09 / 1.49 / 1.05 | 2.26 / 1.23 / 0.94 | 12.6 / 3.52 / 1.90 | Ohm |
-| Loop unity-gain frequency | 0 / 255 | 2.63 / 2.74 | 2.43 / 2.55 | 2.86 / 3.04 | MHz |
+| Loop unity-gain frequency | 0 / 255 | 2.63 / 2.73 | 2.43 / 2.54 | 2.86 / 3.02 | MHz |
 
 The supply current rises with code because the output stage supplies the load, 20 uA at code 0 and 120 uA at code 255 into 10 kOhm; the array's units draw the same current from vdd in either switch state. The output noise is set by MOSFET current noise, not by the resistors: Rb contributes 28 nV/sqrt(Hz) to 29.5 nV/sqrt(Hz) at codes 0 and 255, about sqrt(4kTR) for 50 kOhm, and cancels at code 128. Below a few kilohertz the flicker noise of the bias generator's OTA and of the array reference's PMOS copies dominates, so code 255 is the noisiest code. Power-up takes the start-up time in the table above.
 
 ## Behavioural model
 
-model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.035 mV at tt, 0.027 mV at ss and 0.150 mV at ff (limit 2 mV), in `signoff sim` runs of 2026-12-25 on the netlists of commit 7af2daa. The measured offset step was 1.963 mV at tt (e0 = 0.0039259 of vref) and the gain step 0.395 % (d0).
+model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.035 mV at tt, 0.027 mV at ss and 0.147 mV at ff (limit 2 mV) in the CI run of commit 38c5477. The measured offset step was 1.963 mV at tt (e0 = 0.0039259 of vref) and the gain step 0.395 % (d0).
 
 ## Layout
 
@@ -116,7 +116,7 @@ model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with t
 | trim_offset | 3974 |
 | trim_gain | 3246 |
 
-The areas come from the CI run of commit d19e374, in which each cell passed DRC, LVS against its schematic and extraction. The array, the bias generator and the half-scale source are not drawn yet.
+The areas come from the CI run of commit d19e374; in the CI run of commit 38c5477 each cell again passed DRC, LVS against its schematic and extraction. The array, the bias generator and the half-scale source are not drawn yet.
 
 ## Plots
 
