@@ -202,8 +202,8 @@ that fails, the fix, and the test or run that covers it.
      - doc/crossings.md; doc/notes/tester.md; the tester's cpu_s in CI.
    * - 18
      - The output noise of an electrode-bias source was never looked at. The
-       datasheet's noise bench puts 26 uV rms to 57 uV rms from 0.5 Hz to
-       150 Hz at the output, 3.5 uV/sqrt(Hz) to 7.9 uV/sqrt(Hz) at 10 Hz,
+       datasheet's noise bench puts 26 uV rms to 54 uV rms from 0.5 Hz to
+       150 Hz at the output, 3.5 uV/sqrt(Hz) to 7.3 uV/sqrt(Hz) at 10 Hz,
        mostly flicker noise of the bias OTA's NMOS sinks and of the array
        reference's PMOS copies; the poly resistors give under 30 nV/sqrt(Hz).
      - medium
