@@ -4,7 +4,9 @@ barrel-trim is an 8-bit current-steering DAC hard macro on SKY130 for electrode 
 
 ## Features
 
-- 8-bit binary array of 255 cascoded NMOS unit sinks of 78.4 nA (each two series halves of 20 um gate length, 0.86 % matching) with make-before-break differential switches dumping into vdd, so no code-dependent current reaches vref or vsum
+The figures in this list come from the CI run of commit 38c5477 and the records named below.
+
+- 8-bit binary array of 255 cascoded NMOS unit sinks of 78.4 nA (each two series halves of 20 um gate length, 0.86 % current sigma in the 300-sample record of doc/notes/mismatch_records.md) with make-before-break differential switches dumping into vdd, so no code-dependent current reaches vref or vsum
 - span set by the ratio of two res_high_po resistors of 16 equal segments (Rf/Rb), by mirror ratios and by the 0.5 V reference, so it does not move with sheet resistance or process corner
 - offset trim of 1.96 mV a step and gain trim of 0.39 % a step, both neutral at code 8
 - two-stage Miller buffer with a phase margin of 73 degrees or more into 10 kOhm and 10 pF, settling to 0.5 LSB within 1.27 us
@@ -106,7 +108,7 @@ The supply current rises with code because the output stage supplies the load, 2
 
 ## Behavioural model
 
-model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.035 mV at tt, 0.027 mV at ss and 0.147 mV at ff (limit 2 mV) in the CI run of commit 38c5477. The measured offset step was 1.963 mV at tt (e0 = 0.0039259 of vref) and the gain step 0.395 % (d0).
+model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.035 mV at tt, 0.027 mV at ss and 0.147 mV at ff (limit 2 mV) in the CI run of commit 38c5477. In the same CI run the model bench measured an offset step of 1.963 mV at tt (e0 = 0.0039259 of vref) and a gain step of 0.395 % (d0).
 
 ## Layout
 
