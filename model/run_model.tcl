@@ -6,24 +6,13 @@ source [file join $root tester trim.tcl]
 source [file join $root tester session.tcl]
 source [file join $root tester macro.tcl]
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        error "model: $name is not set"
-    }
-    return $::env($name)
-}
-
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
-set run_dir [environment SIGNOFF_DIR]
-set header [environment SIGNOFF_HEADER]
-set netlist [environment SIGNOFF_NETLIST]
-set corner_vdd [trim::number [environment SIGNOFF_VDD] SIGNOFF_VDD]
-set corner_temp [trim::number [environment SIGNOFF_TEMP] SIGNOFF_TEMP]
-set vref [trim::number [environment SIGNOFF_VREF] SIGNOFF_VREF]
-set vsum [trim::number [environment SIGNOFF_VSUM] SIGNOFF_VSUM]
+set run_dir [macro::environment SIGNOFF_DIR]
+set header [macro::environment SIGNOFF_HEADER]
+set netlist [macro::environment SIGNOFF_NETLIST]
+set corner_vdd [trim::number [macro::environment SIGNOFF_VDD] SIGNOFF_VDD]
+set corner_temp [trim::number [macro::environment SIGNOFF_TEMP] SIGNOFF_TEMP]
+set vref [trim::number [macro::environment SIGNOFF_VREF] SIGNOFF_VREF]
+set vsum [trim::number [macro::environment SIGNOFF_VSUM] SIGNOFF_VSUM]
 set trim_vdd 1.8
 set trim_temp 27
 set osdi [file join $root build model barrel_trim.osdi]
@@ -334,31 +323,31 @@ close $channel
 # figures
 
 for {set bit 0} {$bit < 8} {incr bit} {
-    figure w$bit $w($bit)
+    macro::figure w$bit $w($bit)
 }
 for {set bit 0} {$bit < 4} {incr bit} {
-    figure d$bit $d($bit)
+    macro::figure d$bit $d($bit)
 }
-figure h $h
+macro::figure h $h
 for {set bit 0} {$bit < 4} {incr bit} {
-    figure e$bit $e($bit)
+    macro::figure e$bit $e($bit)
 }
-figure array_full_scale $full_scale
-figure rb_kohm [expr {$rb / 1e3}]
-figure rf_kohm [expr {$rf / 1e3}]
-figure rf_rb $rf_rb
-figure vos_mv [expr {$vos * 1e3}]
-figure a0 $a0
-figure rout_ohm $rout
-figure ugf_mhz [expr {$ugf / 1e6}]
-figure pm_deg $pm
-figure fn_mhz [expr {$fn / 1e6}]
-figure zeta $zeta
-figure trim_offset_code [dict get $codes offset]
-figure trim_gain_code [dict get $codes gain]
-figure vout_code0_v [lindex $transistors 0]
-figure vout_code255_v [lindex $transistors end]
-figure max_error_mv $worst
-figure max_error_code $worst_code
-figure cpu_macro_s $macro_cpu
-figure cpu_s $cpu
+macro::figure array_full_scale $full_scale
+macro::figure rb_kohm [expr {$rb / 1e3}]
+macro::figure rf_kohm [expr {$rf / 1e3}]
+macro::figure rf_rb $rf_rb
+macro::figure vos_mv [expr {$vos * 1e3}]
+macro::figure a0 $a0
+macro::figure rout_ohm $rout
+macro::figure ugf_mhz [expr {$ugf / 1e6}]
+macro::figure pm_deg $pm
+macro::figure fn_mhz [expr {$fn / 1e6}]
+macro::figure zeta $zeta
+macro::figure trim_offset_code [dict get $codes offset]
+macro::figure trim_gain_code [dict get $codes gain]
+macro::figure vout_code0_v [lindex $transistors 0]
+macro::figure vout_code255_v [lindex $transistors end]
+macro::figure max_error_mv $worst
+macro::figure max_error_code $worst_code
+macro::figure cpu_macro_s $macro_cpu
+macro::figure cpu_s $cpu

@@ -14,6 +14,19 @@ namespace eval macro {
     variable max_step 300e-9
 }
 
+# settings that signoff hands to a bench
+proc macro::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        error "macro: $name is not set"
+    }
+    return $::env($name)
+}
+
+# one figure a line, as signoff reads them
+proc macro::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
 # long schedules go on continuation lines, eight time and level pairs a line
 proc macro::pwl {points} {
     set lines {}

@@ -7,22 +7,11 @@ source [file join $root tester trim.tcl]
 source [file join $root tester session.tcl]
 source [file join $root tester macro.tcl]
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        error "tester: $name is not set"
-    }
-    return $::env($name)
-}
-
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
-set run_dir [environment SIGNOFF_DIR]
-set header [environment SIGNOFF_HEADER]
-set netlist [environment SIGNOFF_NETLIST]
-set corner_vdd [trim::number [environment SIGNOFF_VDD] SIGNOFF_VDD]
-set corner_temp [trim::number [environment SIGNOFF_TEMP] SIGNOFF_TEMP]
+set run_dir [macro::environment SIGNOFF_DIR]
+set header [macro::environment SIGNOFF_HEADER]
+set netlist [macro::environment SIGNOFF_NETLIST]
+set corner_vdd [trim::number [macro::environment SIGNOFF_VDD] SIGNOFF_VDD]
+set corner_temp [trim::number [macro::environment SIGNOFF_TEMP] SIGNOFF_TEMP]
 set trim_vdd 1.8
 set trim_temp 27
 
@@ -94,25 +83,25 @@ set gain [trim::gain_error_pct [lindex $transfer 0] [lindex $transfer end]]
 
 # figures
 
-figure monotonic $monotonic
-figure step_min_lsb $step_min
-figure dnl_abs_max_lsb $dnl
-figure inl_abs_max_lsb $inl
-figure offset_mv $offset
-figure gain_error_pct $gain
-figure offset_before_mv $offset_before
-figure gain_error_before_pct $gain_before
-figure trim_offset_code [dict get $codes offset]
-figure trim_gain_code [dict get $codes gain]
-figure trim_in_reach [dict get $codes in_reach]
-figure trim_steps_ok $trim_steps_ok
-figure offset_step_min [trim::min $offset_ratios]
-figure offset_step_max [trim::max $offset_ratios]
-figure gain_step_min [trim::min $gain_ratios]
-figure gain_step_max [trim::max $gain_ratios]
-figure mismatch_pass [trim::pass $monotonic $inl 1.5]
-figure mismatch_pass_tight [trim::pass $monotonic $inl 0.5]
-figure trimmed_pass [trim::trimmed_pass $monotonic $inl $offset $gain [dict get $codes in_reach]]
-figure vout_code0_v [lindex $transfer 0]
-figure vout_code255_v [lindex $transfer end]
-figure cpu_s $cpu
+macro::figure monotonic $monotonic
+macro::figure step_min_lsb $step_min
+macro::figure dnl_abs_max_lsb $dnl
+macro::figure inl_abs_max_lsb $inl
+macro::figure offset_mv $offset
+macro::figure gain_error_pct $gain
+macro::figure offset_before_mv $offset_before
+macro::figure gain_error_before_pct $gain_before
+macro::figure trim_offset_code [dict get $codes offset]
+macro::figure trim_gain_code [dict get $codes gain]
+macro::figure trim_in_reach [dict get $codes in_reach]
+macro::figure trim_steps_ok $trim_steps_ok
+macro::figure offset_step_min [trim::min $offset_ratios]
+macro::figure offset_step_max [trim::max $offset_ratios]
+macro::figure gain_step_min [trim::min $gain_ratios]
+macro::figure gain_step_max [trim::max $gain_ratios]
+macro::figure mismatch_pass [trim::pass $monotonic $inl 1.5]
+macro::figure mismatch_pass_tight [trim::pass $monotonic $inl 0.5]
+macro::figure trimmed_pass [trim::trimmed_pass $monotonic $inl $offset $gain [dict get $codes in_reach]]
+macro::figure vout_code0_v [lindex $transfer 0]
+macro::figure vout_code255_v [lindex $transfer end]
+macro::figure cpu_s $cpu
