@@ -84,11 +84,11 @@ stub [expr {12 * $p8}] -1.32 t0
 # its stripes sit under the bank's finger centres to keep the stubs of the two rows apart
 set xn [expr {-6 * $p8}]
 set yn -7.285
-set nrow [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 8 nf 12 guard 1 viagt 100]
+set nrow [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 8 nf 8 guard 1 viagt 100]
 place $nrow $xn $yn
-set stripes {aref aref vss nin vss nin vss nin vss nin vss pg pg}
-for {set i 0} {$i <= 12} {incr i} {
-    set x [expr {$xn + ($i - 6) * $p8}]
+set stripes {aref aref vss nin vss nin vss pg pg}
+for {set i 0} {$i <= 8} {incr i} {
+    set x [expr {$xn + ($i - 4) * $p8}]
     set net [lindex $stripes $i]
     if {$net eq "nin"} {
         via $x $yn
@@ -98,10 +98,10 @@ for {set i 0} {$i <= 12} {incr i} {
         stub $x $yn $net
     }
 }
-bar [expr {$xn - 5.5 * $p8}] $p8 8 2 11 [expr {$yn + 0.775}]
+bar [expr {$xn - 3.5 * $p8}] $p8 8 2 7 [expr {$yn + 0.775}]
 stub [expr {$xn - 0.5 * $p8}] [expr {$yn + 0.775}] nin
-stub [expr {$xn - 5.5 * $p8}] [expr {$yn + 0.775}] aref
-stub [expr {$xn + 5.5 * $p8 + 1.5}] [expr {$yn + 0.775}] pg
+stub [expr {$xn - 3.5 * $p8}] [expr {$yn + 0.775}] aref
+stub [expr {$xn + 3.5 * $p8 + 1.5}] [expr {$yn + 0.775}] pg
 
 # mirror unit and lvt cascode
 set ym -9.3

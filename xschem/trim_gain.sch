@@ -19,7 +19,7 @@ N -400 50 -340 50 {lab=b2}
 N -400 80 -340 80 {lab=b3}
 N -400 -300 2100 -300 {lab=vdd}
 N -400 300 2100 300 {lab=vss}
-T {mirror unit into eight nmos diodes, one copy into eight step diodes} -20 -380 0 0 0.3 0.3 {}
+T {mirror unit into four nmos diodes, one copy into eight step diodes} -20 -380 0 0 0.3 0.3 {}
 T {code drivers} 1340 -380 0 0 0.3 0.3 {}
 T {binary step sources and steering switches} -20 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -220 0 0 {name=MP1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -34,7 +34,7 @@ N 20 -100 150 -100 {lab=vdd}
 N 150 -100 150 -220 {lab=vdd}
 T {mirror unit, 1 ua} 165 -230 0 0 0.2 0.2 {}
 T {lvt cascode unit} 165 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN[8:1] L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN[4:1] L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=MN10 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=MN9 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -70 20 130 {lab=nin}
@@ -61,11 +61,12 @@ N 950 220 950 300 {lab=vss}
 N 420 190 420 160 {lab=aref}
 N 420 160 480 160 {lab=aref}
 C {devices/lab_pin.sym} 480 160 0 1 {name=l2 lab=aref}
-T {eight diode units,
-125 na each} 165 205 0 0 0.2 0.2 {}
+T {four diode units,
+250 na each, so a step
+is 0.39 % of 8 ua} 165 205 0 0 0.2 0.2 {}
 T {fixed pull of
-8 steps, 125 na} 565 205 0 0 0.2 0.2 {}
-T {one unit, 125 na
+8 steps, 250 na} 565 205 0 0 0.2 0.2 {}
+T {one unit, 250 na
 into the step diodes} 965 205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -220 0 0 {name=MP[9:2] L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 820 -300 820 -250 {lab=vdd}
@@ -78,7 +79,7 @@ N 740 -220 740 -150 {lab=pg}
 N 740 -150 820 -150 {lab=pg}
 C {devices/lab_wire.sym} 820 40 3 0 {name=l3 lab=pg}
 T {eight step diodes,
-15.6 na each} 965 -235 0 0 0.2 0.2 {}
+31.3 na each} 965 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -80 0 0 {name=MIP[3:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 80 0 0 {name=MIN[3:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1420 -300 1420 -110 {lab=vdd}

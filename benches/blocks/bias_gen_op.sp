@@ -4,12 +4,12 @@ vref vref_src 0 dc {vref} ac 1
 rref vref_src vref 1k
 x1 vdd 0 vref pbias pcas bias_gen
 
-* other blocks on pbias and pcas: 36 unit pairs (half-scale 10, array 4, trims 2, buffer 20)
+* other blocks on pbias and pcas: 41 unit pairs (half-scale 10, array 9, trims 2, buffer 20)
 vddl vddl 0 dc {vdd} pwl(0 0 10u {vdd})
 vdrain drain 0 0.7
-xload_main xl pbias vddl vddl sky130_fd_pr__pfet_01v8 L=4 W=144 nf=36 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xload_main xl pbias vddl vddl sky130_fd_pr__pfet_01v8 L=4 W=164 nf=41 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xload_cas drain pcas xl vddl sky130_fd_pr__pfet_01v8_lvt L=1 W=144 nf=36 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xload_cas drain pcas xl vddl sky130_fd_pr__pfet_01v8_lvt L=1 W=164 nf=41 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 .control

@@ -20,11 +20,11 @@ rb1 b1_src b1 1k
 rb2 b2_src b2 1k
 rb3 b3_src b3 1k
 
-* array (4) and buffer bias (20) as 24 unit pairs
+* array (9) and buffer bias (20) as 29 unit pairs
 vdrain drain 0 0.7
-xload_main xl pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=96 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xload_main xl pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=116 nf=29 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xload_cas drain pcas xl vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=96 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xload_cas drain pcas xl vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=116 nf=29 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 .control

@@ -15,11 +15,11 @@ rb1 b1_src b1 1k
 rb2 b2_src b2 1k
 rb3 b3_src b3 1k
 
-* half-scale (10), array (4), gain trim (1) and buffer bias (20) as 35 unit pairs
+* half-scale (10), array (9), gain trim (1) and buffer bias (20) as 40 unit pairs
 vdrain drain 0 0.7
-xload_main xl pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=140 nf=35 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xload_main xl pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=160 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xload_cas drain pcas xl vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=140 nf=35 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xload_cas drain pcas xl vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=160 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 .control

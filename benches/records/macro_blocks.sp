@@ -95,7 +95,7 @@ foreach rank 0 1 2 3
   let gain_bits[$rank] = abs(@m.xdut.xgain.xms{$rank}.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xgain.xmd{$rank}.msky130_fd_pr__pfet_01v8_lvt[id])
 end
 let copy = 0
-foreach name 1 2 3 4
+foreach name 1 2 3 4 5 6 7 8
   let copy = copy + abs(@m.xdut.xarray.xbias.xmc{$name}.msky130_fd_pr__pfet_01v8_lvt[id])
 end
 let aref = copy + gain_bits[3] - abs(@m.xdut.xgain.xmn10.msky130_fd_pr__nfet_01v8[id])
