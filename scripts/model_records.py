@@ -12,21 +12,21 @@ import numpy as np
 FIGURE = re.compile(r'^([a-z][a-z0-9_]*) = (\S+)$')
 
 # Relative sigmas over 300 mismatch samples of benches/records/macro_blocks.sp
-# at ss_m10C_1v60 with the two-halves unit sink (make model-sigmas), as the
-# sigmas mode prints them. The array scale leaves out
-# the average of its own units. Array, source and offset bits are taken against
-# the bias current, gain bits against the array reference current and the bias
-# error against vref; vos is in volts.
+# at ss_m10C_1v60 with the two-halves unit sink and the eight-unit array
+# reference copy (make model-sigmas), as the sigmas mode prints them. The array
+# scale leaves out the average of its own units. Array, source and offset bits
+# are taken against the bias current, gain bits against the array reference
+# current and the bias error against vref; vos is in volts.
 SIGMA = {
-    'unit': 0.007825,
-    'array': 0.010122,
+    'unit': 0.007846,
+    'array': 0.008487,
     'source': 0.007889,
-    'array_source': 0.385,
+    'array_source': 0.500,
     'offset': [0.03568, 0.030065, 0.027808, 0.025067],
-    'gain': [0.046144, 0.04235, 0.036929, 0.037018],
-    'rf_rb': 0.000889,
+    'gain': [0.044493, 0.036723, 0.035869, 0.035025],
+    'rf_rb': 0.000895,
     'bias': 0.003825,
-    'vos': 0.001426,
+    'vos': 0.001301,
 }
 
 NEUTRAL = 8
