@@ -150,12 +150,19 @@ that fails, the fix, and the test or run that covers it.
      - The tester takes both codes from the sweeps it measures on each part
        (the code whose output lies nearest the target), so unequal steps
        cost nothing, and a target more than half an end step beyond the
-       sweep counts as out of reach. The spread itself is not narrowed yet:
-       a 4/4 copy of an 8/8 diode carries 1.20 times its current, so the
-       pbias mirror units of six cells must grow together.
+       sweep counts as out of reach. With four mirror units in the array
+       reference copy, 299 of 300 transistor samples and 99.56 % of 10,000
+       model parts lay inside both reaches, short of 99.7 %. The copy now
+       has eight units of the same geometry (8 uA into 102 sink copies, so
+       no ratio moved), and trim_gain's diode four units instead of eight,
+       so that its step stays 0.39 %. The gain sigma before trim fell from
+       1.09 % to 0.94 % on the model, 99.87 % of model parts lie inside
+       both reaches, and the gate line starts up in 10.5 us instead of
+       19.4 us at ss_70C_1v60.
      - tcltest cases choose-* and nearest-unequal-* (unequal steps in both
-       orders); the record of 300 samples of trim_reach
-       (doc/notes/mismatch_records.md).
+       orders); the records of 300 samples of trim_reach and of 10,000
+       model parts (doc/notes/mismatch_records.md,
+       doc/notes/model_records.md).
    * - 14
      - DNL was judged only on parts without mismatch. Over 300 samples of
        the array with sum held, the carries stayed within 0.5 LSB in 94.7 %

@@ -14,7 +14,7 @@ With I_ref = vref/Rb = 10 uA pushed into sum at code 0 and Rf = Rb, code 0 sits 
 |---|---|
 | LSB | 3.922 mV |
 | Offset trim step (I_u/2 into Rf) | 1.961 mV |
-| Gain trim step (16 nA in the 4 uA array reference) | 0.4 % of span |
+| Gain trim step (32 nA in the 8 uA array reference) | 0.4 % of span |
 | Rb, Rf (16 segments of res_high_po_2p85, L = 26.16 um) | 49.97 kOhm at tt |
 
 The trim codes are o = 8 - round(offset/1.961 mV) and g = 8 - round(gain error/0.4 %), clamped to 0 and 15.

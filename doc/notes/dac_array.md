@@ -4,13 +4,13 @@ The array holds 255 current units that pull from the summing node. Each unit (da
 
 One unit carries I_u = 78.43 nA, so the sink runs in moderate inversion with a VDSAT of about 0.16 V. A single sink of W = 0.5 um, L = 20 um (10 um^2) spread by 1.65 % of current sigma a unit at ss_m10C_1v60, more than the 1.1 % that its area suggests, since the kit's mismatch model weighs narrow devices more. The DNL at the major carry is the difference of 128 and 127 units, so its sigma is sqrt(255) times the unit's. The two halves (40 um^2) bring the unit to 0.86 % and the DNL at code 128 to 0.118 LSB of sigma, and 300 of 300 samples of array_dnl kept the carries into bits 6 and 7 within 0.5 LSB (doc/notes/mismatch_records.md). The kit bins nfet_01v8 only up to L = 20 um, so the longer device is two in series.
 
-The price is the gate line: ng carries about 100 pF of sink gate, which the array's reference current of 4 uA charges at start-up and which follows a gain trim step with a time constant near 1.6 us. Start-up takes 18.0 us at ss_m10C_1v60 and 19.4 us at the worst crossing, ss_70C_1v60, against the limit of 20 us (doc/crossings.md). The tester reads each gain point 10 us after its edge (doc/notes/tester.md).
+The price is the gate line: ng carries about 120 pF of sink gate (255 units and 102 reference copies), which the array's reference current of 8 uA charges at start-up. With the earlier four-unit reference copy (4 uA into 51 copies) start-up took 18.0 us at ss_m10C_1v60 and 19.4 us at the worst crossing, ss_70C_1v60 (doc/crossings.md), against the limit of 20 us. With the eight-unit copy it took 10.5 us at ss_70C_1v60 (`signoff sim benches/design.toml startup --corner ss_70C_1v60` on commit 0b0d72c, 2026-12-26). The tester reads each gain point 10 us after its edge (doc/notes/tester.md).
 
 ## Array bias
 
-array_bias copies I_ref through four PMOS mirror units (pfet_01v8 W = 4 um, L = 4 um with pfet_01v8_lvt cascodes W = 4 um, L = 1 um) into node aref, which carries 4.0 uA at the neutral gain trim code. Fifty-one copies of the unit sink (both halves) and cascode are diode-connected at aref, so every array unit carries I_aref / 51.
+array_bias copies I_ref through eight PMOS mirror units (pfet_01v8 W = 4 um, L = 4 um with pfet_01v8_lvt cascodes W = 4 um, L = 1 um) into node aref, which carries 8.0 uA at the neutral gain trim code. A hundred and two copies of the unit sink (both halves) and cascode are diode-connected at aref, so every array unit carries I_aref / 102. The ratio of these eight units to bias_gen's ten reference units sets the span, so their mismatch is most of the gain error before trim, and eight units instead of four narrow it (Design failures, below).
 
-The cascode gate ncas comes from a replica fed by a fifth PMOS unit. Thirteen diode-connected copies of the unit cascode (77 nA each, the unit's current density) sit on an nfet_01v8 of W = 0.5 um and L = 6 um whose gate is also at ncas. That device works in triode and sets the sink VDS near 0.27 V, while the cascode copies track VT and body effect of the cascodes they bias. The sink VDS then stays between 0.26 V and 0.29 V at the three corners, and the unit holds its current with sum down to 0.45 V.
+The cascode gate ncas comes from a replica fed by a ninth PMOS unit. Thirteen diode-connected copies of the unit cascode (77 nA each, the unit's current density) sit on an nfet_01v8 of W = 0.5 um and L = 6 um whose gate is also at ncas. That device works in triode and sets the sink VDS near 0.27 V, while the cascode copies track VT and body effect of the cascodes they bias. The sink VDS then stays between 0.26 V and 0.29 V at the three corners, and the unit holds its current with sum down to 0.45 V.
 
 The sink gate line ng is tapped from aref through one res_high_po_2p85 segment (L = 26.16 um). The segment carries no DC current, so ng equals aref at DC. It keeps ng and aref as separate ports and lets the decoupling capacitor sit on the gate line alone. The gate lines are decoupled to vss with cap_mim_m3_1 capacitors of 3.2 pF (ng) and 1.8 pF (ncas), because the 255 unit drains kick them on a full-scale step.
 
@@ -27,29 +27,29 @@ scripts/dac_array.tcl types out spice/dac_array.spice. The unit count of each bi
 | Cell | Port | Direction | DC level (tt / ss / ff) | Note |
 |---|---|---|---|---|
 | dac_array | sum | inout | 0.7 V (bench) | sinks c times I_u at code c |
-| dac_array | pbias, pcas | input | from bias_gen | five PMOS unit gates |
+| dac_array | pbias, pcas | input | from bias_gen | nine PMOS unit gates |
 | dac_array | aref | inout | 0.716 / 0.753 / 0.679 V | gain trim current enters here |
-| array_bias | ng | output | equal to aref | 3.2 pF to vss, about 100 pF of sink gate |
+| array_bias | ng | output | equal to aref | 3.2 pF to vss, about 120 pF of sink gate |
 | array_bias | ncas | output | 0.902 / 0.943 / 0.862 V | 1.8 pF to vss |
 | bit_driver | on, off | output | CMOS | drive up to 128 switch gates |
 
-The array draws 5.0 uA from vdd for its bias, plus (255 - c) I_u through the dump switches. The capacitance at sum is 0.38 pF at code 0 and 0.80 pF at code 255 (AC at 1 MHz, tt, with the 0.3 pF wire estimate, on a scratch deck in an earlier session).
+The array draws 9.0 uA from vdd for its bias, plus (255 - c) I_u through the dump switches. The capacitance at sum is 0.38 pF at code 0 and 0.80 pF at code 255 (AC at 1 MHz, tt, with the 0.3 pF wire estimate, on a scratch deck in an earlier session).
 
 The replica's PMOS cascode needs pcas of at least about 0.2 V at ss, -10 C, 1.6 V, because ncas sits at 0.94 V there. The benches' stand-in now makes pcas as bias_gen does, from an lvt diode carrying one unit's current (0.94 V at that corner in bias_gen_op). An earlier stand-in, two lvt diodes of W = 4, L = 1, made pcas 0.28 V lower at tt and left this cascode at a VSD of 48 mV at ss.
 
 ## Results
 
-Figures from the block benches (signoff sim runs of 2026-12-25 on benches/design.toml, on the netlists of the commit that brought this table, one bench at one corner a run) with a bias stand-in of ten PMOS units fed by an ideal 10 uA and pcas from an lvt diode. Sum is held at 0.7 V. The bit driver rows come from the runs on commit 20f68f9, since the bit driver did not change.
+Figures from the block benches (signoff sim runs of 2026-12-25 on benches/design.toml, on the netlists of the commit that brought this table, one bench at one corner a run; the array_bias_op rows from runs of 2026-12-26 on commit 0b0d72c) with a bias stand-in of ten PMOS units fed by an ideal 10 uA and pcas from an lvt diode. Sum is held at 0.7 V. The bit driver rows come from the runs on commit 20f68f9, since the bit driver did not change.
 
 | Figure | Bench | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|---|
 | iu_na | dac_unit_dc | 78.424 | 78.380 | 78.447 |
 | iu_drop_pct (sum 0.7 V to 0.45 V) | dac_unit_dc | 0.019 | 0.019 | 0.020 |
 | rout_mohm | dac_unit_dc | 20870 | 25648 | 21644 |
-| iaref_ua (g = 8) | array_bias_op | 4.0004 | 3.9959 | 4.0033 |
+| iaref_ua (g = 8) | array_bias_op | 7.9999 | 7.9919 | 8.0049 |
 | ng (V) | array_bias_op | 0.716 | 0.753 | 0.679 |
 | ncas (V) | array_bias_op | 0.902 | 0.943 | 0.862 |
-| iu_na (copied unit) | array_bias_op | 78.440 | 78.349 | 78.499 |
+| iu_na (copied unit) | array_bias_op | 78.432 | 78.351 | 78.483 |
 | headroom_mv | array_bias_op | 107 | 107 | 108 |
 | vgs_lsb_v (unit sink at I_u) | unit_devices | 0.716 | 0.753 | 0.679 |
 | t_rise_ns | bit_driver_tran | 2.18 | 2.87 | 2.04 |
@@ -70,6 +70,8 @@ At ss the sweep's analysis took 12.3 s and the whole ngspice run 24.7 s of user 
 ## Design failures
 
 The figures below come from runs of the earlier versions that they describe. Those versions are no longer in the tree and were not run again.
+
+The four-unit reference copy (4 uA into 51 sink copies, commits up to 1dc0265) left the gain error before trim with a sigma of 1.0 % over 300 samples at the trim point, so 299 of 300 parts (99.67 %) lay inside the gain trim's reach against the 99.7 % that the trim needs, and 99.58 % of 10,000 parts on the model. Cause: four PMOS units against bias_gen's ten carry sqrt(0.35) of a unit's 1.7 % current sigma into the span. Fix: eight units into 102 sink copies, which also halves the start-up of the gate line; trim_gain's diode went from eight units to four so that its step stays 0.39 % of the doubled reference current (doc/notes/trim_gain.md).
 
 The single sink of W = 0.5 um, L = 20 um (commits 20f68f9 to 6f725fe) had 1.65 % of current sigma a unit, so in the 300-sample record 28 of 300 parts had a carry beyond 0.5 LSB, and 3 of the 40 samples of the CI run of d19e374 missed the row dnl_mismatch (largest 0.669 LSB). Cause: 10 um^2 of gate on a narrow device. Fix: the two series halves above, which took four attempts to land.
 

@@ -4,6 +4,16 @@ Two short benches are run over 300 fixed-seed mismatch samples at ss_m10C_1v60, 
 
 ## Trim reach
 
+Record of 2026-12-26 on the eight-unit array reference copy (`signoff sim benches/design.toml trim_reach --corner ss_m10C_1v60 --at temp=27 --at vdd=1.8 --samples 300`, the first command of `make records`, on the tree of commit 0b0d72c, then `python3 scripts/records.py` on its folder), 300 samples:
+
+| Figure | Mean | Sigma | Min | Max |
+|---|---|---|---|---|
+| offset before trim (mV) | 0.31 | 4.22 | -14.75 | 12.99 |
+| gain error before trim (%) | -0.058 | 0.892 | -2.610 | 2.065 |
+| inside both trim reaches (1 = yes) | 0.9967 | 0.058 | 0 | 1 |
+
+299 of 300 parts (99.67 %) lie inside both reaches, against the 99.7 % that the trim needs, so this record misses by one part, and signoff/pending lists it. Every part lies inside the gain reach, with 0.3 % to spare at the worst (-2.61 %), where the four-unit copy had left one part in 300 with 0.03 % to spare and the model 0.42 % of parts outside. The miss is sample 281, whose offset before trim of -14.751 mV lies 0.012 mV beyond the offset trim's reach on its short side (offset code 15 raises the output by seven half-units, code 0 lowers it by eight). On the model, 3 of 10,000 parts lie outside the offset reach and 13 outside either reach (99.87 % inside, doc/notes/model_records.md), so one part in 300 is within what that share predicts (a chance of about one in three), but the record itself stays short of 99.7 %. The offset spread comes from the half-scale source's ten units against bias_gen's ten reference units (about 4 mV) and the bias OTA's offset (about 1.9 mV), which this change did not touch; the array DNL record below was not run again, since the unit sinks and their drawing did not change.
+
 Record of 2026-12-25 (make records on the tree of commit d19e374, with the single unit sink of that commit), 300 samples:
 
 | Figure | Mean | Sigma | Min | Max |
@@ -14,7 +24,7 @@ Record of 2026-12-25 (make records on the tree of commit d19e374, with the singl
 
 All 300 parts lie inside both reaches, so the share is 100 %. The margin is thin on the gain side: the part at -2.967 % had 0.03 % of reach to spare, and a normal distribution with the measured sigma would leave about 0.4 % of parts outside the gain reach. An earlier record with a different unit sink (below) held one part of 300 outside, at -15.98 mV of offset before trim, beyond the offset trim's lower end of about -14.7 mV.
 
-The offset spread comes mostly from the half-scale source's ten PMOS units against bias_gen's ten reference units, and the gain spread from the four-unit PMOS copy in array_bias, the reference units and the bias OTA's offset. Both would halve if every pbias mirror unit grew from W = 4, L = 4 to W = 8, L = 8 together. They must grow together: a W = 4, L = 4 copy of a W = 8, L = 8 diode carries 1.20 times its current at tt (1.18 at ss, 1.23 at ff), so growing only some of them would move every ratio in the macro. That change touches bias_gen, array_bias, halfscale_source, trim_offset, trim_gain and the buffer, with two of the drawn layouts, and was not made.
+The offset spread comes mostly from the half-scale source's ten PMOS units against bias_gen's ten reference units, and the gain spread from the PMOS copy in array_bias, the reference units and the bias OTA's offset. Both would halve if every pbias mirror unit grew from W = 4, L = 4 to W = 8, L = 8 together. They must grow together: a W = 4, L = 4 copy of a W = 8, L = 8 diode carries 1.20 times its current at tt (1.18 at ss, 1.23 at ff), so growing only some of them would move every ratio in the macro. That change touches bias_gen, array_bias, halfscale_source, trim_offset, trim_gain and the buffer, with two of the drawn layouts, and was not made. The array reference copy was instead doubled to eight units of the same size (the record of 2026-12-26 above), which narrows the gain spread without moving a ratio.
 
 ## Array DNL at the major carries
 

@@ -16,11 +16,11 @@ The figures in this section come from runs of 2026-12-25 on the leaf netlists of
 
 | Part of a run at ss_m10C_1v60 | CPU | Source |
 |---|---|---|
-| Reading and expanding the deck | 4.2 s, of which 3.3 s expand the kit's device subcircuits | ngspice `rusage all` on the tester's deck |
-| Operating point at the start of each of the two transients | 2.4 s, 872 Newton iterations with dynamic gmin stepping | the same |
+| Reading and expanding the deck | 39 s (see the correction below) | `ngspice -b` on the tester's deck with nothing to run |
+| Operating point at the start of each of the two transients | 2.4 s, 872 Newton iterations with dynamic gmin stepping | ngspice `rusage all` on the tester's deck |
 | One code of the transient (1.5 us hold, 20 ns edge) | 23 time points, 107 iterations, about 0.3 s | codes 0 to 19 |
 
-Loading the deck costs about 4 s, not the 32 s that an earlier reading gave, so nearly all of a run is the transient. An iteration takes about 2.8 ms alone, and 80 % of that is device evaluation (matrix load), so the cost follows the iteration count. After each edge the solver restarts near 1 ns and doubles its step up to the 300 ns limit, which takes eight to ten time points a code.
+An iteration takes about 2.8 ms alone, and 80 % of that is device evaluation (matrix load), so the cost follows the iteration count. After each edge the solver restarts near 1 ns and doubles its step up to the 300 ns limit, which takes eight to ten time points a code.
 
 Over codes 0 to 19 at ss, against the tester of bc87be9 (2,130 iterations):
 
@@ -41,6 +41,24 @@ A DC sweep was tried again. Every point of a sweep over the code, and every poin
 
 Edges of 200 ns instead of 20 ns were tried on the whole transfer on 2026-12-25 (`signoff sim` on the tree of commit aa7b6c1 with only the edge changed, one run at each corner, three at a time with two other simulations on the machine). The readings stayed within 0.0033, 0.0036 and 0.0066 LSB of the CI run of commit dd78e5b at tt, ss and ff, but a run took 216 s, 167 s and 217 s of CPU against 195 s, 193 s and 211 s in that CI run, so the longer edge saves too little to tell from the load, and the tester keeps 20 ns.
 
+### Loading the deck, measured again
+
+The load figure that this note first gave (4.2 s, from ngspice's own `rusage all` in the interactive session) was wrong. On 2026-12-26 the tester's deck of the CI run of commit 698ac47 at ss_m10C_1v60, with a control section that only prints `rusage all`, took 39.0 s of user time under `/usr/bin/time` and 1.8 GB, with the machine otherwise idle. ngspice reported 39.8 s of subcircuit and parameter expansion. The same deck with the schematic buffer and trim DACs in place of the extracted ones took 43.3 s, and a deck with the same header and a single nfet_01v8 took 0.16 s. The load therefore grows with the number of kit device instances (about 1,750, some 23 ms each), each of which expands its own copy of its device's 40 to 48 model bins. It is fixed by the kit's model files and the design's device count, not by the tester.
+
+A whole tester run at ss_m10C_1v60 took 175 s of CPU alone (`signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60 --samples 0` on the tree of commit 1dc0265, 2026-12-26, nothing else running), so the analyses take about 135 s.
+
+### Attempts of 2026-12-26
+
+All runs below used the nominal tester deck of the CI run of commit 698ac47 at ss_m10C_1v60, changed as described and run directly with `ngspice -b`, up to five at a time. Iterations are ngspice's transient or total iteration counts.
+
+A DC sweep was taken up again to find why every point falls back to gmin stepping. Sweeping a source that reaches nothing, with the trim codes and the code held, still needed gmin stepping at three of four points with KLU, without KLU, and with the pin sources replaced by plain DC sources. With the schematic buffer and trim DACs in place of the extracted ones, the same sweep converged from point to point, and a deck of bias_gen and the extracted buffer alone failed as the whole macro did. Removing the extracted capacitors, the dummy devices or the junction areas changed nothing. Writing the buffer's 45 MOSFET fingers whose drain and source Magic had extracted in the opposite order to the schematic's in the schematic's order made the sweep converge from point to point. A single nfet_01v8 with drain and source swapped, in a DC sweep of a source that reaches nothing, gave 1.297201 V at two points and 1.297653 V at the others, where the device in the usual order gives 1.297653 V at every point. ngspice's DC sweep is therefore unreliable for BSIM4 devices in reverse mode, and the extracted cells hold many. Even with the schematic cells, a sweep over the code in whole steps fell back to gmin stepping at 64 of 256 codes and took 63,414 iterations and 199 s, more than the transient. The DC sweep stays out of the tester.
+
+Edges were tried once more over 40 codes (0 to 23 and 120 to 135) with 1.5 us periods. Against 3,849 transient iterations for the tester's 20 ns edges, edges of 200 ns took 5,537, edges of 500 ns took 8,658, and 1 us edges with 2 us periods took 10,468. A staircase made by behavioural sources from a ramp, which leaves one breakpoint a code instead of two, took 7,693. Slow edges make the switch transitions themselves slow, and the solver spends more iterations in them than it saves after the breakpoints. The tester keeps 20 ns edges.
+
+### Why the budget is out of reach
+
+A run must load the deck (39 s alone) and step 256 codes. The 20 ns edge is the cheapest edge found, at about 96 iterations a code, and an iteration costs about 3 ms, so the transfer alone needs about 75 s. Every other route tried (DC sweeps with and without KLU, gmin, rshunt and larger iteration limits, looser truncation tolerances, device bypass, Gear integration, shorter holds, longer edges) either does not converge, changes the readings by more than 0.01 LSB or costs more. The budget of 60 s alone is therefore not reachable with ngspice and the kit's model files on this design, and the best figure stays in signoff/pending. CI runs the tester 83 times (three corners, 40 samples at 1.6 V and 40 at 1.55 V); the loads alone cost 54 CPU-minutes at the idle rate and more with eight runs at once, which leaves too little of the 120 CPU-minutes for the analyses.
+
 ### Agreement with the earlier sweep
 
 Each tester read all 256 codes once at each corner, on the same netlists with the same trim codes (8 and 8). A third run with 6 us holds (the tester of bc87be9 otherwise) gives the settled transfer.
@@ -57,7 +75,7 @@ The CPU times are the tester's cpu_s with three or more runs on the machine: the
 
 ### Holds of the trim sweeps
 
-A gain code changes the current of the array's reference branch, and the gate line ng, which carries the gates of 306 sinks, follows it with a time constant of about a microsecond. Read 1.5 us after each edge, the gain sweep of bc87be9 lagged: its smallest gain step was 0.88 of the largest at ss (tester run on bc87be9's netlists, above). With a sink of four times the gate area, which was tried and taken out again (doc/notes/dac_array.md), the lag reached a whole step, the tester chose a gain code one step off and the part ended at +0.37 % of gain error at tt. The tester therefore reads each gain point 10 us after its edge and the first one 20 us after the full-scale step. With that sink the steps were then 3.94 mV to 3.95 mV from the first, and the gain error after trim was -0.025 % at tt and -0.100 % at ss (signoff sim runs of 2026-12-25). The offset sweep and the transfer keep their 1.5 us holds, since neither moves ng. Settled holds cost little, because the solver takes its longest steps there.
+A gain code changes the current of the array's reference branch, and the gate line ng, which carried the gates of 306 sinks in bc87be9 (357 since the reference copy was doubled), follows it with a time constant of about a microsecond. Read 1.5 us after each edge, the gain sweep of bc87be9 lagged: its smallest gain step was 0.88 of the largest at ss (tester run on bc87be9's netlists, above). With a sink of four times the gate area, which was tried and taken out again (doc/notes/dac_array.md), the lag reached a whole step, the tester chose a gain code one step off and the part ended at +0.37 % of gain error at tt. The tester therefore reads each gain point 10 us after its edge and the first one 20 us after the full-scale step. With that sink the steps were then 3.94 mV to 3.95 mV from the first, and the gain error after trim was -0.025 % at tt and -0.100 % at ss (signoff sim runs of 2026-12-25). The offset sweep and the transfer keep their 1.5 us holds, since neither moves ng. Settled holds cost little, because the solver takes its longest steps there.
 
 ### KLU's pivot tolerance
 
