@@ -156,9 +156,12 @@ that fails, the fix, and the test or run that covers it.
        has eight units of the same geometry (8 uA into 102 sink copies, so
        no ratio moved), and trim_gain's diode four units instead of eight,
        so that its step stays 0.39 %. The gain sigma before trim fell from
-       1.09 % to 0.94 % on the model, 99.87 % of model parts lie inside
-       both reaches, and the gate line starts up in 10.5 us instead of
-       19.4 us at ss_70C_1v60.
+       1.09 % to 0.94 % on the model and from 1.005 % to 0.892 % on 300
+       transistor samples, 99.87 % of model parts lie inside both reaches,
+       and the gate line starts up in 10.5 us instead of 19.4 us at
+       ss_70C_1v60. The transistor record still holds one part in 300 out
+       of reach, now on the offset side by 0.012 mV, and stays in
+       signoff/pending.
      - tcltest cases choose-* and nearest-unequal-* (unequal steps in both
        orders); the records of 300 samples of trim_reach and of 10,000
        model parts (doc/notes/mismatch_records.md,
