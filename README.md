@@ -60,7 +60,7 @@ The block benches, which probe devices by name, run on the schematics through be
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 38c5477 (2026-12-25), with an empty HOME. The buffer, trim_offset and trim_gain were simulated from their extracted layouts (capacitance only) in every bench that holds them, the other blocks as schematics with junction areas and estimated wire loads. The run ended SIGNOFF PASS for barrel_trim, with every row met and both planted faults caught, and SIGNOFF PASS for signoff/buffer.toml, signoff/trim_offset.toml and signoff/trim_gain.toml. The whole `make test` took 56 min of wall time on 8 cores and 372 min of CPU.
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit aa1b604 (2026-12-26), with an empty HOME. The buffer, trim_offset and trim_gain were simulated from their extracted layouts (capacitance only) in every bench that holds them, the other blocks as schematics with junction areas and estimated wire loads. The run ended SIGNOFF PASS for barrel_trim, with every row met and both planted faults caught, and SIGNOFF PASS for signoff/buffer.toml, signoff/trim_offset.toml and signoff/trim_gain.toml. The whole `make test` took 55 min of wall time on 8 cores and 388 min of CPU.
 
 doc/datasheet.md gives the same rows as minimum, typical and maximum over the corners, with the integrator's figures (noise, supply rejection, supply current against code, output resistance) and the plots.
 
@@ -68,28 +68,28 @@ doc/datasheet.md gives the same rows as minimum, typical and maximum over the co
 |---|---|---|---|---|
 | function_typical, monotonic after trim (1 = yes) | 1 | 1 | | |
 | function, monotonic after trim | 1 | 1 | 1 | 1 |
-| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0041 | 0.0037 | 0.0063 |
+| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0041 | 0.0034 | 0.0063 |
 | offset after trim (mV) | -3 to 3 | 0.041 | 0.098 | 0.070 |
-| gain_error after trim (%) | -0.5 to 0.5 | -0.025 | -0.100 | -0.016 |
+| gain_error after trim (%) | -0.5 to 0.5 | -0.035 | -0.098 | -0.034 |
 | offset_before_trim (mV, stretch) | -13.7 to 15.7 | 0.044 | 0.115 | 0.088 |
-| gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.026 | -0.034 | -0.028 |
+| gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.035 | -0.042 | -0.037 |
 | mismatch_yield, 40 samples | 0.95 | | 1.0 (40 of 40) | |
-| settling_rise (us) | 2 | | 1.17 | |
+| settling_rise (us) | 2 | | 1.18 | |
 | settling_fall (us) | 2 | | 1.27 | |
 | phase_margin_code0 (deg) | 60 | 81.6 | 89.6 | 73.6 |
 | phase_margin_code255 (deg) | 60 | 90.9 | 99.2 | 82.7 |
-| supply_current at code 255 (uA) | 360 | 232.5 | | |
-| bias_stability (deg) | 60 | 70.0 | 68.8 | 71.0 |
-| startup (us) | 20 | 15.2 | 18.0 | 12.8 |
+| supply_current at code 255 (uA) | 360 | 236.9 | | |
+| bias_stability (deg) | 60 | 70.7 | 69.4 | 71.7 |
+| startup (us) | 20 | 7.6 | 9.9 | 5.9 |
 | model_agreement (mV) | 2 | 0.035 | 0.027 | 0.147 |
 | inl_after_trim_tight, 40 samples (stretch) | 0.95 | | 1.0 | |
 | mismatch_yield_1v55, 40 samples (stretch) | 0.95 | | 1.0 | |
 
-The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, dnl_mismatch at most 0.356 LSB over the 40 samples (range 0.035 to 0.356, limit 0.5), startup_live 1 at every corner, bias_ota_gain 68.2 dB, 65.9 dB and 68.2 dB (at least 55), and rf_rb 0.999996, 0.999998 and 0.99998 (within 1 % of 1). The planted fault msb_126_units was caught by function_typical, and rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, by rf_rb, which it moved to 0.9375 at every corner. In the drawn cells' configurations, the buffer's phase margin on its extracted layout was 69.0 degrees at its worst corner (ff) and its planted fault input_pair_centroid was caught by LVS, and every step of both trim DACs was within 10 % of nominal at three corners (areas in the layout table above).
+The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, dnl_mismatch at most 0.328 LSB over the 40 samples (range 0.047 to 0.328, limit 0.5), startup_live 1 at every corner, bias_ota_gain 68.2 dB, 65.9 dB and 68.2 dB (at least 55), and rf_rb 0.999996, 0.999998 and 0.99998 (within 1 % of 1). The planted fault msb_126_units was caught by function_typical, and rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, by rf_rb, which it moved to 0.9375 at every corner. In the drawn cells' configurations, the buffer's phase margin on its extracted layout was 69.0 degrees at its worst corner (ff) and its planted fault input_pair_centroid was caught by LVS, and every step of both trim DACs was within 10 % of nominal at three corners (areas in the layout table above).
 
-Start-up is the row with the least margin: the gate line of the two-halves unit sink carries about 100 pF, and at the crossing ss_70C_1v60 it takes 19.4 us against the limit of 20 us (doc/crossings.md).
+The array's reference copy has eight mirror units into 102 sink copies since commit 0b0d72c, which narrowed the gain spread before trim (design review, finding 13) and doubled the current that charges the array's gate line at start-up: start-up fell from 18.0 us to 9.9 us at ss_m10C_1v60 between the CI runs of 38c5477 and aa1b604. The row with the least margin is now the bias loop's phase margin, 69.4 degrees at ss_m10C_1v60 against 60.
 
-In the same run a tester run took 210 s to 273 s of CPU (median 247 s over 83 runs, 259 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 133 s to 149 s. The budget of 60 s alone at ss_m10C_1v60 is not met, nor is the CI budget of 120 CPU-minutes and 20 minutes, and signoff/pending lists both with what was tried (doc/notes/tester.md).
+In the same run a tester run took 216 s to 293 s of CPU (median 252 s over 83 runs, 232 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 145 s to 164 s. Alone, a tester run at ss_m10C_1v60 took 175 s on commit 1dc0265, 39 s of it loading the deck (doc/notes/tester.md). The budget of 60 s alone at ss_m10C_1v60 is not met, nor is the CI budget of 120 CPU-minutes and 20 minutes; signoff/pending lists both with what was tried and why they are out of reach with ngspice and the kit's model files.
 
 ## Tools and use
 
@@ -110,7 +110,7 @@ Both commands run scripts/setup.sh first, which installs Tcl, make and patch fro
 
 ## Production tester
 
-tester/run_tester.tcl drives one ngspice session a part over a pipe (its deck and trim schedule in tester/macro.tcl, which the model bench shares), as a production tester drives its instrument. At the corner's process, 27 C and 1.8 V it steps the offset trim over code 0 and the gain trim over code 255. The offset code is the one whose code 0 output lies nearest 0.2 V, and the gain code the one whose span (code 255 at that gain code minus code 0 at offset code 8) lies nearest 1.0 V, so unequal trim steps cost nothing. A target more than half an end step beyond either end of a sweep is out of reach, and the end code is kept. The tester then holds both codes, sets the corner's supply and temperature, and steps all 256 codes. Codes are stepped in a transient with 20 ns edges through 1 kOhm, and each code is read 1.5 us after its edge. A gain code moves the array's gate line, so each gain point is read 10 us after its edge and the first 20 us after the full-scale step. A DC sweep falls back to gmin stepping at every code (doc/notes/tester.md). The deck uses KLU and a truncation tolerance of 10, and each run leaves its transfer in transfer.txt. The arithmetic lives in tester/trim.tcl with tcltest cases in tests/trim.test. The monotonic rule is that every step is strictly positive, and DNL and INL are end-point figures.
+tester/run_tester.tcl drives one ngspice session a part over a pipe (its deck and trim schedule in tester/macro.tcl, which the model bench shares), as a production tester drives its instrument. At the corner's process, 27 C and 1.8 V it steps the offset trim over code 0 and the gain trim over code 255. The offset code is the one whose code 0 output lies nearest 0.2 V, and the gain code the one whose span (code 255 at that gain code minus code 0 at offset code 8) lies nearest 1.0 V, so unequal trim steps cost nothing. A target more than half an end step beyond either end of a sweep is out of reach, and the end code is kept. The tester then holds both codes, sets the corner's supply and temperature, and steps all 256 codes. Codes are stepped in a transient with 20 ns edges through 1 kOhm, and each code is read 1.5 us after its edge. A gain code moves the array's gate line, so each gain point is read 10 us after its edge and the first 20 us after the full-scale step. A DC sweep is not used, because ngspice's DC sweep falls back to gmin stepping on the extracted cells' reversed fingers and on whole-code steps (doc/notes/tester.md). The deck uses KLU and a truncation tolerance of 10, and each run leaves its transfer in transfer.txt. The arithmetic lives in tester/trim.tcl with tcltest cases in tests/trim.test. The monotonic rule is that every step is strictly positive, and DNL and INL are end-point figures.
 
 ## Documents
 
