@@ -212,10 +212,13 @@ that fails, the fix, and the test or run that covers it.
      - doc/crossings.md; doc/notes/tester.md; the tester's cpu_s in CI.
    * - 18
      - The output noise of an electrode-bias source was never looked at. The
-       datasheet's noise bench puts 26 uV rms to 54 uV rms from 0.5 Hz to
+       datasheet's noise bench put 26 uV rms to 54 uV rms from 0.5 Hz to
        150 Hz at the output, 3.5 uV/sqrt(Hz) to 7.3 uV/sqrt(Hz) at 10 Hz,
        mostly flicker noise of the bias OTA's NMOS sinks and of the array
        reference's PMOS copies; the poly resistors give under 30 nV/sqrt(Hz).
+       With the eight-unit reference copy of finding 13 it reads 21 uV rms
+       to 43 uV rms and 2.8 uV/sqrt(Hz) to 5.8 uV/sqrt(Hz) (make datasheet
+       of 2026-12-26).
      - medium
      - Not fixed. The specification sets no noise limit, and the datasheet
        states the figures so that an integrator can filter the output or

@@ -1,6 +1,6 @@
 # Crossings
 
-The three sign-off corners leave out crossings that the specification's ranges allow: 1.55 V at ss, -10 C, the low supply at ff, 70 C, ss hot and ff cold, passives against transistors, and the skewed processes. `make crossings` (scripts/crossings.sh, benches/design.toml) runs every block bench and the macro's start-up once at ten crossings, on the schematics, and the whole macro's tester, settling and loop benches at the two crossings that the block results show to be worst. The run recorded here was made on 2026-12-25 on the tree of commit 1284594 with the two-halves unit sink of commit d032451 in dac_unit and array_bias, which are the leaf netlists of the commit that brought this version of the file. Its two tester runs predate the tester's shunt of 1 fS a node (doc/notes/tester.md), which moves a reading by about 0.03 uV.
+The three sign-off corners leave out crossings that the specification's ranges allow: 1.55 V at ss, -10 C, the low supply at ff, 70 C, ss hot and ff cold, passives against transistors, and the skewed processes. `make crossings` (scripts/crossings.sh, benches/design.toml) runs every block bench and the macro's start-up once at ten crossings, on the schematics, and the whole macro's tester, settling and loop benches at the two crossings that the block results show to be worst. The run recorded here is `JOBS=6 make crossings` of 2026-12-26 on the tree of commit aa1b604 (the eight-unit array reference copy and the two-halves unit sink), run beside `make datasheet`. An earlier run on commit 1284594, with the four-unit copy, is described where its figures differ.
 
 | Crossing | Process | Supply (V) | Temperature (C) | res and cap |
 |---|---|---|---|---|
@@ -24,14 +24,16 @@ Every block works at every crossing, and no row is missed. The smallest margins 
 | array smallest VDS - VDSAT (array_bias_op) | ff_m10C_1v98 | 97 mV |
 | buffer DC loop gain (buffer_ac) | fs_70C_1v60 | 50.9 dB |
 | buffer phase margin, code 0 | ff_70C_1v60 | 69.5 deg |
-| bias loop phase margin | ss_m10C_1v60_rclow | 67.5 deg |
+| bias loop phase margin | ss_m10C_1v60_rclow | 68.3 deg |
 | half-scale error at offset code 8 | sf_70C_1v60 | -0.46 half units (0.9 mV before trim) |
 | switch tail low point (bit_driver_tran) | ss_m10C_1v55 | 0.576 V |
-| start-up after the supply ramp (limit 20 us) | ss_70C_1v60 | 19.4 us |
+| start-up after the supply ramp (limit 20 us) | ss_70C_1v60 | 10.5 us (19.4 us with the four-unit copy) |
 
 The first run of the crossings found the buffer's bias cascodes M12 and M13 1.2 mV out of saturation at fs, -10 C, 1.6 V. The cause was the buffer benches' bias stand-in, which set pcas 0.58 V below what bias_gen makes; with the stand-in mended, the margin there is 98 mV (the design review, finding 16).
 
-ss_m10C_1v55 has the least headroom in bias_gen and in the switch tails, and ff_70C_1v60 the least loop gain and phase margin with the most clamp leakage, so the whole macro ran there. Both pass every row: monotonic with a smallest step of 0.994 and 0.995 LSB, abs(DNL) at most 0.0053 and 0.0042 LSB, offset after trim 0.15 mV and 0.38 mV, gain error after trim -0.11 % and -0.07 %, both trims in reach with every step right, settling 1.06 us / 1.19 us and 0.73 us / 0.77 us (rise / fall), and loop phase margin 91.6 and 74.7 degrees at code 0. The start-up, which the gate line of the two-halves sink sets, is slowest slow and hot, 0.6 us inside its limit.
+ss_m10C_1v55 has the least headroom in bias_gen and in the switch tails, and ff_70C_1v60 the least loop gain and phase margin with the most clamp leakage, so the whole macro ran there. Both pass every row: monotonic with a smallest step of 0.994 and 0.995 LSB, abs(DNL) at most 0.0053 and 0.0042 LSB, offset after trim 0.15 mV and 0.38 mV, gain error after trim -0.11 % and -0.07 %, both trims in reach with every step right, settling 1.07 us / 1.19 us and 0.75 us / 0.77 us (rise / fall), and loop phase margin 91.6 and 74.7 degrees at code 0. The start-up, which the array's gate line sets, is slowest slow and hot at 10.5 us; with the four-unit copy, which charged the same line with half the current, it was 19.4 us there, 0.6 us inside its limit.
+
+At ss_70C_1v60 trim_gain_dc read steps from 0.380 % to 0.400 %, where the other crossings read a spread under 0.001 %. The same deck with reltol = 1e-6 (a direct ngspice run, 2026-12-26) reads every step between 0.3899 % and 0.3901 %. A step is 31 nA of the 8 uA at aref, and ngspice's default Newton tolerance (1e-3 of 8 uA) is a quarter of that, so the spread is the simulator's tolerance, not the circuit.
 
 ## Table
 
@@ -45,13 +47,13 @@ The table below is build/crossings/table.md as scripts/crossings.py wrote it for
 | bias_gen_op.pcas | 0.59873 | 0.83834 | 0.74269 | 1.1274 | 0.5958 | 1.2786 | 0.5846 | 0.67741 | 0.81861 | 0.91084 |
 | bias_gen_op.headroom_mv | 67.946 | 125.48 | 120.95 | 114.73 | 65.377 | 114.74 | 79.149 | 113.8 | 115.66 | 129.73 |
 | bias_gen_op.ota_gain_db | 62.824 | 65.86 | 66.911 | 68.704 | 63.336 | 67.993 | 63.473 | 65.997 | 66.056 | 66.496 |
-| bias_gen_op.ota_gain_loop_db | 77.868 | 92.036 | 93.485 | 101.53 | 77.684 | 98.552 | 78.875 | 89.211 | 92.889 | 95.113 |
-| bias_gen_op.startup_us | 11.325 | 11.025 | 11.725 | 10.035 | 11.268 | 10.125 | 11.125 | 11.525 | 11.175 | 11.575 |
-| bias_gen_op.idd_ua | 13.722 | 17.428 | 13.201 | 18.517 | 18.257 | 13.475 | 15.477 | 14.949 | 15.584 | 14.975 |
-| bias_gen_op.startup_off_na | 2.7735e-06 | 0.0014789 | 0.00063621 | 1.0699e-05 | 2.7942e-06 | 0.0017777 | 1.9534e-05 | 0.0027515 | 1.1504e-06 | 0.00031129 |
-| bias_loop.ugf_hz | 6.2197e+05 | 5.6641e+05 | 4.5878e+05 | 8.1019e+05 | 7.883e+05 | 4.6521e+05 | 7.0772e+05 | 5.2102e+05 | 6.6382e+05 | 4.9059e+05 |
-| bias_loop.ugf_phase | -111.33 | -109.17 | -107.95 | -112.33 | -112.51 | -107.81 | -112.21 | -108.8 | -111.64 | -108.41 |
-| bias_loop.pm_deg | 68.672 | 70.829 | 72.052 | 67.675 | 67.493 | 72.193 | 67.786 | 71.198 | 68.363 | 71.592 |
+| bias_gen_op.ota_gain_loop_db | 77.866 | 91.984 | 93.377 | 101.24 | 77.683 | 98.214 | 78.873 | 89.179 | 92.826 | 94.972 |
+| bias_gen_op.startup_us | 11.525 | 11.375 | 11.475 | 10.035 | 11.175 | 10.125 | 11.075 | 11.575 | 11.175 | 11.425 |
+| bias_gen_op.idd_ua | 13.719 | 17.43 | 13.203 | 18.517 | 18.186 | 13.475 | 15.533 | 14.948 | 15.543 | 14.976 |
+| bias_gen_op.startup_off_na | 2.7734e-06 | 0.0014789 | 0.00063621 | 1.0699e-05 | 2.7942e-06 | 0.0017777 | 1.9534e-05 | 0.0027515 | 1.1504e-06 | 0.00031129 |
+| bias_loop.ugf_hz | 6.0045e+05 | 5.4401e+05 | 4.4342e+05 | 7.7801e+05 | 7.5681e+05 | 4.4964e+05 | 6.8153e+05 | 5.021e+05 | 6.3911e+05 | 4.7266e+05 |
+| bias_loop.ugf_phase | -110.68 | -108.44 | -107.39 | -111.5 | -111.69 | -107.24 | -111.49 | -108.17 | -110.88 | -107.76 |
+| bias_loop.pm_deg | 69.325 | 71.555 | 72.606 | 68.504 | 68.309 | 72.757 | 68.509 | 71.826 | 69.119 | 72.238 |
 | halfscale_op.iref_ua | 8.9755 | 11.42 | 8.6274 | 11.88 | 11.972 | 8.5612 | 10.175 | 9.7801 | 10.175 | 9.7801 |
 | halfscale_op.ihalf_ua | 8.7324 | 11.097 | 8.3822 | 11.558 | 11.631 | 8.3283 | 9.8893 | 9.4951 | 9.9099 | 9.5116 |
 | halfscale_op.isum_o8_ua | 8.9749 | 11.409 | 8.6182 | 11.886 | 11.956 | 8.5662 | 10.165 | 9.7626 | 10.186 | 9.7796 |
@@ -63,30 +65,30 @@ The table below is build/crossings/table.md as scripts/crossings.py wrote it for
 | trim_offset_dc.isum_o15_na | -0.0028108 | -0.010296 | -0.0056313 | -0.0028416 | -0.0028107 | -0.010391 | -0.0029076 | -0.017935 | -0.0028038 | -0.0042259 |
 | trim_offset_dc.step_min_hu | 0.98408 | 0.99806 | 0.99664 | 1.0041 | 0.98643 | 1.0124 | 0.98673 | 0.99661 | 0.98888 | 0.99822 |
 | trim_offset_dc.step_max_hu | 0.98417 | 0.99815 | 0.99674 | 1.0043 | 0.98652 | 1.0125 | 0.98696 | 0.99679 | 0.9891 | 0.99839 |
-| trim_gain_dc.iaref_g0_ua | 3.8716 | 3.8738 | 3.8734 | 3.8747 | 3.872 | 3.8751 | 3.8717 | 3.8733 | 3.8731 | 3.8739 |
-| trim_gain_dc.iaref_g8_ua | 3.9951 | 3.9996 | 3.9987 | 4.0021 | 3.9959 | 4.0033 | 3.9957 | 3.9988 | 3.9974 | 3.9994 |
-| trim_gain_dc.iaref_g15_ua | 4.1032 | 4.1096 | 4.1083 | 4.1136 | 4.1043 | 4.1154 | 4.1043 | 4.1086 | 4.1061 | 4.1093 |
-| trim_gain_dc.step_min_pct | 0.38612 | 0.39289 | 0.39153 | 0.39778 | 0.38731 | 0.39999 | 0.38758 | 0.39199 | 0.38837 | 0.39236 |
-| trim_gain_dc.step_max_pct | 0.3864 | 0.39309 | 0.39176 | 0.39804 | 0.3876 | 0.40025 | 0.38819 | 0.3923 | 0.38855 | 0.39255 |
+| trim_gain_dc.iaref_g0_ua | 7.744 | 7.7483 | 7.7474 | 7.7501 | 7.7447 | 7.7508 | 7.744 | 7.7473 | 7.747 | 7.7484 |
+| trim_gain_dc.iaref_g8_ua | 7.9906 | 7.9986 | 7.997 | 8.003 | 7.9919 | 8.0049 | 7.9915 | 7.9971 | 7.9948 | 7.9984 |
+| trim_gain_dc.iaref_g15_ua | 8.2063 | 8.2176 | 8.2153 | 8.2242 | 8.2083 | 8.2272 | 8.2081 | 8.2157 | 8.2117 | 8.2171 |
+| trim_gain_dc.step_min_pct | 0.38551 | 0.39101 | 0.38005 | 0.3948 | 0.38648 | 0.39661 | 0.38655 | 0.39018 | 0.38681 | 0.3906 |
+| trim_gain_dc.step_max_pct | 0.38581 | 0.39117 | 0.40004 | 0.39501 | 0.38679 | 0.3968 | 0.38722 | 0.39051 | 0.38826 | 0.39074 |
 | dac_unit_dc.iu_na | 78.372 | 78.421 | 78.41 | 78.438 | 78.38 | 78.447 | 78.377 | 78.411 | 78.402 | 78.419 |
 | dac_unit_dc.iu_drop_pct | 0.017835 | 0.02017 | 0.018964 | 0.021328 | 0.018915 | 0.020193 | 0.019566 | 0.019 | 0.019963 | 0.019777 |
 | dac_unit_dc.rout_mohm | 39719 | 21804 | 25000 | 18275 | 25648 | 21644 | 19979 | 23340 | 30820 | 24833 |
-| array_bias_op.iaref_ua | 3.9951 | 3.9996 | 3.9987 | 4.0021 | 3.9959 | 4.0033 | 3.9957 | 3.9988 | 3.9974 | 3.9994 |
-| array_bias_op.ng | 0.75261 | 0.67875 | 0.72717 | 0.70629 | 0.75263 | 0.67884 | 0.69651 | 0.6698 | 0.76199 | 0.73571 |
+| array_bias_op.iaref_ua | 7.9906 | 7.9986 | 7.997 | 8.003 | 7.9919 | 8.0049 | 7.9915 | 7.9971 | 7.9948 | 7.9984 |
+| array_bias_op.ng | 0.75262 | 0.67874 | 0.72716 | 0.70628 | 0.75263 | 0.67882 | 0.69651 | 0.66979 | 0.76199 | 0.7357 |
 | array_bias_op.ncas | 0.94259 | 0.86181 | 0.94401 | 0.86537 | 0.94261 | 0.86188 | 0.8614 | 0.85967 | 0.94454 | 0.94399 |
-| array_bias_op.iu_na | 78.334 | 78.427 | 78.407 | 78.475 | 78.349 | 78.499 | 78.35 | 78.411 | 78.378 | 78.421 |
-| array_bias_op.headroom_mv | 107.24 | 108.16 | 121.23 | 96.817 | 107.39 | 108.11 | 105.09 | 117.26 | 97.462 | 110.28 |
+| array_bias_op.iu_na | 78.337 | 78.421 | 78.403 | 78.462 | 78.351 | 78.483 | 78.35 | 78.407 | 78.379 | 78.416 |
+| array_bias_op.headroom_mv | 107.23 | 108.17 | 121.23 | 96.833 | 107.39 | 108.14 | 105.09 | 117.27 | 97.461 | 110.29 |
 | bit_driver_tran.t_rise | 3.0574e-09 | 2.3064e-09 | 2.6662e-09 | 1.9825e-09 | 2.8741e-09 | 2.0387e-09 | 3.0112e-09 | 2.7377e-09 | 2.2429e-09 | 2.1801e-09 |
-| bit_driver_tran.t_fall | 1.3519e-08 | 1.2833e-08 | 1.7185e-08 | 7.6209e-09 | 1.2857e-08 | 1.015e-08 | 1.0372e-08 | 1.3762e-08 | 1.2078e-08 | 1.5818e-08 |
+| bit_driver_tran.t_fall | 1.3519e-08 | 1.2833e-08 | 1.7185e-08 | 7.6208e-09 | 1.2857e-08 | 1.015e-08 | 1.0372e-08 | 1.3762e-08 | 1.2078e-08 | 1.5818e-08 |
 | bit_driver_tran.t_cross1 | 1.0923e-07 | 1.0766e-07 | 1.0871e-07 | 1.0659e-07 | 1.0893e-07 | 1.0687e-07 | 1.0757e-07 | 1.0752e-07 | 1.0862e-07 | 1.0865e-07 |
 | bit_driver_tran.t_cross2 | 6.0961e-07 | 6.0755e-07 | 6.0846e-07 | 6.0716e-07 | 6.0912e-07 | 6.072e-07 | 6.0914e-07 | 6.0854e-07 | 6.0759e-07 | 6.0712e-07 |
 | bit_driver_tran.v_cross1 | 1.244 | 1.3287 | 1.3572 | 1.5306 | 1.2899 | 1.5866 | 1.221 | 1.3003 | 1.3316 | 1.3853 |
 | bit_driver_tran.v_cross2 | 1.2327 | 1.367 | 1.3622 | 1.6603 | 1.2946 | 1.7048 | 1.264 | 1.3518 | 1.3457 | 1.3958 |
-| bit_driver_tran.tail_min | 0.57582 | 0.69103 | 0.66738 | 0.69825 | 0.62026 | 0.69871 | 0.67193 | 0.69855 | 0.64123 | 0.67602 |
+| bit_driver_tran.tail_min | 0.5758 | 0.69102 | 0.66738 | 0.69825 | 0.62024 | 0.69871 | 0.67192 | 0.69855 | 0.64122 | 0.67601 |
 | bit_driver_tran.t_rise_ns | 3.0574 | 2.3064 | 2.6662 | 1.9825 | 2.8741 | 2.0387 | 3.0112 | 2.7377 | 2.2429 | 2.1801 |
-| bit_driver_tran.t_fall_ns | 13.519 | 12.833 | 17.185 | 7.6209 | 12.857 | 10.15 | 10.372 | 13.762 | 12.078 | 15.818 |
+| bit_driver_tran.t_fall_ns | 13.519 | 12.832 | 17.185 | 7.6208 | 12.857 | 10.15 | 10.372 | 13.762 | 12.078 | 15.818 |
 | bit_driver_tran.cross_v | 1.2327 | 1.3287 | 1.3572 | 1.5306 | 1.2899 | 1.5866 | 1.221 | 1.3003 | 1.3316 | 1.3853 |
-| bit_driver_tran.tail_min_v | 0.57582 | 0.69103 | 0.66738 | 0.69825 | 0.62026 | 0.69871 | 0.67193 | 0.69855 | 0.64123 | 0.67602 |
+| bit_driver_tran.tail_min_v | 0.5758 | 0.69102 | 0.66738 | 0.69825 | 0.62023 | 0.69871 | 0.67192 | 0.69855 | 0.64122 | 0.67601 |
 | buffer_op.out_code0_v | 0.20011 | 0.19993 | 0.19974 | 0.20009 | 0.20011 | 0.1998 | 0.20008 | 0.19961 | 0.2002 | 0.20055 |
 | buffer_op.out_code255_v | 1.1999 | 1.1993 | 1.1995 | 1.1999 | 1.1999 | 1.1992 | 1.1999 | 1.1994 | 1.1999 | 1.1994 |
 | buffer_op.vsum_error_mv | 0.19981 | 0.71645 | 0.28436 | 0.28269 | 0.21242 | 0.65804 | 0.20469 | 0.27413 | 0.31484 | 1.1755 |
@@ -112,49 +114,49 @@ The table below is build/crossings/table.md as scripts/crossings.py wrote it for
 | buffer_ac.ugf_code255_hz | 2.5231e+06 | 2.8943e+06 | 2.027e+06 | 3.682e+06 | 3.748e+06 | 2.0086e+06 | 2.966e+06 | 2.3849e+06 | 2.9835e+06 | 2.3714e+06 |
 | buffer_ac.dc_gain_db | 73.096 | 57.635 | 68.524 | 70.846 | 75.121 | 56.911 | 73.599 | 70.552 | 68.635 | 50.879 |
 | startup.over | none | none | none | none | none | none | none | none | none | none |
-| startup.live | 1.199 | 1.1997 | 1.1998 | 1.1998 | 1.1998 | 1.1996 | 1.1997 | 1.2001 | 1.1988 | 1.1993 |
-| startup.under | 2.8267e-05 | 2.4421e-05 | 2.9436e-05 | 2.1565e-05 | 2.4239e-05 | 2.6566e-05 | 2.5735e-05 | 2.6933e-05 | 2.5482e-05 | 2.693e-05 |
-| startup.live_output_v | 1.199 | 1.1997 | 1.1998 | 1.1998 | 1.1998 | 1.1996 | 1.1997 | 1.2001 | 1.1988 | 1.1993 |
+| startup.live | 1.1991 | 1.1996 | 1.1997 | 1.1997 | 1.1998 | 1.1994 | 1.1997 | 1.2 | 1.1988 | 1.1993 |
+| startup.under | 2.0118e-05 | 1.7493e-05 | 2.0499e-05 | 1.5284e-05 | 1.7743e-05 | 1.7905e-05 | 1.8643e-05 | 1.9118e-05 | 1.8136e-05 | 1.8853e-05 |
+| startup.live_output_v | 1.1991 | 1.1996 | 1.1997 | 1.1997 | 1.1998 | 1.1994 | 1.1997 | 1.2 | 1.1988 | 1.1993 |
 | startup.live_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| startup.settle_from_start_us | 28.267 | 24.421 | 29.436 | 21.564 | 24.239 | 26.566 | 25.735 | 26.933 | 25.483 | 26.93 |
-| startup.settle_us | 18.267 | 14.421 | 19.436 | 11.565 | 14.239 | 16.566 | 15.735 | 16.933 | 15.482 | 16.93 |
+| startup.settle_from_start_us | 20.118 | 17.493 | 20.499 | 15.284 | 17.743 | 17.905 | 18.643 | 19.118 | 18.136 | 18.853 |
+| startup.settle_us | 10.118 | 7.4927 | 10.499 | 5.2845 | 7.7434 | 7.9051 | 8.6428 | 9.1183 | 8.1362 | 8.853 |
 | tester.monotonic | 1 | 1 |  |  |  |  |  |  |  |  |
-| tester.step_min_lsb | 0.99371 | 0.99511 |  |  |  |  |  |  |  |  |
-| tester.dnl_abs_max_lsb | 0.0052509 | 0.004157 |  |  |  |  |  |  |  |  |
-| tester.inl_abs_max_lsb | 0.0078679 | 0.038698 |  |  |  |  |  |  |  |  |
-| tester.offset_mv | 0.1505 | 0.3791 |  |  |  |  |  |  |  |  |
-| tester.gain_error_pct | -0.11315 | -0.07341 |  |  |  |  |  |  |  |  |
+| tester.step_min_lsb | 0.99376 | 0.99506 |  |  |  |  |  |  |  |  |
+| tester.dnl_abs_max_lsb | 0.0052373 | 0.0041462 |  |  |  |  |  |  |  |  |
+| tester.inl_abs_max_lsb | 0.0078515 | 0.038736 |  |  |  |  |  |  |  |  |
+| tester.offset_mv | 0.1506 | 0.3791 |  |  |  |  |  |  |  |  |
+| tester.gain_error_pct | -0.10926 | -0.07961 |  |  |  |  |  |  |  |  |
 | tester.offset_before_mv | 0.1213 | 0.1039 |  |  |  |  |  |  |  |  |
-| tester.gain_error_before_pct | -0.03273 | -0.02699 |  |  |  |  |  |  |  |  |
+| tester.gain_error_before_pct | -0.04103 | -0.03659 |  |  |  |  |  |  |  |  |
 | tester.trim_offset_code | 8 | 8 |  |  |  |  |  |  |  |  |
 | tester.trim_gain_code | 8 | 8 |  |  |  |  |  |  |  |  |
 | tester.trim_in_reach | 1 | 1 |  |  |  |  |  |  |  |  |
 | tester.trim_steps_ok | 1 | 1 |  |  |  |  |  |  |  |  |
 | tester.offset_step_min | 0.99853 | 0.9998 |  |  |  |  |  |  |  |  |
-| tester.offset_step_max | 0.99975 | 1.0007 |  |  |  |  |  |  |  |  |
-| tester.gain_step_min | 0.98175 | 0.98575 |  |  |  |  |  |  |  |  |
-| tester.gain_step_max | 0.986 | 0.9875 |  |  |  |  |  |  |  |  |
+| tester.offset_step_max | 0.9998 | 1.0007 |  |  |  |  |  |  |  |  |
+| tester.gain_step_min | 0.97925 | 0.9805 |  |  |  |  |  |  |  |  |
+| tester.gain_step_max | 0.98 | 0.981 |  |  |  |  |  |  |  |  |
 | tester.mismatch_pass | 1 | 1 |  |  |  |  |  |  |  |  |
 | tester.mismatch_pass_tight | 1 | 1 |  |  |  |  |  |  |  |  |
 | tester.trimmed_pass | 1 | 1 |  |  |  |  |  |  |  |  |
 | tester.vout_code0_v | 0.20015 | 0.20038 |  |  |  |  |  |  |  |  |
-| tester.vout_code255_v | 1.199 | 1.1997 |  |  |  |  |  |  |  |  |
-| tester.cpu_s | 240.46 | 230.8 |  |  |  |  |  |  |  |  |
-| settling.high_final | 1.199 | 1.1997 |  |  |  |  |  |  |  |  |
-| settling.rise_over | 2.066e-06 | 1.7384e-06 |  |  |  |  |  |  |  |  |
-| settling.rise_under | 1.8009e-06 | 1.533e-06 |  |  |  |  |  |  |  |  |
+| tester.vout_code255_v | 1.1991 | 1.1996 |  |  |  |  |  |  |  |  |
+| tester.cpu_s | 263.53 | 260.69 |  |  |  |  |  |  |  |  |
+| settling.high_final | 1.1991 | 1.1996 |  |  |  |  |  |  |  |  |
+| settling.rise_over | 2.0756e-06 | 1.7501e-06 |  |  |  |  |  |  |  |  |
+| settling.rise_under | 1.7989e-06 | 1.5313e-06 |  |  |  |  |  |  |  |  |
 | settling.low_final | 0.20015 | 0.20038 |  |  |  |  |  |  |  |  |
-| settling.fall_under | 7.203e-06 | 6.7826e-06 |  |  |  |  |  |  |  |  |
-| settling.fall_over | 6.6978e-06 | 6.466e-06 |  |  |  |  |  |  |  |  |
-| settling.sum_min | 0.46036 | 0.46214 |  |  |  |  |  |  |  |  |
-| settling.ng_start | 0.74329 | 0.6923 |  |  |  |  |  |  |  |  |
-| settling.ng_max | 0.74333 | 0.69243 |  |  |  |  |  |  |  |  |
-| settling.ng_min | 0.74312 | 0.69198 |  |  |  |  |  |  |  |  |
-| settling.rise_us | 1.061 | 0.73339 |  |  |  |  |  |  |  |  |
-| settling.fall_us | 1.188 | 0.76758 |  |  |  |  |  |  |  |  |
-| settling.sum_min_v | 0.46036 | 0.46214 |  |  |  |  |  |  |  |  |
-| settling.ng_excursion_mv | 0.1735 | 0.3105 |  |  |  |  |  |  |  |  |
-| settling.out_high_v | 1.199 | 1.1997 |  |  |  |  |  |  |  |  |
+| settling.fall_under | 7.2046e-06 | 6.7834e-06 |  |  |  |  |  |  |  |  |
+| settling.fall_over | 6.6979e-06 | 6.466e-06 |  |  |  |  |  |  |  |  |
+| settling.sum_min | 0.46034 | 0.46214 |  |  |  |  |  |  |  |  |
+| settling.ng_start | 0.74329 | 0.69229 |  |  |  |  |  |  |  |  |
+| settling.ng_max | 0.74333 | 0.6924 |  |  |  |  |  |  |  |  |
+| settling.ng_min | 0.74315 | 0.69203 |  |  |  |  |  |  |  |  |
+| settling.rise_us | 1.0705 | 0.74515 |  |  |  |  |  |  |  |  |
+| settling.fall_us | 1.1896 | 0.76838 |  |  |  |  |  |  |  |  |
+| settling.sum_min_v | 0.46034 | 0.46214 |  |  |  |  |  |  |  |  |
+| settling.ng_excursion_mv | 0.1428 | 0.2548 |  |  |  |  |  |  |  |  |
+| settling.out_high_v | 1.199 | 1.1996 |  |  |  |  |  |  |  |  |
 | settling.out_low_v | 0.20015 | 0.20038 |  |  |  |  |  |  |  |  |
 | loop.ugf_code0 | 2.6645e+06 | 3.0332e+06 |  |  |  |  |  |  |  |  |
 | loop.phase_code0 | -88.437 | -105.33 |  |  |  |  |  |  |  |  |
@@ -162,9 +164,9 @@ The table below is build/crossings/table.md as scripts/crossings.py wrote it for
 | loop.pm_code0_deg | 91.563 | 74.673 |  |  |  |  |  |  |  |  |
 | loop.ugf_code0_hz | 2.6645e+06 | 3.0332e+06 |  |  |  |  |  |  |  |  |
 | loop.loop_gain_code0_db | 67.996 | 57.48 |  |  |  |  |  |  |  |  |
-| loop.ugf_code255 | 2.8377e+06 | 3.0646e+06 |  |  |  |  |  |  |  |  |
-| loop.phase_code255 | -78.13 | -96.632 |  |  |  |  |  |  |  |  |
-| loop.gain_code255 | 69.538 | 68.967 |  |  |  |  |  |  |  |  |
-| loop.pm_code255_deg | 101.87 | 83.368 |  |  |  |  |  |  |  |  |
-| loop.ugf_code255_hz | 2.8377e+06 | 3.0646e+06 |  |  |  |  |  |  |  |  |
-| loop.loop_gain_code255_db | 69.538 | 68.966 |  |  |  |  |  |  |  |  |
+| loop.ugf_code255 | 2.8373e+06 | 3.0642e+06 |  |  |  |  |  |  |  |  |
+| loop.phase_code255 | -78.135 | -96.639 |  |  |  |  |  |  |  |  |
+| loop.gain_code255 | 69.538 | 68.968 |  |  |  |  |  |  |  |  |
+| loop.pm_code255_deg | 101.86 | 83.361 |  |  |  |  |  |  |  |  |
+| loop.ugf_code255_hz | 2.8373e+06 | 3.0642e+06 |  |  |  |  |  |  |  |  |
+| loop.loop_gain_code255_db | 69.538 | 68.968 |  |  |  |  |  |  |  |  |

@@ -17,46 +17,46 @@ The datasheet benches characterise the whole macro beyond the specification's ro
 
 ## Results
 
-Every figure below comes from one run of `make datasheet` on 2026-12-25 on the working tree of commit 38c5477 before the next commit (the uncommitted changes were in files that these benches do not read). The leaf netlists were the schematics of that tree, with the two-halves unit sink, and the buffer, trim_offset and trim_gain extracted. No mismatch was applied (`--samples 0`). A first run on the single sink of commit 7af2daa differed mostly in the noise and the rejection at codes 128 and 255, where the larger sinks' lower flicker noise shows (7620 against 7030 nV/sqrt(Hz) at 10 Hz, code 255, at tt), and by up to 0.05 us in settling.
+Every figure below comes from one run of `make datasheet` on 2026-12-26, with SIGNOFF_BUILD set to the build folder of the CI run of commit aa1b604 on its clean clone and SIGNOFF_LABEL naming that run, run beside `make crossings`, on the netlists of commit aa1b604, whose CI run the tester plots read. The plots' captions name the working tree of commit 10f2805 with uncommitted changes, because the captions are written when the plots are drawn; every commit and change after aa1b604 touched only documents and signoff/pending, which these benches do not read. The leaf netlists were the schematics of that tree, with the two-halves unit sink and the eight-unit array reference copy, and the buffer, trim_offset and trim_gain extracted. No mismatch was applied (`--samples 0`). The run of 2026-12-25 on commit 38c5477, with the four-unit copy, read the same figures at code 0, and at codes 128 and 255 about 20 % more flicker noise (7030 against 5609 nV/sqrt(Hz) at 10 Hz, code 255, at tt), 4 uA less supply current and up to 3 dB different rejection at 50 Hz.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
 | Noise density at 10 Hz, code 0 (nV/sqrt(Hz)) | 3498 | 3489 | 3539 |
-| Noise density at 10 Hz, code 128 (nV/sqrt(Hz)) | 3642 | 3774 | 3487 |
-| Noise density at 10 Hz, code 255 (nV/sqrt(Hz)) | 7030 | 7259 | 6744 |
+| Noise density at 10 Hz, code 128 (nV/sqrt(Hz)) | 2957 | 3060 | 2839 |
+| Noise density at 10 Hz, code 255 (nV/sqrt(Hz)) | 5609 | 5773 | 5403 |
 | Noise density at 1 kHz, code 0 (nV/sqrt(Hz)) | 463 | 452 | 480 |
-| Noise density at 1 kHz, code 128 (nV/sqrt(Hz)) | 429 | 447 | 409 |
-| Noise density at 1 kHz, code 255 (nV/sqrt(Hz)) | 871 | 896 | 840 |
+| Noise density at 1 kHz, code 128 (nV/sqrt(Hz)) | 347 | 361 | 330 |
+| Noise density at 1 kHz, code 255 (nV/sqrt(Hz)) | 710 | 726 | 690 |
 | Rb's share at 1 kHz, code 0 (nV/sqrt(Hz)) | 28.96 | 28.41 | 29.49 |
-| Rb's share at 1 kHz, code 128 (nV/sqrt(Hz)) | 0.30 | 0.31 | 0.69 |
-| Rb's share at 1 kHz, code 255 (nV/sqrt(Hz)) | 28.56 | 28.43 | 28.04 |
+| Rb's share at 1 kHz, code 128 (nV/sqrt(Hz)) | 0.19 | 0.21 | 0.66 |
+| Rb's share at 1 kHz, code 255 (nV/sqrt(Hz)) | 28.56 | 28.44 | 28.04 |
 | Noise 0.5 Hz to 150 Hz, code 0 (uV rms) | 26.1 | 26.0 | 26.4 |
-| Noise 0.5 Hz to 150 Hz, code 128 (uV rms) | 27.2 | 28.1 | 26.0 |
-| Noise 0.5 Hz to 150 Hz, code 255 (uV rms) | 52.4 | 54.1 | 50.3 |
+| Noise 0.5 Hz to 150 Hz, code 128 (uV rms) | 22.1 | 22.8 | 21.2 |
+| Noise 0.5 Hz to 150 Hz, code 255 (uV rms) | 41.8 | 43.0 | 40.3 |
 | Noise 0.5 Hz to 10 kHz, code 0 (uV rms) | 43.6 | 42.6 | 45.1 |
-| Noise 0.5 Hz to 10 kHz, code 128 (uV rms) | 41.9 | 43.4 | 40.0 |
-| Noise 0.5 Hz to 10 kHz, code 255 (uV rms) | 83.6 | 85.8 | 80.7 |
+| Noise 0.5 Hz to 10 kHz, code 128 (uV rms) | 33.9 | 35.1 | 32.5 |
+| Noise 0.5 Hz to 10 kHz, code 255 (uV rms) | 67.7 | 69.1 | 65.8 |
 | Rb's share 0.5 Hz to 10 kHz, code 0 (uV rms) | 2.89 | 2.84 | 2.95 |
-| Rb's share 0.5 Hz to 10 kHz, code 128 (uV rms) | 0.16 | 0.16 | 0.17 |
+| Rb's share 0.5 Hz to 10 kHz, code 128 (uV rms) | 0.09 | 0.10 | 0.11 |
 | Rb's share 0.5 Hz to 10 kHz, code 255 (uV rms) | 2.85 | 2.84 | 2.80 |
 | PSRR at 50 Hz, code 0 (dB) | 63.2 | 62.1 | 62.8 |
-| PSRR at 50 Hz, code 128 (dB) | 72.7 | 66.9 | 95.3 |
-| PSRR at 50 Hz, code 255 (dB) | 58.8 | 55.4 | 62.6 |
-| PSRR at 100 kHz, code 0 (dB) | 46.9 | 41.6 | 44.8 |
-| PSRR at 100 kHz, code 128 (dB) | 36.2 | 33.8 | 37.6 |
-| PSRR at 100 kHz, code 255 (dB) | 29.7 | 28.6 | 30.0 |
-| Supply current, code 0 (uA) | 125.6 | 114.0 | 142.0 |
-| Supply current, code 128 (uA) | 179.8 | 167.9 | 196.7 |
-| Supply current, code 255 (uA) | 232.5 | 220.6 | 249.5 |
-| Supply current, least of 17 codes (uA) | 125.6 | 114.0 | 142.0 |
-| Supply current, largest of 17 codes (uA) | 232.5 | 220.6 | 249.5 |
+| PSRR at 50 Hz, code 128 (dB) | 87.1 | 72.1 | 75.0 |
+| PSRR at 50 Hz, code 255 (dB) | 62.2 | 57.7 | 67.8 |
+| PSRR at 100 kHz, code 0 (dB) | 46.7 | 41.6 | 44.7 |
+| PSRR at 100 kHz, code 128 (dB) | 34.3 | 32.1 | 35.9 |
+| PSRR at 100 kHz, code 255 (dB) | 28.1 | 27.0 | 28.5 |
+| Supply current, code 0 (uA) | 129.9 | 117.9 | 147.0 |
+| Supply current, code 128 (uA) | 184.2 | 171.8 | 201.6 |
+| Supply current, code 255 (uA) | 236.9 | 224.5 | 254.5 |
+| Supply current, least of 17 codes (uA) | 129.9 | 117.9 | 147.0 |
+| Supply current, largest of 17 codes (uA) | 236.9 | 224.5 | 254.5 |
 | Output resistance at 1 Hz, code 0 (Ohm) | 3.09 | 2.26 | 12.62 |
 | Output resistance at 1 Hz, code 128 (Ohm) | 1.49 | 1.23 | 3.52 |
 | Output resistance at 1 Hz, code 255 (Ohm) | 1.05 | 0.94 | 1.90 |
 | Output impedance at 1 kHz, code 0 (Ohm) | 3.12 | 2.31 | 12.62 |
 | Output impedance at 1 kHz, code 128 (Ohm) | 1.51 | 1.26 | 3.53 |
 | Output impedance at 1 kHz, code 255 (Ohm) | 1.07 | 0.96 | 1.91 |
-| Rising settling to 0.5 LSB (us) | 0.95 | 1.17 | 0.76 |
+| Rising settling to 0.5 LSB (us) | 0.97 | 1.18 | 0.78 |
 | Falling settling to 0.5 LSB (us) | 0.98 | 1.27 | 0.77 |
 | Lowest sum during the edges (V) | 0.465 | 0.460 | 0.466 |
 | Phase margin, code 0 (deg) | 81.6 | 89.6 | 73.6 |
@@ -66,17 +66,17 @@ Every figure below comes from one run of `make datasheet` on 2026-12-25 on the w
 | Loop gain at 1 kHz, code 0 (dB) | 67.0 | 67.5 | 56.8 |
 | Loop gain at 1 kHz, code 255 (dB) | 70.5 | 69.2 | 70.5 |
 
-Where the same figure is a sign-off row, it agrees with the CI run of commit 38c5477 to the printed digits: supply current at code 255 of 232.6 uA, settling at ss of 1.17 us and 1.27 us, and every phase margin.
+Where the same figure is a sign-off row, it agrees with the CI run of commit aa1b604 to the printed digits: supply current at code 255 of 236.9 uA, settling at ss of 1.18 us and 1.27 us, and every phase margin.
 
 ## Noise
 
 The thermal noise of the poly resistors is present in .noise. Rb's share at 1 kHz is 28.0 nV/sqrt(Hz) to 29.5 nV/sqrt(Hz) at codes 0 and 255, close to sqrt(4kTR) of 28.8 nV/sqrt(Hz) for 50 kOhm at 27 C, and it cancels at code 128, where the output does not depend on I_ref. A breakdown of the tt deck with ngspice's per-device contributions, run outside `make datasheet` on the single-sink netlist of commit 7af2daa, gave 28.7 nV/sqrt(Hz) for the buffer's resistors (Rf and the rest) at 100 kHz. The resistors alone would therefore leave a floor of about 41 nV/sqrt(Hz) at codes 0 and 255 and 29 nV/sqrt(Hz) at code 128.
 
-The output noise is 5 to 11 times that floor near 100 kHz and more at lower frequencies, because MOSFET current noise dominates. In the same breakdown at tt the white level near 100 kHz (226 nV/sqrt(Hz) at code 0) came mostly from the bias generator's OTA (211 nV/sqrt(Hz)), whose folded NMOS sinks xm3 and xm4 carry most of it as channel thermal noise. That noise sits in series with vref across Rb, so at low frequency it reaches out with Rb's weight of |2c/255 - 1| and cancels at code 128 (0.07 uV rms of the 0.5 Hz to 150 Hz noise there). The half-scale source's mirror added 63 nV/sqrt(Hz) at every code. At codes 128 and 255 the array's reference branch dominated instead (200 nV/sqrt(Hz) and 375 nV/sqrt(Hz)), since its current noise is copied into every switched unit, and the gain trim added 52 nV/sqrt(Hz) and 103 nV/sqrt(Hz). Below a few kilohertz the flicker noise of the same devices takes over. From 0.5 Hz to 150 Hz at code 0 the bias generator gave 21.7 uV rms of 26.1 uV rms, and at code 255 the array reference's PMOS copy devices (xmp1 to xmp4 in array_bias) gave most of the array's 48.9 uV rms. Code 255 is the noisiest code, since both paths add there, and code 0 and code 128 are close to each other.
+The output noise is 5 to 11 times that floor near 100 kHz and more at lower frequencies, because MOSFET current noise dominates. In the same breakdown at tt the white level near 100 kHz (226 nV/sqrt(Hz) at code 0) came mostly from the bias generator's OTA (211 nV/sqrt(Hz)), whose folded NMOS sinks xm3 and xm4 carry most of it as channel thermal noise. That noise sits in series with vref across Rb, so at low frequency it reaches out with Rb's weight of |2c/255 - 1| and cancels at code 128 (0.07 uV rms of the 0.5 Hz to 150 Hz noise there). The half-scale source's mirror added 63 nV/sqrt(Hz) at every code. At codes 128 and 255 the array's reference branch dominated instead (200 nV/sqrt(Hz) and 375 nV/sqrt(Hz)), since its current noise is copied into every switched unit, and the gain trim added 52 nV/sqrt(Hz) and 103 nV/sqrt(Hz). Below a few kilohertz the flicker noise of the same devices takes over. From 0.5 Hz to 150 Hz at code 0 the bias generator gave 21.7 uV rms of 26.1 uV rms, and at code 255 the array reference's PMOS copy devices (xmp1 to xmp4 in array_bias) gave most of the array's 48.9 uV rms. That breakdown was made on the four-unit reference copy and not run again. The eight-unit copy averages the copy's flicker noise over twice the devices, and the noise from 0.5 Hz to 150 Hz at code 255 fell from 52.4 uV rms to 41.8 uV rms at tt. Code 255 is the noisiest code, since both paths add there, and code 0 and code 128 are close to each other.
 
 ## Supply rejection
 
-The rejection at 50 Hz is 55 dB or better at every corner and code. At 100 kHz, where the buffer's loop gain is down to 29 dB to 32 dB, it falls to 33.8 dB to 37.6 dB at code 128 and 28.6 dB to 30.0 dB at code 255.
+The rejection at 50 Hz is 57 dB or better at every corner and code. At 100 kHz, where the buffer's loop gain is down to 29 dB to 32 dB, it falls to 32.1 dB to 35.9 dB at code 128 and 27.0 dB to 28.5 dB at code 255.
 
 ## Limits of these benches
 
@@ -89,7 +89,7 @@ The rejection at 50 Hz is 55 dB or better at every corner and code. At 100 kHz, 
 
 ## Plots
 
-scripts/datasheet_plots.py writes these PNGs into doc/plots/, each with a caption naming the run that made it. The tester plots come from the CI run of commit 38c5477 and the others from the `make datasheet` run above.
+scripts/datasheet_plots.py writes these PNGs into doc/plots/, each with a caption naming the run that made it. The tester plots come from the CI run of commit aa1b604 and the others from the `make datasheet` run above.
 
 | File | Content | Source |
 |---|---|---|
