@@ -29,7 +29,7 @@ From trim_gain_dc in `signoff run signoff/trim_gain.toml` on commit 0b0d72c (202
 | step_min_pct | 0.3925 | 0.3868 | 0.3969 |
 | step_max_pct | 0.3927 | 0.3871 | 0.3971 |
 
-The systematic error of the neutral point is 0.00 % at tt (limit 0.1 %), -0.10 % at ss and +0.06 % at ff. A step is 31 nA of the 8 uA at aref, and ngspice's default Newton tolerance (1e-3 of the current) is a quarter of that, so a step can read up to about 2.5 % off; at the crossing ss_70C_1v60 the bench read 0.380 % to 0.400 %, and 0.3899 % to 0.3901 % with reltol = 1e-6 (doc/crossings.md). The corner values include the PMOS copy of the stand-in. Mismatch was not simulated for this block; its steps over 300 samples are in doc/notes/model_records.md.
+The systematic error of the neutral point is 0.00 % at tt (limit 0.1 %), -0.10 % at ss and +0.06 % at ff. A step is 31 nA of the 8 uA at aref, and ngspice's default Newton tolerance (1e-3 of the current) is a quarter of that, so a step can read up to about 2.5 % off; at the crossing ss_70C_1v60 the bench read 0.380 % to 0.400 %, and 0.3899 % to 0.3901 % with reltol = 1e-6 (doc/crossings.md). The corner values include the PMOS copy of the stand-in. Mismatch was not simulated for this block; its steps over 300 samples are in doc/notes/model_records.md. At the lowest supply, ss_m10C_1v55, every current source in the cell stays saturated at g = 0, 8 and 15: VDS - VDSAT is 98 mV for the mirror unit, as for the other mirror units, and at least 0.34 V for the NMOS diodes, their copies and the step sources (a direct ngspice run of that crossing's trim_gain_dc deck with operating-point prints, 2026-12-26). The switches that conduct work in triode, as intended.
 
 ## Design failures
 
