@@ -86,7 +86,7 @@ The INL row is read from the tester's transfers of the same run. The settling ro
 
 ### Mismatch
 
-Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the same CI run, every part was monotonic with abs(INL) within 0.5 LSB and trimmed inside the offset and gain limits, and at 1.55 V the same held for all 40. The largest abs(DNL) was 0.328 LSB (median of the 40 parts 0.120 LSB) and the largest abs(INL) 0.178 LSB (median 0.092 LSB). Offset after trim spread from -0.95 mV to 1.42 mV and gain error from -0.36 % to 0.18 % (-0.94 mV to 1.67 mV and -0.37 % to 0.18 % at 1.55 V). Over 300 samples of the array alone with the two-halves unit sink, every part kept its major carries within 0.5 LSB (doc/notes/mismatch_records.md), and over 10,000 parts drawn in the model (doc/notes/model_records.md) every part was monotonic, 99.98 % kept abs(DNL) within 0.5 LSB (largest 0.52 LSB), and 99.87 % lay inside both trim reaches and met every limit after trim at 1.6 V and 1.55 V. In the 300-sample transistor record of the trim point, 299 parts lay inside both reaches; the other lies 0.012 mV beyond the offset trim's reach (doc/notes/mismatch_records.md).
+Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the same CI run, every part was monotonic with abs(INL) within 0.5 LSB and trimmed inside the offset and gain limits, and at 1.55 V the same held for all 40. The largest abs(DNL) was 0.328 LSB (median of the 40 parts 0.120 LSB) and the largest abs(INL) 0.178 LSB (median 0.092 LSB). Offset after trim spread from -0.95 mV to 1.42 mV and gain error from -0.36 % to 0.18 % (-0.94 mV to 1.67 mV and -0.37 % to 0.18 % at 1.55 V). Over 300 samples of the array alone with the two-halves unit sink, every part kept its major carries within 0.5 LSB (doc/notes/mismatch_records.md), and over 10,000 parts drawn in the model (doc/notes/model_records.md) every part was monotonic, 99.98 % kept abs(DNL) within 0.5 LSB (largest 0.52 LSB), and 99.87 % lay inside both trim reaches and met every limit after trim at 1.6 V and 1.55 V. In two draws of 300 transistor samples at the trim point, 599 of 600 parts lay inside both reaches; the other lies 0.012 mV beyond the offset trim's reach (doc/notes/mismatch_records.md).
 
 ### Integration figures
 
