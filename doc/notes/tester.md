@@ -43,7 +43,7 @@ Edges of 200 ns instead of 20 ns were tried on the whole transfer on 2026-12-25 
 
 ### Loading the deck, measured again
 
-The load figure that this note first gave (4.2 s, from ngspice's own `rusage all` in the interactive session) was wrong. On 2026-12-26 the tester's deck of the CI run of commit 698ac47 at ss_m10C_1v60, with a control section that only prints `rusage all`, took 39.0 s of user time under `/usr/bin/time` and 1.8 GB, with the machine otherwise idle. ngspice reported 39.8 s of subcircuit and parameter expansion. The same deck with the schematic buffer and trim DACs in place of the extracted ones took 43.3 s, and a deck with the same header and a single nfet_01v8 took 0.16 s. The load therefore grows with the number of kit device instances (about 1,750, some 23 ms each), each of which expands its own copy of its device's 40 to 48 model bins. It is fixed by the kit's model files and the design's device count, not by the tester.
+The load figure that this note first gave (4.2 s, read from ngspice's `rusage all` on 2026-12-25) was wrong. On 2026-12-26 the tester's deck of the CI run of commit 698ac47 at ss_m10C_1v60, with a control section that only prints `rusage all`, took 39.0 s of user time under `/usr/bin/time` and 1.8 GB, with the machine otherwise idle. ngspice reported 39.8 s of subcircuit and parameter expansion. The same deck with the schematic buffer and trim DACs in place of the extracted ones took 43.3 s, and a deck with the same header and a single nfet_01v8 took 0.16 s. The load therefore grows with the number of kit device instances (about 1,750, some 23 ms each), each of which expands its own copy of its device's 40 to 48 model bins. It is fixed by the kit's model files and the design's device count, not by the tester.
 
 A whole tester run at ss_m10C_1v60 took 175 s of CPU alone (`signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60 --samples 0` on the tree of commit 1dc0265, 2026-12-26 at 03:10, nothing else running), so the analyses took about 135 s. The same command on commit aa1b604, whose array reference holds 153 more devices, took 254 s alone at 05:33. The machine's speed varies over a day, though: the load-only deck above took 63 s of CPU at 05:38, against 39 s at 02:55, and run side by side at 05:40 the decks of the two commits loaded in 74 s and 84 s. CPU times from different hours are therefore comparable only to about a factor of 1.6.
 
@@ -51,7 +51,7 @@ A whole tester run at ss_m10C_1v60 took 175 s of CPU alone (`signoff sim signoff
 
 All runs below used the nominal tester deck of the CI run of commit 698ac47 at ss_m10C_1v60, changed as described and run directly with `ngspice -b`, up to five at a time. Iterations are ngspice's transient or total iteration counts.
 
-A DC sweep was taken up again to find why every point falls back to gmin stepping. Sweeping a source that reaches nothing, with the trim codes and the code held, still needed gmin stepping at three of four points with KLU, without KLU, and with the pin sources replaced by plain DC sources. With the schematic buffer and trim DACs in place of the extracted ones, the same sweep converged from point to point, and a deck of bias_gen and the extracted buffer alone failed as the whole macro did. Removing the extracted capacitors, the dummy devices or the junction areas changed nothing. Writing the buffer's 45 MOSFET fingers whose drain and source Magic had extracted in the opposite order to the schematic's in the schematic's order made the sweep converge from point to point. A single nfet_01v8 with drain and source swapped, in a DC sweep of a source that reaches nothing, stopped 0.45 mV away at two points (1.297201 V against 1.297653 V), inside the default Newton tolerance (reltol = 1e-3), where the device in the usual order stopped at the same value every time; with reltol = 1e-6 both orders read 1.297653 V at every point. Devices in reverse mode therefore make the sweep's Newton steps converge less readily, and the extracted cells hold many. Even with the schematic cells, a sweep over the code in whole steps fell back to gmin stepping at 64 of 256 codes and took 63,414 iterations and 199 s, more than the transient. The DC sweep stays out of the tester.
+A DC sweep was taken up again to find why every point falls back to gmin stepping. Sweeping a source that reaches nothing, with the trim codes and the code held, still needed gmin stepping at three of four points with KLU, without KLU, and with the pin sources replaced by plain DC sources. With the schematic buffer and trim DACs in place of the extracted ones, the same sweep converged from point to point, and a deck of bias_gen and the extracted buffer alone failed as the whole macro did. Removing the extracted capacitors, the dummy devices or the junction areas changed nothing. Writing the buffer's 45 MOSFET fingers whose drain and source Magic had extracted in the opposite order to the schematic's in the schematic's order (their junction areas left as extracted, which moved the output by 0.2 uV) made the sweep converge from point to point. A single nfet_01v8 with drain and source swapped, in a DC sweep of a source that reaches nothing, stopped 0.45 mV away at two points (1.297201 V against 1.297653 V), inside the default Newton tolerance (reltol = 1e-3), where the device in the usual order stopped at the same value every time; with reltol = 1e-6 both orders read 1.297653 V at every point. Devices in reverse mode therefore make the sweep's Newton steps converge less readily, and the extracted cells hold many. Even with the schematic cells, a sweep over the code in whole steps fell back to gmin stepping at 64 of 256 codes and took 63,414 iterations and 199 s, more than the transient. The DC sweep stays out of the tester.
 
 Edges were tried once more over 40 codes (0 to 23 and 120 to 135) with 1.5 us periods. Against 3,849 transient iterations for the tester's 20 ns edges, edges of 200 ns took 5,537, edges of 500 ns took 8,658, and 1 us edges with 2 us periods took 10,468. A staircase made by behavioural sources from a ramp, which leaves one breakpoint a code instead of two, took 7,693. Slow edges make the switch transitions themselves slow, and the solver spends more iterations in them than it saves after the breakpoints. The tester keeps 20 ns edges.
 
