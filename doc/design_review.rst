@@ -162,6 +162,8 @@ that fails, the fix, and the test or run that covers it.
        ss_70C_1v60. The first 300-sample transistor record held one part
        out of reach, on the offset side by 0.012 mV; with a second draw of
        300 samples, 599 of 600 parts (99.83 %) lie inside both reaches.
+       A second draw of the tester's 40 samples met every mismatch row at
+       1.6 V and 1.55 V (doc/notes/mismatch_records.md).
      - tcltest cases choose-* and nearest-unequal-* (unequal steps in both
        orders); the records of 300 samples of trim_reach and of 10,000
        model parts (doc/notes/mismatch_records.md,

@@ -47,3 +47,17 @@ The offset spread comes mostly from the half-scale source's ten PMOS units again
 With the single W = 0.5 um, L = 20 um device about one part in ten to twenty had a carry beyond 0.5 LSB, while none was non-monotonic (the smallest step over 300 samples was 0.18 LSB in the last record). The landed sink is the two-halves one, whose array is the same netlist as commit d032451's, so the second row of the table is its record.
 
 The trim_reach record of the two-halves design (also 300 samples, same day) gave 4.32 mV and 1.005 % of sigma before trim, with 299 of 300 inside the reach.
+
+## Second draw of the tester's samples
+
+The CI rows judge 40 fixed-seed samples (seeds 1 to 40). A second draw of 40 (`signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60 --samples 40 --seed 2`, seeds 20001 to 20040, on the tree of commit b51f912, whose netlists are those of aa1b604, 2026-12-26, folder build/second_draw) ran the whole macro on transistors with the buffer and both trim DACs extracted, at 1.6 V and at 1.55 V. Every row that judges the samples was met.
+
+| Figure over the 40 samples | 1.6 V | 1.55 V |
+|---|---|---|
+| monotonic with abs(INL) within 1.5 LSB (and within 0.5 LSB) | 40 of 40 | 40 of 40 |
+| both trim codes in reach, offset and gain within their limits after trim | 40 of 40 | 40 of 40 |
+| largest abs(DNL), median and worst (LSB) | 0.119, 0.245 | 0.119, 0.244 |
+| largest abs(INL), median and worst (LSB) | 0.097, 0.166 | 0.096, 0.165 |
+| offset after trim (mV) | -1.40 to 1.22 | -1.33 to 1.25 |
+| gain error after trim (%) | -0.28 to 0.24 | -0.29 to 0.24 |
+| gain error before trim (%) | -2.37 to 1.76 | |
