@@ -42,7 +42,7 @@ The buffer and both trim DACs are drawn, each by one Magic Tcl script in layout/
 | trim_offset | 3974 | the 17 bank diodes and the 15 binary sources in one 4 x 8 array with the bits spread through it and dummies at the row ends | every step within 10 % of a half unit |
 | trim_gain | 3246 | the 8 diode units and the binary sources interleaved in one row of 25 fingers with end dummies | every step within 10 % of 0.394 % |
 
-The areas come from the CI run of commit d19e374, in which each of the three configurations ended SIGNOFF PASS. The macro's configuration simulates all three extracted in every bench that holds them, and the tester takes them from signoff's netlist while the other leaves come from their schematics. `make layout-plots` draws doc/layout_buffer.png, doc/layout_trim_offset.png and doc/layout_trim_gain.png with scripts/layout_png.py.
+The areas come from the CI run of commit aa1b604 (unchanged since the CI run of commit d19e374), in which each of the three configurations ended SIGNOFF PASS. The macro's configuration simulates all three extracted in every bench that holds them, and the tester takes them from signoff's netlist while the other leaves come from their schematics. `make layout-plots` draws doc/layout_buffer.png, doc/layout_trim_offset.png and doc/layout_trim_gain.png with scripts/layout_png.py.
 
 The block benches, which probe devices by name, run on the schematics through benches/design.toml, which holds the three sign-off corners and the crossings.
 

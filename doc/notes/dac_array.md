@@ -4,7 +4,7 @@ The array holds 255 current units that pull from the summing node. Each unit (da
 
 One unit carries I_u = 78.43 nA, so the sink runs in moderate inversion with a VDSAT of about 0.16 V. A single sink of W = 0.5 um, L = 20 um (10 um^2) spread by 1.65 % of current sigma a unit at ss_m10C_1v60, more than the 1.1 % that its area suggests, since the kit's mismatch model weighs narrow devices more. The DNL at the major carry is the difference of 128 and 127 units, so its sigma is sqrt(255) times the unit's. The two halves (40 um^2) bring the unit to 0.86 % and the DNL at code 128 to 0.118 LSB of sigma, and 300 of 300 samples of array_dnl kept the carries into bits 6 and 7 within 0.5 LSB (doc/notes/mismatch_records.md). The kit bins nfet_01v8 only up to L = 20 um, so the longer device is two in series.
 
-The price is the gate line: ng carries about 120 pF of sink gate (255 units and 102 reference copies), which the array's reference current of 8 uA charges at start-up. With the earlier four-unit reference copy (4 uA into 51 copies) start-up took 18.0 us at ss_m10C_1v60 and 19.4 us at the worst crossing, ss_70C_1v60 (doc/crossings.md), against the limit of 20 us. With the eight-unit copy it took 10.5 us at ss_70C_1v60 (`signoff sim benches/design.toml startup --corner ss_70C_1v60` on commit 0b0d72c, 2026-12-26). The tester reads each gain point 10 us after its edge (doc/notes/tester.md).
+The price is the gate line: ng carries about 120 pF of sink gate (255 units and 102 reference copies), which the array's reference current of 8 uA charges at start-up. With the earlier four-unit reference copy (4 uA into 51 copies) start-up took 18.0 us at ss_m10C_1v60 and 19.4 us at the worst crossing, ss_70C_1v60 (doc/crossings.md), against the limit of 20 us. With the eight-unit copy it took 10.5 us at ss_70C_1v60 (`signoff sim benches/design.toml startup --corner ss_70C_1v60` on the netlists of commit 0b0d72c, 2026-12-26). The tester reads each gain point 10 us after its edge (doc/notes/tester.md).
 
 ## Array bias
 
@@ -39,7 +39,7 @@ The replica's PMOS cascode needs pcas of at least about 0.2 V at ss, -10 C, 1.6 
 
 ## Results
 
-Figures from the block benches (signoff sim runs of 2026-12-25 on benches/design.toml, on the netlists of the commit that brought this table, one bench at one corner a run; the array_bias_op rows from runs of 2026-12-26 on commit 0b0d72c) with a bias stand-in of ten PMOS units fed by an ideal 10 uA and pcas from an lvt diode. Sum is held at 0.7 V. The bit driver rows come from the runs on commit 20f68f9, since the bit driver did not change.
+Figures from the block benches (signoff sim runs of 2026-12-25 on benches/design.toml, on the netlists of the commit that brought this table, one bench at one corner a run; the array_bias_op rows from runs of 2026-12-26 on the netlists of commit 0b0d72c) with a bias stand-in of ten PMOS units fed by an ideal 10 uA and pcas from an lvt diode. Sum is held at 0.7 V. The bit driver rows come from the runs on commit 20f68f9, since the bit driver did not change.
 
 | Figure | Bench | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|---|

@@ -19,7 +19,7 @@ The step is 1/32 of a PMOS unit, 0.39 % of the 8 uA that array_bias's eight mirr
 
 ## Results
 
-From trim_gain_dc in `signoff run signoff/trim_gain.toml` on commit 0b0d72c (2026-12-26, SIGNOFF PASS), on the extracted cell, with array_bias loading aref and the bias stand-in of the block benches. Steps are in percent of the current at g = 8.
+From trim_gain_dc in `signoff run signoff/trim_gain.toml` on the netlists and layout script of commit 0b0d72c, run just before that commit on the same files (2026-12-26, SIGNOFF PASS), on the extracted cell, with array_bias loading aref and the bias stand-in of the block benches. Steps are in percent of the current at g = 8.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
