@@ -18,11 +18,16 @@ setup:
 
 netlists: $(NETLISTS)
 
+# xschem writes no parameters on the top cell's .subckt line, so a cell whose
+# devices take their multiplicity from a parameter gets its default here
+SUBCKT_PARAMS_dac_unit := units=1
+
 # xschem batch runs started together need their own undo store and a ~/.xschem folder
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+	$(if $(SUBCKT_PARAMS_$*),sed -i 's/^\.subckt $* .*/& $(SUBCKT_PARAMS_$*)/' $@ && grep -q '^\.subckt $* .* $(SUBCKT_PARAMS_$*)$$' $@)
 
 # each cell in its own Magic folder, emptied first so that no stale generated
 # device cell is read back
@@ -46,7 +51,8 @@ build/model/barrel_trim.osdi: model/barrel_trim.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-transfer: netlists spice/dac_array.spice
+# the tester takes the drawn cells extracted, and the configuration loads the model
+transfer: netlists layout model spice/dac_array.spice
 	signoff sim $(CONFIG) tester --corner tt_27C_1v80 --samples 0 --out build/transfer
 	@cat build/transfer/spec/table.md
 

@@ -18,45 +18,48 @@ N 60 -440 860 -440 {lab=pbias}
 N -200 -260 60 -260 {lab=pcas}
 N 60 -260 860 -260 {lab=pcas}
 T {pmos copy of i_ref} -20 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 80 -360 0 0 {name=MP[1..8] L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -160 0 0 {name=MC[1..8] L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 80 -360 0 0 {name=MP1 L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -160 0 0 {name=MC1 L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 100 -480 100 -390 {lab=vdd}
 N 100 -390 100 -360 {lab=vdd}
 N 60 -440 60 -360 {lab=pbias}
 N 60 -260 60 -160 {lab=pcas}
-N 100 -330 100 -190 {lab=pd[1..8]}
-C {devices/lab_wire.sym} 100 -295 0 0 {name=l1 lab=pd[1..8]}
+N 100 -330 100 -190 {lab=pd1}
+C {devices/lab_wire.sym} 100 -295 0 0 {name=l1 lab=pd1}
 N 100 -160 230 -160 {lab=vdd}
 N 230 -160 230 -480 {lab=vdd}
 N 100 -130 100 -80 {lab=aref}
-T {mirror units, 1 ua each,
-eight to narrow the
-gain spread before trim} 245 -370 0 0 0.2 0.2 {}
-T {lvt cascode units} 245 -170 0 0 0.2 0.2 {}
+T {eight mirror units of 1 ua
+in one instance (mult = 8),
+to narrow the gain
+spread before trim} 245 -370 0 0 0.2 0.2 {}
+T {lvt cascode units, mult = 8} 245 -170 0 0 0.2 0.2 {}
 T {array gate line} 380 -520 0 0 0.3 0.3 {}
 N 100 -80 300 -80 {lab=aref}
 N 300 -80 500 -80 {lab=aref}
 N 500 -80 500 -10 {lab=aref}
 C {devices/lab_wire.sym} 200 -80 0 0 {name=l2 lab=aref}
-C {sky130_fd_pr/nfet_01v8.sym} 480 20 0 0 {name=MN[2..204..2] L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=MN[1..203..2] L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 480 230 0 0 {name=MNB[1..102] L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 20 0 0 {name=MN2 L=1 W=0.5 nf=1 mult=102 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=MN1 L=20 W=1 nf=1 mult=102 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 230 0 0 {name=MNB1 L=20 W=1 nf=1 mult=102 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 20 0 0 {name=l3 lab=ncas}
 N 500 20 630 20 {lab=vss}
 N 630 20 630 280 {lab=vss}
-N 500 50 500 130 {lab=ns[1..102]}
-C {devices/lab_wire.sym} 500 90 0 0 {name=l4 lab=ns[1..102]}
-N 500 190 500 200 {lab=nb[1..102]}
-C {devices/lab_wire.sym} 500 195 0 0 {name=l9 lab=nb[1..102]}
+N 500 50 500 130 {lab=ns1}
+C {devices/lab_wire.sym} 500 90 0 0 {name=l4 lab=ns1}
+N 500 190 500 200 {lab=nb1}
+C {devices/lab_wire.sym} 500 195 0 0 {name=l9 lab=nb1}
 N 500 260 500 280 {lab=vss}
 N 500 160 540 160 {lab=vss}
 N 500 230 540 230 {lab=vss}
 N 540 160 540 280 {lab=vss}
 N 440 160 440 230 {lab=ng}
 N 440 230 460 230 {lab=ng}
-T {copies of unit cascode} 645 10 0 0 0.2 0.2 {}
+T {copies of unit cascode,
+mult = 102} 645 10 0 0 0.2 0.2 {}
 T {copies of the unit sink,
-both halves, 102 pairs} 645 180 0 0 0.2 0.2 {}
+both halves, 102 pairs
+(mult = 102 each)} 645 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 300 -20 0 0 {name=R1 L=26.16 model=res_high_po_2p85 spiceprefix=X mult=1}
 N 300 -80 300 -50 {lab=aref}
 N 300 10 300 160 {lab=ng}
@@ -86,7 +89,7 @@ N 1030 -160 1030 -480 {lab=vdd}
 N 900 -130 900 -80 {lab=ncas}
 T {mirror unit, 1 ua} 1045 -370 0 0 0.2 0.2 {}
 T {lvt cascode unit} 1045 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 20 0 0 {name=MR[2..14] L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 20 0 0 {name=MR2 L=1 W=0.5 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=MR1 L=6 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 900 -80 900 -10 {lab=ncas}
 N 860 20 860 -80 {lab=ncas}
@@ -99,7 +102,7 @@ N 1060 20 1060 280 {lab=vss}
 N 900 160 900 190 {lab=vss}
 N 900 190 900 280 {lab=vss}
 T {cascode copies,
-13 carry 1 ua} 1075 10 0 0 0.2 0.2 {}
+13 carry 1 ua (mult = 13)} 1075 10 0 0 0.2 0.2 {}
 T {triode, sets sink vds
 near 0.27 v} 1075 150 0 0 0.2 0.2 {}
 N 900 -80 1340 -80 {lab=ncas}

@@ -25,7 +25,7 @@ set num_threads=1
 op
 
 * pmos id counts current out of the drain
-let ipmos = @m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmc2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmc4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmc5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmc6.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmc7.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmc8.msky130_fd_pr__pfet_01v8_lvt[id]
+let ipmos = @m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]
 let itrim = i(vtrim)
 let iaref_ua = (ipmos + itrim) * 1e6
 let iu_na = -i(vsm) * 1e9

@@ -23,15 +23,12 @@ xbias vdd 0 pbias pcas aref ng ncas array_bias
 
 .control
 set num_threads=1
-save @m.xbias.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbias.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmc4.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbias.xmc5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmc6.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbias.xmc7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmc8.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbias.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]
 save vtrim#branch v(g) v(aref)
 dc vg 0 15 1
 
 * pmos id counts current out of the drain
-let ipmos = (@m.xbias.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmc2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmc4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmc5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmc6.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmc7.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmc8.msky130_fd_pr__pfet_01v8_lvt[id])
+let ipmos = @m.xbias.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]
 let itrim = vtrim#branch
 let iaref = ipmos + itrim
 let step = 100 * (iaref[1,15] - iaref[0,14]) / iaref[8]

@@ -67,25 +67,11 @@ while unit < 10
   let unit = unit + 1
 end
 
-* every unit sink, bit by bit
-let units = vector(255)
+* every bit, each one instance of its units
 let bits = vector(8) * 0
-let index = 0
-set ranks = ( 0 1 2 3 4 5 6 7 )
-foreach rank $ranks
-  let count = 2 ^ $rank
-  let unit = 0
-  while unit < count
-    set name = "$&unit"
-    let current = @m.xdut.xarray.xu{$rank}_{$name}.xm1.msky130_fd_pr__nfet_01v8[id]
-    let units[index] = current
-    let bits[$rank] = bits[$rank] + current
-    let index = index + 1
-    let unit = unit + 1
-  end
+foreach rank 0 1 2 3 4 5 6 7
+  let bits[$rank] = @m.xdut.xarray.xu{$rank}.xm1.msky130_fd_pr__nfet_01v8[id]
 end
-set numdgt = 10
-print units > units.txt
 
 * trim DAC bits, each source flowing to sum or to its dump
 let offset_bits = vector(4)
@@ -94,10 +80,7 @@ foreach rank 0 1 2 3
   let offset_bits[$rank] = abs(@m.xdut.xoffset.xmc{$rank}.msky130_fd_pr__pfet_01v8_lvt[id])
   let gain_bits[$rank] = abs(@m.xdut.xgain.xms{$rank}.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xgain.xmd{$rank}.msky130_fd_pr__pfet_01v8_lvt[id])
 end
-let copy = 0
-foreach name 1 2 3 4 5 6 7 8
-  let copy = copy + abs(@m.xdut.xarray.xbias.xmc{$name}.msky130_fd_pr__pfet_01v8_lvt[id])
-end
+let copy = abs(@m.xdut.xarray.xbias.xmc1.msky130_fd_pr__pfet_01v8_lvt[id])
 let aref = copy + gain_bits[3] - abs(@m.xdut.xgain.xmn10.msky130_fd_pr__nfet_01v8[id])
 
 * code 255
@@ -116,7 +99,15 @@ let sum255 = $sum255
 * figures in units of vref / rb, as the model takes them
 let rb = fb / iref
 let scale_unit = v(vref) / rb
-let rf = ((out255 - sum255) - (out0 - sum0)) / (mean(units) * 255)
+* A bit of 2^k units spreads by a unit's sigma over sqrt(2^k), so each bit's
+* squared deviation times 2^k estimates a unit's variance, with seven degrees
+* of freedom over the eight bits.
+let weights = vector(8)
+foreach rank 0 1 2 3 4 5 6 7
+  let weights[$rank] = 2 ^ $rank
+end
+let unit_mean = mean(bits) * 8 / 255
+let rf = ((out255 - sum255) - (out0 - sum0)) / (unit_mean * 255)
 let source = (sum0 - out0) / rf
 let rf_rb = rf / rb
 let vos_mv = (sum0 - v(vsum)) * 1e3
@@ -125,9 +116,9 @@ let array_weights = bits / scale_unit
 let source_weight = source / scale_unit
 let offset_weights = offset_bits / scale_unit
 let gain_weights = gain_bits / aref
-let unit_mean_na = mean(units) * 1e9
-let unit_sigma_pct = sqrt(mean((units / mean(units) - 1) ^ 2)) * 100
-let array_ratio = (mean(units) * 255) / (2 * iref)
+let unit_mean_na = unit_mean * 1e9
+let unit_sigma_pct = sqrt(mean(weights * (bits / (weights * unit_mean) - 1) ^ 2) * 8 / 7) * 100
+let array_ratio = (unit_mean * 255) / (2 * iref)
 let source_ratio = source / iref
 let aref_ratio = aref / iref
 let offset_mv = (out0 - 0.2) * 1e3
