@@ -4,9 +4,15 @@ barrel-trim v-to-i loop gain of the bias generator, whole macro as its load
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
+
+* reference taps
+.include $ROOT/benches/reference.inc
 vreference vref_source 0 dc {vref} ac 1
-rreference vref_source vref 1k
-vsumlevel vsum 0 {vsum}
+rreference vref_source vref {tap_resistance}
+creference vref 0 {tap_capacitance}
+vsumlevel vsum_tap 0 {vsum}
+rsumlevel vsum_tap vsum {tap_resistance}
+csumlevel vsum 0 {tap_capacitance}
 
 * code 255 and both trims at 8, from CMOS levels through 1 kOhm
 vhigh high 0 {vdd}

@@ -5,8 +5,15 @@ barrel-trim start-up from a 10 us supply ramp at code 255
 .param ramp=10u
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vground vss 0 0
-vreference vref 0 {vref}
-vsumlevel vsum 0 {vsum}
+
+* reference taps
+.include $ROOT/benches/reference.inc
+vreference vref_tap 0 {vref}
+rreference vref_tap vref {tap_resistance}
+creference vref 0 {tap_capacitance}
+vsumlevel vsum_tap 0 {vsum}
+rsumlevel vsum_tap vsum {tap_resistance}
+csumlevel vsum 0 {tap_capacitance}
 
 * code pins follow the supply as a CMOS driver on it would
 bhigh high 0 v = v(vdd)

@@ -84,8 +84,9 @@ write_file [file join $run_dir buffer_block.sp] "barrel-trim buffer block in clo
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vreference vref 0 {vref}
-vsumlevel vsum 0 dc {vsum} ac 1
+.include [file join $root benches reference.inc]
+[macro::reference_tap reference vref {{vref}}]
+[macro::reference_tap sumlevel vsum {dc {vsum} ac 1}]
 xbias vdd vss vref pbias pcas bias_gen
 xbuffer vdd vss vsum sum out pbias pcas buffer
 itest vss sum 0
@@ -180,7 +181,8 @@ write_file [file join $run_dir array_block.sp] "barrel-trim array block into a h
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vreference vref 0 {vref}
+.include [file join $root benches reference.inc]
+[macro::reference_tap reference vref {{vref}}]
 vheld sum 0 {vsum}
 vcode code 0 0
 votrim otrim 0 8
@@ -288,8 +290,9 @@ $model_card
 
 vsupply vdd 0 $corner_vdd
 vground vss 0 0
-vreference vref 0 $vref
-vsumlevel vsum 0 $vsum
+.include [file join $root benches reference.inc]
+[macro::reference_tap reference vref $vref]
+[macro::reference_tap sumlevel vsum $vsum]
 vcode code 0 0
 votrim otrim 0 [dict get $codes offset]
 vgtrim gtrim 0 [dict get $codes gain]

@@ -74,8 +74,15 @@ proc macro::leaf_includes {root header netlist} {
 
 proc macro::includes {root header netlist} {
     set includes [leaf_includes $root $header $netlist]
-    lappend includes [file join $root spice dac_array.spice] [file join $root spice barrel_trim.spice]
+    lappend includes [file join $root spice dac_array.spice] [file join $root spice barrel_trim.spice] \
+        [file join $root benches reference.inc]
     return $includes
+}
+
+# vref and vsum come from the chip's reference through its tap resistance and
+# decoupling (benches/reference.inc), as in every bench
+proc macro::reference_tap {name pin level} {
+    return "v$name ${pin}_tap 0 $level\nr$name ${pin}_tap $pin {tap_resistance}\nc$name $pin 0 {tap_capacitance}"
 }
 
 # trim point: offset trim over code 0, then gain trim over code 255
@@ -121,8 +128,8 @@ proc macro::write_deck {deck title includes schedules transfer_pwl} {
     puts $channel "
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vreference vref 0 {vref}
-vsumlevel vsum 0 {vsum}
+[reference_tap reference vref {{vref}}]
+[reference_tap sumlevel vsum {{vsum}}]
 
 * trim point schedule while trimming is 1, transfer schedule after
 vtrimming trimming 0 1

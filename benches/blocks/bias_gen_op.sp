@@ -1,7 +1,9 @@
 bias generator operating point, start-up and ota gain
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+.include $ROOT/benches/reference.inc
 vref vref_src 0 dc {vref} ac 1
-rref vref_src vref 1k
+rref vref_src vref {tap_resistance}
+cref vref 0 {tap_capacitance}
 x1 vdd 0 vref pbias pcas bias_gen
 
 * other blocks on pbias and pcas: 41 unit pairs (half-scale 10, array 9, trims 2, buffer 20)

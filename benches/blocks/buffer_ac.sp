@@ -1,13 +1,15 @@
 buffer loop gain at codes 0 and 255 from the closed-loop response
 
 vdd vdd 0 {vdd}
+.include $ROOT/benches/reference.inc
 vvsum vsum_src 0 dc {vsum} ac 1
 
 .include $ROOT/benches/blocks/standin_rb.inc
 
 * t = h / (1 - h) with h = v(sum) / v(vsum), since sum is the inverting input
 vss0 vss0 0 0
-rvsum0 vsum_src vsum0 1k
+rvsum0 vsum_src vsum0 {tap_resistance}
+cvsum0 vsum0 0 {tap_capacitance}
 xdut0 vdd vss0 vsum0 sum0 out0 pbias pcas buffer
 fsum0 0 sum0 vrb_sense 1
 csum0 sum0 0 1p
@@ -15,7 +17,8 @@ rload0 out0 0 10k
 cload0 out0 0 10p
 
 vss255 vss255 0 0
-rvsum255 vsum_src vsum255 1k
+rvsum255 vsum_src vsum255 {tap_resistance}
+cvsum255 vsum255 0 {tap_capacitance}
 xdut255 vdd vss255 vsum255 sum255 out255 pbias pcas buffer
 fsum255 sum255 0 vrb_sense 1
 csum255 sum255 0 1p

@@ -1,8 +1,10 @@
 buffer operating point at codes 0 and 255
 
 vdd vdd 0 {vdd}
+.include $ROOT/benches/reference.inc
 vvsum vsum_src 0 {vsum}
-rvsum vsum_src vsum 1k
+rvsum vsum_src vsum {tap_resistance}
+cvsum vsum 0 {tap_capacitance}
 
 .include $ROOT/benches/blocks/standin_rb.inc
 

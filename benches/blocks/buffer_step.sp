@@ -1,8 +1,10 @@
 buffer full-scale step at sum
 
 vdd vdd 0 {vdd}
+.include $ROOT/benches/reference.inc
 vvsum vsum_src 0 {vsum}
-rvsum vsum_src vsum 1k
+rvsum vsum_src vsum {tap_resistance}
+cvsum vsum 0 {tap_capacitance}
 
 .include $ROOT/benches/blocks/standin_rb.inc
 

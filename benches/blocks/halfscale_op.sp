@@ -1,7 +1,9 @@
 half-scale source and offset trim at o = 8 into a held summing node
 vdd vdd 0 {vdd}
+.include $ROOT/benches/reference.inc
 vref vref_src 0 {vref}
-rref vref_src vref 1k
+rref vref_src vref {tap_resistance}
+cref vref 0 {tap_capacitance}
 x1 vdd 0 vref pbias pcas bias_gen
 x2 vdd 0 pbias pcas sum_half halfscale_source
 x3 vdd 0 pbias pcas sum_trim b0 b1 b2 b3 trim_offset

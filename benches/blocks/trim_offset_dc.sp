@@ -1,7 +1,9 @@
 offset trim current into a held summing node over all 16 codes
 vdd vdd 0 {vdd}
+.include $ROOT/benches/reference.inc
 vref vref_src 0 {vref}
-rref vref_src vref 1k
+rref vref_src vref {tap_resistance}
+cref vref 0 {tap_capacitance}
 x1 vdd 0 vref pbias pcas bias_gen
 x3 vdd 0 pbias pcas sum b0 b1 b2 b3 trim_offset
 vsum sum 0 {vsum}

@@ -4,8 +4,15 @@ barrel-trim settling waveforms, code 0 to 255 and back
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vreference vref 0 {vref}
-vsumlevel vsum 0 {vsum}
+
+* reference taps
+.include $ROOT/benches/reference.inc
+vreference vref_tap 0 {vref}
+rreference vref_tap vref {tap_resistance}
+creference vref 0 {tap_capacitance}
+vsumlevel vsum_tap 0 {vsum}
+rsumlevel vsum_tap vsum {tap_resistance}
+csumlevel vsum 0 {tap_capacitance}
 
 * all code pins switch together, 10 ns edges through 1 kOhm
 vcodes codes 0 pulse(0 {vdd} 1u 10n 10n 5u 20u)

@@ -4,8 +4,15 @@ barrel-trim supply current against code
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vreference vref 0 {vref}
-vsumlevel vsum 0 {vsum}
+
+* reference taps
+.include $ROOT/benches/reference.inc
+vreference vref_tap 0 {vref}
+rreference vref_tap vref {tap_resistance}
+creference vref 0 {tap_capacitance}
+vsumlevel vsum_tap 0 {vsum}
+rsumlevel vsum_tap vsum {tap_resistance}
+csumlevel vsum 0 {tap_capacitance}
 
 * codes 0, 16 ... 240 and 255: 10 us at code 0, then 3 us a code with 20 ns edges
 vbit0 bit0 0 pwl(0 0 55u 0 55.02u {vdd})

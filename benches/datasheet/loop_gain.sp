@@ -4,8 +4,15 @@ barrel-trim loop gain and phase curves at codes 0 and 255
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vreference vref 0 {vref}
-vsumlevel vsum 0 dc {vsum} ac 1
+
+* reference taps
+.include $ROOT/benches/reference.inc
+vreference vref_tap 0 {vref}
+rreference vref_tap vref {tap_resistance}
+creference vref 0 {tap_capacitance}
+vsumlevel vsum_tap 0 dc {vsum} ac 1
+rsumlevel vsum_tap vsum {tap_resistance}
+csumlevel vsum 0 {tap_capacitance}
 
 vcodes codes 0 0
 vhigh high 0 {vdd}

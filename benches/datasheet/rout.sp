@@ -4,8 +4,15 @@ barrel-trim output resistance at codes 0, 128 and 255
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vreference vref 0 {vref}
-vsumlevel vsum 0 {vsum}
+
+* reference taps
+.include $ROOT/benches/reference.inc
+vreference vref_tap 0 {vref}
+rreference vref_tap vref {tap_resistance}
+creference vref 0 {tap_capacitance}
+vsumlevel vsum_tap 0 {vsum}
+rsumlevel vsum_tap vsum {tap_resistance}
+csumlevel vsum 0 {tap_capacitance}
 
 * one source a code pin, so that the code can be set between analyses
 vbit0 bit0 0 0

@@ -6,8 +6,15 @@ barrel-trim block figures of one part, read in the whole macro at two codes
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vreference vref 0 {vref}
-vsumlevel vsum 0 {vsum}
+
+* reference taps
+.include $ROOT/benches/reference.inc
+vreference vref_tap 0 {vref}
+rreference vref_tap vref {tap_resistance}
+creference vref 0 {tap_capacitance}
+vsumlevel vsum_tap 0 {vsum}
+rsumlevel vsum_tap vsum {tap_resistance}
+csumlevel vsum 0 {tap_capacitance}
 
 * code pins from 0 or 1 sources through 1 kOhm, trim codes held at 8
 vcode0 sc0 0 0
