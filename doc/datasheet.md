@@ -26,7 +26,7 @@ The figures in this list come from the CI run of commit aa1b604 and the records 
 | trim_gain0 to trim_gain3 | input | CMOS, 8 is neutral | a bit driver's first inverter |
 | out | output | 0.2 V to 1.2 V | 10 kOhm in parallel with 10 pF to vss |
 
-The code and trim pins must be static CMOS levels. vref and vsum are the chip's own references: their noise and supply rejection add to the figures below, which take them as ideal.
+The code and trim pins must be static CMOS levels. vref and vsum are the chip's own references. Every figure below was simulated with each of them driven from 20 kOhm with 5 pF of decoupling to vss, and a source of higher impedance or less decoupling is not characterised. Their noise and supply rejection add to the figures below, which take the sources behind the 20 kOhm as ideal.
 
 ## Block diagram
 

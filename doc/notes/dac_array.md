@@ -1,6 +1,6 @@
 # Unit array
 
-The array holds 255 current units that pull from the summing node. Each unit (dac_unit) is an nfet_01v8 sink of two series halves of W = 1 um and L = 20 um (the W/L of one W = 0.5 um, L = 20 um device with four times its gate), an nfet_01v8 cascode of W = 0.5 um and L = 1 um, and a differential nfet_01v8 switch pair. The switch with gate on connects the cascode drain to sum, and the switch with gate off connects it to vdd, so the unit current is the same in both states and no code-dependent current reaches vsum or vref. Bit k steers 2^k units, and every unit is its own instance.
+The array holds 255 current units that pull from the summing node. Each unit (dac_unit) is an nfet_01v8 sink of two series halves of W = 1 um and L = 20 um (the W/L of one W = 0.5 um, L = 20 um device with four times its gate), an nfet_01v8 cascode of W = 0.5 um and L = 1 um, and a differential nfet_01v8 switch pair. The switch with gate on connects the cascode drain to sum, and the switch with gate off connects it to vdd, so the unit current is the same in both states and no code-dependent current reaches vsum or vref. Bit k steers 2^k units, which are one instance of dac_unit with the parameter units = 2^k. Every device of the cell passes it to mult and m, and the kit scales each instance's mismatch draw by 1/sqrt(l w mult), so a bit carries the current spread of its 2^k separate units.
 
 One unit carries I_u = 78.43 nA, so the sink runs in moderate inversion with a VDSAT of about 0.16 V. A single sink of W = 0.5 um, L = 20 um (10 um^2) spread by 1.65 % of current sigma a unit at ss_m10C_1v60, more than the 1.1 % that its area suggests, since the kit's mismatch model weighs narrow devices more. The DNL at the major carry is the difference of 128 and 127 units, so its sigma is sqrt(255) times the unit's. The two halves (40 um^2) bring the unit to 0.86 % and the DNL at code 128 to 0.118 LSB of sigma, and 300 of 300 samples of array_dnl kept the carries into bits 6 and 7 within 0.5 LSB (doc/notes/mismatch_records.md). The kit bins nfet_01v8 only up to L = 20 um, so the longer device is two in series.
 
@@ -8,7 +8,7 @@ The price is the gate line: ng carries about 120 pF of sink gate (255 units and 
 
 ## Array bias
 
-array_bias copies I_ref through eight PMOS mirror units (pfet_01v8 W = 4 um, L = 4 um with pfet_01v8_lvt cascodes W = 4 um, L = 1 um) into node aref, which carries 8.0 uA at the neutral gain trim code. A hundred and two copies of the unit sink (both halves) and cascode are diode-connected at aref, so every array unit carries I_aref / 102. The ratio of these eight units to bias_gen's ten reference units sets the span, so their mismatch is most of the gain error before trim, and eight units instead of four narrow it (Design failures, below).
+array_bias copies I_ref through eight PMOS mirror units (pfet_01v8 W = 4 um, L = 4 um with pfet_01v8_lvt cascodes W = 4 um, L = 1 um) into node aref, which carries 8.0 uA at the neutral gain trim code. A hundred and two copies of the unit sink (both halves) and cascode are diode-connected at aref, so every array unit carries I_aref / 102. Each group of identical copies (the eight mirror units and their cascodes, the 102 copies of each sink half and of the cascode, the 13 replica cascodes) is one instance with mult = m = its count. The ratio of these eight units to bias_gen's ten reference units sets the span, so their mismatch is most of the gain error before trim, and eight units instead of four narrow it (Design failures, below).
 
 The cascode gate ncas comes from a replica fed by a ninth PMOS unit. Thirteen diode-connected copies of the unit cascode (77 nA each, the unit's current density) sit on an nfet_01v8 of W = 0.5 um and L = 6 um whose gate is also at ncas. That device works in triode and sets the sink VDS near 0.27 V, while the cascode copies track VT and body effect of the cascodes they bias. The sink VDS then stays between 0.26 V and 0.29 V at the three corners, and the unit holds its current with sum down to 0.45 V.
 
@@ -81,6 +81,8 @@ The two halves were tried a second time on 2026-12-25, after the pivot tolerance
 
 The fourth attempt, the same day, found the cure. Every node of the deck given 1 fS to ground (ngspice's rshunt) took KLU through the same 28.3 us in 1,904 iterations, as many as the sparse solver and with its smooth waveform, and moved the single-sink readings by 0.03 uV; 1 pS moved them by 30 uV. The extracted cells hold nets that reach nothing but capacitors and dummy devices, which probably leave KLU's reused pivot order without a DC path on some rows; this was not traced further. The tester and the model bench set rshunt = 1e15, and the halves are back in.
 
-The replica's cascode copies were first drawn as one device of 13 fingers (W = 6.5 um, nf = 13). After an alter at ss, -10 C, ngspice stopped with a fatal BSIM4 parameter check (negative Vsat in the model bin that the finger width selects), although a plain DC run had given no warning. The replica now uses 13 separate nf = 1 copies, which also match the unit cascode exactly.
+The replica's cascode copies were first drawn as one device of 13 fingers (W = 6.5 um, nf = 13). After an alter at ss, -10 C, ngspice stopped with a fatal BSIM4 parameter check (negative Vsat in the model bin that the finger width selects), although a plain DC run had given no warning. The replica now uses 13 copies of nf = 1, which also match the unit cascode exactly, and since the grouping below they are one instance of mult = 13.
 
 The first bench stand-in for pbias was one PMOS device of ten fingers. Its copy into aref read -0.6 % at ss and +0.4 % at ff against the single-finger units in array_bias. The stand-in is now ten separate units with the instance parameters of the schematics, and the copy is within 0.01 %.
+
+With every unit and every copy its own instance (up to commit bbe0ced), the macro held about 1,900 kit MOSFET instances, and ngspice took 39 s to 84 s of CPU only to load the tester's deck, because each instance expands its own copy of its device's model bins and the load grows about as the square of the instance count. A tester run at ss_m10C_1v60 took 307 s of CPU. Cause: a bit's units and a mirror's copies written as separate instances so that each kept its own mismatch draw. Fix: one instance a group with mult = m = count, which keeps the distribution of the separate copies (tool probe of 60 samples at tt, 128 sinks: 0.0632 % of current sigma as separate copies, 0.0665 % as one instance). On the same leaf netlists otherwise, `signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60 --samples 0` took 38 s of CPU with the grouped array against 307 s on the tree of commit bbe0ced, both on 2026-12-26 with two other simulations on the machine, and the two transfers agreed within 1.0 uV (0.00025 LSB) at every code.
