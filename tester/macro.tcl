@@ -12,6 +12,12 @@ namespace eval macro {
     variable hold_full_scale 20e-6
     variable hold_gain_step 10e-6
     variable max_step 300e-9
+
+    # supply sag after the transfer: code 0 read at the corner's supply and
+    # again after a 1 us ramp to the lowest supply
+    variable sag_vdd 1.55
+    variable hold_sag 10e-6
+    variable sag_ramp 1e-6
 }
 
 # settings that signoff hands to a bench
@@ -174,6 +180,15 @@ proc macro::run_schedule {part stop samples prefix} {
         incr index
     }
     return $values
+}
+
+# The supply follows a ramp from the corner's level to sag_vdd, starting at
+# the given time, in the transfer's transient only.
+proc macro::supply_sag {part corner_vdd start} {
+    variable sag_vdd
+    variable sag_ramp
+    set points [list 0 $corner_vdd $start $corner_vdd [expr {$start + $sag_ramp}] $sag_vdd]
+    session::run $part "alter vsupply pwl = \[ [lmap value $points {format %.6g $value}] \]"
 }
 
 # Trim at the trim point, then hold the chosen codes, so that the part reads

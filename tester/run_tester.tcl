@@ -26,6 +26,10 @@ for {set code 0} {$code < 256} {incr code} {
 }
 set transfer_holds [lrepeat 256 $macro::hold_step]
 
+# code 0 again after the transfer, at the corner's supply and after the sag
+lappend transfer_codes 0 0
+lappend transfer_holds $macro::hold_sag $macro::hold_sag
+
 # deck
 
 set schedules {}
@@ -60,9 +64,12 @@ set trim_steps_ok [expr {[trim::steps_ok $offset_ratios] && [trim::steps_ok $gai
 
 session::run $part "option temp=$corner_temp"
 session::run $part "alter vsupply dc=$corner_vdd"
-set transfer [macro::run_schedule $part [expr {[lindex $transfer_samples end] + 1e-8}] $transfer_samples code]
+macro::supply_sag $part $corner_vdd [expr {[lindex $transfer_samples end-1] + 2e-8}]
+set readings [macro::run_schedule $part [expr {[lindex $transfer_samples end] + 1e-8}] $transfer_samples code]
 set cpu [session::cpu_seconds $part]
 session::close $part
+set transfer [lrange $readings 0 255]
+lassign [lrange $readings 256 end] sag_before sag_after
 
 # the transfer, for plots and for comparing tester versions
 set channel [open [file join $run_dir transfer.txt] w]
@@ -104,4 +111,5 @@ macro::figure mismatch_pass_tight [trim::pass $monotonic $inl 0.5]
 macro::figure trimmed_pass [trim::trimmed_pass $monotonic $inl $offset $gain [dict get $codes in_reach]]
 macro::figure vout_code0_v [lindex $transfer 0]
 macro::figure vout_code255_v [lindex $transfer end]
+macro::figure offset_shift_mv [expr {($sag_after - $sag_before) * 1e3}]
 macro::figure cpu_s $cpu

@@ -22,11 +22,11 @@ The output depends only on the ratio of two res_high_po resistors built from the
 | halfscale_source | xschem leaf | cascoded PMOS copy of 248/255 of I_ref into sum |
 | trim_offset | xschem leaf, drawn | 4-bit DAC pushing (15 - o) half-units into sum |
 | trim_gain | xschem leaf, drawn | 4-bit DAC in the array reference branch, 0.39 % a step |
-| dac_unit | xschem leaf | long-L nfet sink in two series halves (W = 1 um, L = 20 um each), cascode and differential switch pair |
+| dac_unit | xschem leaf | long-L nfet sink in two series halves (W = 1 um, L = 20 um each), cascode and differential switch pair, every device of mult = m = units (the copies that one instance stands for) |
 | array_bias | xschem leaf | eight-unit PMOS copy of I_ref into a 102-unit reference branch, replica ncas, decoupled gate lines |
 | bit_driver | xschem leaf | make-before-break complementary switch driver |
 | buffer | xschem leaf, drawn | two-stage Miller OTA with Rf, Cf, Cc and Rz, clamp on sum |
-| dac_array | SPICE, typed out by scripts/dac_array.tcl | 255 unit instances, 8 bit drivers, array_bias |
+| dac_array | SPICE, typed out by scripts/dac_array.tcl | one dac_unit instance a bit, whose devices carry mult = m = 2^k, 8 bit drivers, array_bias |
 | barrel_trim | SPICE, hand-written | the macro |
 | barrel_trim model | Verilog-A for OpenVAF, model/barrel_trim.va | the transfer function with weights, trim steps, Rf/Rb, loop offset, gain and poles measured by block simulations (doc/notes/model.md) |
 

@@ -6,7 +6,7 @@ The records below are made on commit 742af8e, with the two-halves unit sink and 
 
 ## Block figures of one part
 
-benches/records/macro_blocks.sp holds the whole macro on the schematics at code 0 and code 255 with both trim codes at 8, in two operating points. It reads the bias current and Rb in bias_gen, every one of the 255 unit sinks, the bit currents of both trim DACs (each bit source flows either into its output or into its dump, so one operating point gives all four), and the array reference current. Rf follows from the change of out minus sum between the two codes, the half-scale source current from Rf and the code 0 output, and vos is sum minus vsum at code 0. The figures are printed in the model's units (w0 to w7, d0 to d3, h, e0 to e3, rf_rb, vos) together with the mirror ratios against the bias current. Each run also leaves the 255 unit currents in units.txt.
+benches/records/macro_blocks.sp holds the whole macro on the schematics at code 0 and code 255 with both trim codes at 8, in two operating points. It reads the bias current and Rb in bias_gen, the current of each of the eight bits of the array, the bit currents of both trim DACs (each bit source flows either into its output or into its dump, so one operating point gives all four), and the array reference current. Rf follows from the change of out minus sum between the two codes, the half-scale source current from Rf and the code 0 output, and vos is sum minus vsum at code 0. The figures are printed in the model's units (w0 to w7, d0 to d3, h, e0 to e3, rf_rb, vos) together with the mirror ratios against the bias current. Since each bit is one instance of its 2^k units, the unit sigma is estimated from the eight bit currents: a bit of 2^k units spreads by the unit sigma over sqrt(2^k), so 2^k times each bit's squared relative deviation from the mean unit current estimates the unit variance, with seven degrees of freedom.
 
 The macro is the deck's only instance with kit devices, so a seed draws the same mismatch as in the tester's deck, which also holds the macro alone. This was checked on ten samples (below). The bench is the entry macro_blocks of benches/design.toml, which `make model-sigmas` runs over 300 samples.
 
@@ -52,7 +52,7 @@ The first record, on the single unit sink of commit 7af2daa (run folder /work/ru
 | gain error before trim at the trim point | 1.018 % | trim_reach of make records |
 | DNL at code 128 | 0.276 LSB | array_dnl of make records |
 
-The unit sigma is the root mean square of the spread of the 255 units in each sample. The bit weights scatter by the unit sigma over the square root of their unit count, together with the array and bias terms. Every sampled step of both trim DACs stays within half a nominal step of its nominal size. The trim_reach and array_dnl figures of the two-halves sink are those of the 300-sample record of commit d032451's array in doc/notes/mismatch_records.md (4.32 mV and 1.005 % before trim, DNL at code 128 0.118 LSB of sigma). With the eight-unit copy the trim_reach record gave 4.22 mV and 0.892 %.
+The unit sigma of the records below is the root mean square of the spread of the 255 units in each sample, from the netlists with every unit its own instance (up to commit bbe0ced); it has not been recorded since the bits became one instance each. The bit weights scatter by the unit sigma over the square root of their unit count, together with the array and bias terms. Every sampled step of both trim DACs stays within half a nominal step of its nominal size. The trim_reach and array_dnl figures of the two-halves sink are those of the 300-sample record of commit d032451's array in doc/notes/mismatch_records.md (4.32 mV and 1.005 % before trim, DNL at code 128 0.118 LSB of sigma). With the eight-unit copy the trim_reach record gave 4.22 mV and 0.892 %.
 
 The offset trim bits are correlated with each other (0.61 between e0 and e3), because they share the diode bank ptrim. The draws below take them as independent.
 

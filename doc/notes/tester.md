@@ -55,7 +55,10 @@ A DC sweep was taken up again to find why every point falls back to gmin steppin
 
 Edges were tried once more over 40 codes (0 to 23 and 120 to 135) with 1.5 us periods. Against 3,849 transient iterations for the tester's 20 ns edges, edges of 200 ns took 5,537, edges of 500 ns took 8,658, and 1 us edges with 2 us periods took 10,468. A staircase made by behavioural sources from a ramp, which leaves one breakpoint a code instead of two, took 7,693. Slow edges make the switch transitions themselves slow, and the solver spends more iterations in them than it saves after the breakpoints. The tester keeps 20 ns edges.
 
-### Why the budget is out of reach
+### Why the budget looked out of reach
+
+This section holds for the netlists up to commit bbe0ced, in which every unit and every mirror copy was its own instance. The grouping described under Cost with the grouped array removed the load that it treats as fixed.
+
 
 A run must load the deck (39 s alone) and step 256 codes. The 20 ns edge is the cheapest edge found, at about 96 iterations a code, and an iteration costs about 3 ms, so the transfer alone needs about 75 s. Every other route tried (DC sweeps with and without KLU, gmin, rshunt and larger iteration limits, looser truncation tolerances, device bypass, Gear integration, shorter holds, longer edges) either does not converge, changes the readings by more than 0.01 LSB or costs more. The budget of 60 s alone is therefore not reachable with ngspice and the kit's model files on this design, and the best figure stays in signoff/pending. CI runs the tester 83 times (three corners, 40 samples at 1.6 V and 40 at 1.55 V); the loads alone cost 54 CPU-minutes at the idle rate and more with eight runs at once, which leaves too little of the 120 CPU-minutes for the analyses.
 
@@ -69,7 +72,7 @@ Each tester read all 256 codes once at each corner, on the same netlists with th
 | ss_m10C_1v60 | 0.0033 LSB (code 224) | 0.0032 LSB | 0.0050 LSB | 165.1 s / 113.0 s |
 | ff_70C_1v98 | 0.0101 LSB (code 184) | 0.0148 LSB | 0.0088 LSB | 201.8 s / 123.1 s |
 
-At ff the new sweep misses the 0.01 LSB agreement by 0.0001 LSB at one code. There the earlier sweep is itself 0.0148 LSB from the settled transfer and the new one 0.0088 LSB, so the difference is the settling tail at the end of the hold, which both sweeps read. signoff/pending lists the miss.
+At ff the new sweep misses the 0.01 LSB agreement by 0.0001 LSB at one code. There the earlier sweep is itself 0.0148 LSB from the settled transfer and the new one 0.0088 LSB, so the difference is the settling tail at the end of the hold, which both sweeps read. The comparison with the settled transfer under Agreement with the settled transfer replaces this one.
 
 The CPU times are the tester's cpu_s with three or more runs on the machine: the new sweep took a third less CPU a run than the earlier one. The longer gain holds and the extracted trim DACs added later bring a run back to 193 s to 235 s in the CI run of d19e374. The budget of 60 s alone at ss_m10C_1v60 is not met; signoff/pending gives the figures.
 
@@ -82,3 +85,23 @@ A gain code changes the current of the array's reference branch, and the gate li
 At ff, 27 C, 1.8 V, KLU at its default pivot tolerance stalled the Newton iterations after the tester's full-scale step on some device orders of the netlists: 8,824 transient iterations to 25 us against 1,704 with ngspice's own sparse solver, on a settled waveform, so a run did not finish in 10 minutes. The same stall hit the extracted trim_offset (12,853 iterations to 25.5 us) and a unit sink of two halves. With `.option pivrel=0.1` KLU took 1,704, 1,738 and 1,831 iterations on those decks, and the tester sets it. Without KLU a run cost about 2.5 times the CPU time (282 s to 320 s with several runs on the machine), with readings equal to those with KLU to the last figure of the agreement table above.
 
 The unit sink of two series halves stalls KLU even at a pivot tolerance of 0.1 once the buffer and both trim DACs are extracted: 35,966 transient iterations up to 28.3 us of the trim point at ff_70C_1v98, with the node sum jittering by several millivolts, against 1,904 iterations and a smooth waveform with ngspice's own sparse solver. A pivot tolerance of 1, Gear integration and the default truncation tolerance did not help. A shunt of 1 fS from every node to ground (rshunt = 1e15) did: 1,904 iterations with KLU, and the single-sink deck's readings moved by 0.03 uV (1 pS moved them by 30 uV). The tester and the model bench set it (direct ngspice runs of that deck, 2026-12-25, doc/notes/dac_array.md).
+
+## Cost with the grouped array
+
+Since each bit of the array and each group of copies in array_bias became one instance with mult = m = count (doc/notes/dac_array.md), the macro holds about 380 kit MOSFET instances instead of about 1,900. A tester run at ss_m10C_1v60 (`signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60 --samples 0`, 2026-12-26, with two or three other simulations on the machine) took 38.1 s of CPU on the tree of commit 9147f71, against 307 s on the tree of commit bbe0ced in a run beside it, and the two transfers agreed within 1.0 uV at every code. With the reference taps of commit 42bc937 a run took 29.2 s and its transfer moved by at most 0.00026 LSB. The budget of 60 s a run alone at ss_m10C_1v60 is therefore met.
+
+## Agreement with the settled transfer
+
+The tester reads each code 1.5 us after its edge. Its transfer was compared with that of a scratch copy of the tester whose holds were 6 us, which gives the settled transfer, at each corner on the tree of commit ba37fa0 (`signoff sim signoff/barrel_trim.toml tester --corner CORNER --samples 0`, one run of each at each corner, 2026-12-26, up to five at a time). Both read trim codes 8 and 8 at every corner.
+
+| Corner | Largest abs(tester - settled) | At code | CPU, tester / settled |
+|---|---|---|---|
+| tt_27C_1v80 | 0.0048 LSB | 64 | 40.5 s / 47.1 s |
+| ss_m10C_1v60 | 0.0036 LSB | 64 | 29.2 s / 43.9 s |
+| ff_70C_1v98 | 0.0071 LSB | 160 | 36.4 s / 48.0 s |
+
+Every code agrees with the settled transfer within 0.01 LSB at every corner.
+
+## Supply sag after the transfer
+
+After the 256 codes the tester sets code 0 again, reads it after 10 us at the corner's supply, then ramps the supply to 1.55 V in 1 us and reads code 0 once more 9 us later. offset_shift_mv is the second reading less the first, the move of the trimmed offset when the battery sags to 1.55 V. At ss_m10C_1v60 without mismatch it read -0.0056 mV (signoff sim of the tester, 2026-12-26, on the tree of commit ba37fa0 with this change).
