@@ -81,8 +81,16 @@ proc mos {device w l cx cy stripes gates below above body} {
     set yg [expr {$cy + $w / 2.0 + $pad}]
     for {set f 0} {$f < $nf} {incr f} {
         set x [expr {$cx + ($f + 0.5 - $nf / 2.0) * $p}]
+        set net [lindex $gates $f]
         via 1 $x $yg
-        strap $x $yg $above [lindex $gates $f]
+        if {$net ne [lindex $stripes $f] || $net ne [lindex $stripes [expr {$f + 1}]]} {
+            strap $x $yg $above $net
+            continue
+        }
+        # a dummy's gate goes to its outer stripe, so it takes no track
+        set xs [expr {$x + ($f < $nf / 2.0 ? -0.5 : 0.5) * $p}]
+        rect metal2 [expr {min($x, $xs) - 0.13}] [expr {$yg - 0.18}] [expr {max($x, $xs) + 0.13}] [expr {$yg + 0.18}]
+        rect metal2 [expr {$xs - 0.13}] [expr {$top - 0.3}] [expr {$xs + 0.13}] $yg
     }
     set hx [expr {$nf / 2.0 * $p + 0.57}]
     set hy [expr {$w / 2.0 + $ring}]
@@ -179,17 +187,30 @@ pad_strap $rf 19 -1 rsd ncomp
 ring_strap $rf rsd vss
 set y [expr {$rf_cy + [dict get $rf hy] + 1.0}]
 
-# row 1: M8, M5 and M7 in one diffusion, then M24 and M25
+# row 1: M7 and M5 halves either side of M8, then M24 and M25
 set y [channel c1sd $y {vss nbias tail out nclamp clamp_ref vdd sum}]
 set cy [expr {$y + 1.0 + 2.63}]
 set gate_top [channel c1g [expr {$cy + 2.63}] {nbias nclamp}]
-set x 1.0
-set stripes [list nbias]
-for {set k 1} {$k <= 32} {incr k} {
-    if {$k % 2} { lappend stripes vss } elseif {$k <= 6} { lappend stripes tail } else { lappend stripes out }
+set left {}
+for {set k 0} {$k <= 15} {incr k} {
+    lappend left [expr {$k % 2 == 0 ? "vss" : $k < 13 ? "out" : "tail"}]
 }
-set w [mos_width 1 32]
-mos nfet_01v8 4 1 [expr {$x + $w / 2}] $cy $stripes [lrepeat 32 nbias] c1sd c1g vss
+set right {}
+for {set k 0} {$k <= 16} {incr k} {
+    lappend right [expr {$k % 2 ? "vss" : $k < 3 ? "tail" : "out"}]
+}
+set x 1.0
+set w [mos_width 1 15]
+mos nfet_01v8 4 1 [expr {$x + $w / 2}] $cy $left [lrepeat 15 nbias] c1sd c1g vss
+set x [expr {$x + $w}]
+
+# A lone finger keeps its drain at a diffusion edge, so M8 has a diffusion of its
+# own with a dummy either side: one on vss, the other on nbias.
+set w [mos_width 1 3]
+mos nfet_01v8 4 1 [expr {$x + $w / 2}] $cy {vss vss nbias nbias} {vss nbias nbias} c1sd c1g vss
+set x [expr {$x + $w}]
+set w [mos_width 1 16]
+mos nfet_01v8 4 1 [expr {$x + $w / 2}] $cy $right [lrepeat 16 nbias] c1sd c1g vss
 set x [expr {$x + $w + 2}]
 set w [mos_width 1 1]
 mos nfet_01v8_lvt 4 1 [expr {$x + $w / 2}] $cy {nclamp clamp_ref} {nclamp} c1sd c1g vss
@@ -198,42 +219,42 @@ set w [mos_width 1 4]
 mos nfet_01v8_lvt 4 1 [expr {$x + $w / 2}] $cy {sum vdd sum vdd sum} [lrepeat 4 nclamp] c1sd c1g vss
 set y $gate_top
 
-# row 2: input pair, fingers A B B A A B B A on a shared tail
+# The pair and the cascodes are ABBA in units of two fingers that share a drain.
+# Each diffusion then ends on a source stripe, and its end dummies sit on that
+# source net (tail, x1 or x2).
+set cascode_w [mos_width 0.5 4]
+set pair_cx [expr {1.0 + 2 * $cascode_w}]
+
+# row 2: input pair A A B B B B A A between dummies
 set y [channel c2sd [expr {$y + 0.6}] {tail x1 x2 vss}]
 set cy [expr {$y + 1.0 + 5.63}]
 set gate_top [channel c2g [expr {$cy + 5.63}] {sum vsum}]
-set pair_cx 8.0
-mos nfet_01v8_lvt 10 1 $pair_cx $cy {x1 tail x2 tail x1 tail x2 tail x1} \
-    {sum vsum vsum sum sum vsum vsum sum} c2sd c2g vss
+mos nfet_01v8_lvt 10 1 $pair_cx $cy {tail tail x1 tail x2 tail x2 tail x1 tail tail} \
+    {tail sum sum vsum vsum vsum vsum sum sum tail} c2sd c2g vss
 set y $gate_top
 
-# row 3: cascodes, M1C halves either side of M2C
+# row 3: cascodes M1C, M2C, M2C, M1C, each half between dummies
 set y [channel c3sd [expr {$y + 0.6}] {x1 n2 x2 n1 vss}]
 set cy [expr {$y + 1.0 + 5.63}]
 set gate_top [channel c3g [expr {$cy + 5.63}] {nclamp}]
-set wa [mos_width 0.5 2]
-set wb [mos_width 0.5 4]
-set x [expr {$pair_cx - $wb / 2 - 2 - $wa}]
-mos nfet_01v8_lvt 10 0.5 [expr {$x + $wa / 2}] $cy {x1 n2 x1} {nclamp nclamp} c3sd c3g vss
-set x [expr {$x + $wa + 2}]
-mos nfet_01v8_lvt 10 0.5 [expr {$x + $wb / 2}] $cy {x2 n1 x2 n1 x2} [lrepeat 4 nclamp] c3sd c3g vss
-set x [expr {$x + $wb + 2}]
-mos nfet_01v8_lvt 10 0.5 [expr {$x + $wa / 2}] $cy {x1 n2 x1} {nclamp nclamp} c3sd c3g vss
+set x [expr {$pair_cx - 2 * $cascode_w}]
+foreach {source drain} {x1 n2 x2 n1 x2 n1 x1 n2} {
+    mos nfet_01v8_lvt 10 0.5 [expr {$x + $cascode_w / 2}] $cy \
+        [list $source $source $drain $source $source] [list $source nclamp nclamp $source] c3sd c3g vss
+    set x [expr {$x + $cascode_w}]
+}
 set y $gate_top
 
-# row 4: mirror load between dummies, then M6
+# row 4: mirror load M3 M4 M4 M3 between dummies, then M6
+# Fingers of 8 um keep the model bin of the schematic's 16 um. Single-finger ABBA
+# ends on n2 stripes, so the dummies sit on n2 and share the row's gate net.
 set y [channel c4sd [expr {$y + 0.6}] {vdd n2 n1 out}]
-set cy [expr {$y + 1.0 + 8.655}]
-set gate_top [channel c4g [expr {$cy + 8.655}] {n2 n1 vdd}]
+set cy [expr {$y + 1.0 + 4.655}]
+set gate_top [channel c4g [expr {$cy + 4.655}] {n2 n1}]
 set x 1.0
-set wd [mos_width 4 1]
-set wm [mos_width 4 2]
-mos pfet_01v8_lvt 16 4 [expr {$x + $wd / 2}] $cy {vdd vdd} {vdd} c4sd c4g vdd
-set x [expr {$x + $wd}]
-mos pfet_01v8_lvt 16 4 [expr {$x + $wm / 2}] $cy {n2 vdd n1} {n2 n2} c4sd c4g vdd
-set x [expr {$x + $wm}]
-mos pfet_01v8_lvt 16 4 [expr {$x + $wd / 2}] $cy {vdd vdd} {vdd} c4sd c4g vdd
-set x [expr {$x + $wd + 2}]
+set w [mos_width 4 6]
+mos pfet_01v8_lvt 8 4 [expr {$x + $w / 2}] $cy {n2 n2 vdd n1 vdd n2 n2} [lrepeat 6 n2] c4sd c4g vdd
+set x [expr {$x + $w + 2}]
 set stripes {}
 for {set k 0} {$k <= 32} {incr k} { lappend stripes [expr {$k % 2 ? "out" : "vdd"}] }
 set w [mos_width 1 32]
