@@ -6,7 +6,7 @@ The buffer is a two-stage Miller OTA closed around Rf. Its non-inverting input i
 |---|---|---|---|---|
 | M1, M2 | nfet_01v8_lvt | 40 / 1, 4 | 6 uA | input pair, weak inversion (M1 gate on sum, M2 gate on vsum) |
 | M1C, M2C | nfet_01v8_lvt | 40 / 0.5, 4 | 6 uA | input cascodes, gate on nclamp |
-| M3, M4 | pfet_01v8_lvt | 16 / 4 | 6 uA | mirror load |
+| M3, M4 | pfet_01v8_lvt | 16 / 4, 2 | 6 uA | mirror load |
 | M5 | nfet_01v8 | 24 / 1, 6 | 12 uA | tail |
 | M6 | pfet_01v8_lvt | 128 / 1, 32 | 56 to 183 uA | output device |
 | M7 | nfet_01v8 | 100 / 1, 25 | 48 to 55 uA | output sink |
