@@ -38,7 +38,7 @@ The buffer and both trim DACs are drawn, each by one Magic Tcl script in layout/
 
 | Cell | Area (um2) | Placement | Own row |
 |---|---|---|---|
-| buffer | 20160 | input pair M1/M2 in one ABBAABBA diffusion with its cascodes above in common centroid, M3/M4 side by side with dummies, Rf's 16 segments in one row with dummies at both ends, Cc and Cf with their bottom plates on out | phase margin at code 0 from buffer_ac, at least 60 deg |
+| buffer | 20160 | input pair M1/M2 as AABBBBAA in one diffusion between dummies on tail, cascodes M1C/M2C as ABBA halves between dummies, M3/M4 as ABBA between dummies on n2, M8 in its own diffusion between the M5 halves, Rf's 16 segments in one row with dummies at both ends, Cc and Cf with their bottom plates on out | phase margin at code 0 from buffer_ac, at least 60 deg |
 | trim_offset | 3974 | the 17 bank diodes and the 15 binary sources in one 4 x 8 array with the bits spread through it and dummies at the row ends | every step within 10 % of a half unit |
 | trim_gain | 3246 | the 8 diode units and the binary sources interleaved in one row of 25 fingers with end dummies | every step within 10 % of 0.394 % |
 

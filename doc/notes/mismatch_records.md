@@ -4,6 +4,16 @@ Two short benches are run over 300 fixed-seed mismatch samples at ss_m10C_1v60, 
 
 ## Trim reach
 
+Record of 2026-12-26 on the grouped array (`signoff sim benches/design.toml trim_reach --corner ss_m10C_1v60 --at temp=27 --at vdd=1.8 --samples 1000 -j 3`, seeds 1 to 1000, on the tree of commit 7aceed4, whose schematics are those of commit 82bf8be with the buffer's M3 and M4 in two fingers, then `python3 scripts/records.py` on its folder), 1,000 samples:
+
+| Figure | Mean | Sigma | Min | Max |
+|---|---|---|---|---|
+| offset before trim (mV) | 0.31 | 4.33 | -14.07 | 14.13 |
+| gain error before trim (%) | -0.106 | 0.868 | -2.933 | 2.865 |
+| inside both trim reaches (1 = yes) | 1 | 0 | 1 | 1 |
+
+Every one of the 1,000 parts lies inside both reaches, so the share inside is at least 99.7 % at 95 % confidence (no miss in 1,000). The margins are uneven, though. The part closest to an end of the offset reach (sample 753, -14.07 mV before trim) keeps 1.07 mV, but sample 727, at -2.933 % of gain error before trim, reaches the target with only 0.011 % to spare at gain code 15. With the measured sigmas and the nominal ends of both reaches (-2.94 % of gain, -14.7 mV and +16.7 mV of offset before trim), a normal distribution leaves about 0.05 % of parts beyond the gain reach and 0.03 % beyond the offset reach, so a draw of 1,000 holds no miss with a chance of about two in five. Both spreads would halve if every pbias mirror unit grew from W = 4, L = 4 to W = 8, L = 8 together (below). That change touches three drawn layouts and was not made.
+
 Record of 2026-12-26 on the eight-unit array reference copy (`signoff sim benches/design.toml trim_reach --corner ss_m10C_1v60 --at temp=27 --at vdd=1.8 --samples 300`, the first command of `make records`, on the tree of commit 0b0d72c, then `python3 scripts/records.py` on its folder), 300 samples:
 
 | Figure | Mean | Sigma | Min | Max |
