@@ -26,6 +26,7 @@ xload_cas drain pcas xl vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=160 nf=40 ad='int(
 set num_threads=1
 let stored = vector(2)
 let isum = vector(16)
+let drop = vector(16)
 let code = 0
 op
 let iref = 0
@@ -52,6 +53,14 @@ while code < 16
   alter vb3 dc = $&bit3
   op
   let isum[code] = i(vsum)
+
+  * drop across each conducting switch to sum, a low bit steering its sources there
+  let drops = vector(4)
+  let drops[0] = (v(x3.y0) - v(sum)) * (1 - (code - 2 * floor(code / 2)))
+  let drops[1] = (v(x3.y1) - v(sum)) * (1 - (floor(code / 2) - 2 * floor(code / 4)))
+  let drops[2] = (v(x3.y2) - v(sum)) * (1 - (floor(code / 4) - 2 * floor(code / 8)))
+  let drops[3] = (v(x3.y3) - v(sum)) * (1 - floor(code / 8))
+  let drop[code] = vecmax(drops)
   let code = code + 1
 end
 
@@ -68,6 +77,7 @@ let isum_o8_na = isum[8] * 1e9
 let isum_o15_na = isum[15] * 1e9
 let step_min_hu = vecmin(steps)
 let step_max_hu = vecmax(steps)
+let switch_vds_max_mv = vecmax(drop) * 1e3
 let half_unit_na = half_unit * 1e9
 echo "half_unit_na = $&half_unit_na"
 echo "isum_o0_na = $&isum_o0_na"
@@ -75,5 +85,6 @@ echo "isum_o8_na = $&isum_o8_na"
 echo "isum_o15_na = $&isum_o15_na"
 echo "step_min_hu = $&step_min_hu"
 echo "step_max_hu = $&step_max_hu"
+echo "switch_vds_max_mv = $&switch_vds_max_mv"
 .endc
 .end
