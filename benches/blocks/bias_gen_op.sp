@@ -77,12 +77,14 @@ let loop_gain = mag(v(pbias) / (v(vref) - v(x1.fb)))
 let ota_gain_loop_db = db(loop_gain)
 echo "ota_gain_loop_db = $&ota_gain_loop_db"
 
-* start-up from a 10 us supply ramp, time from the ramp's start until fb stays within 1 %
+* Start-up from a 10 us supply ramp, time from the ramp's start until fb stays
+* within 5 mV of its own final level. The final level, not vref, is the
+* reference, since the OTA's offset alone can exceed 5 mV in a mismatch sample.
 save v(x1.fb) v(vref) i(vdd) @m.x1.xms.msky130_fd_pr__nfet_01v8[id]
 tran 50n 100u
-let outside = abs(v(x1.fb) - v(vref)) gt 0.005
-let startup_us = vecmax(time * outside) * 1e6
 let last = length(time) - 1
+let outside = abs(v(x1.fb) - v(x1.fb)[last]) gt 0.005
+let startup_us = vecmax(time * outside) * 1e6
 let idd_ua = -i(vdd)[last] * 1e6
 let startup_off_na = @m.x1.xms.msky130_fd_pr__nfet_01v8[id][last] * 1e9
 echo "startup_us = $&startup_us"
