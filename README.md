@@ -110,7 +110,7 @@ Both commands run scripts/setup.sh first, which installs Tcl, make and patch fro
 
 ## Production tester
 
-tester/run_tester.tcl drives one ngspice session a part over a pipe (its deck and trim schedule in tester/macro.tcl, which the model bench shares), as a production tester drives its instrument. At the corner's process, 27 C and 1.8 V it steps the offset trim over code 0 and the gain trim over code 255. The offset code is the one whose code 0 output lies nearest 0.2 V, and the gain code the one whose span (code 255 at that gain code minus code 0 at offset code 8) lies nearest 1.0 V, so unequal trim steps cost nothing. A target more than half an end step beyond either end of a sweep is out of reach, and the end code is kept. The tester then holds both codes, sets the corner's supply and temperature, and steps all 256 codes. Codes are stepped in a transient with 20 ns edges through 1 kOhm, and each code is read 1.5 us after its edge. A gain code moves the array's gate line, so each gain point is read 10 us after its edge and the first 20 us after the full-scale step. A DC sweep is not used, because ngspice's DC sweep falls back to gmin stepping on the extracted cells' reversed fingers and on whole-code steps (doc/notes/tester.md). The deck uses KLU and a truncation tolerance of 10, and each run leaves its transfer in transfer.txt. The arithmetic lives in tester/trim.tcl with tcltest cases in tests/trim.test. The monotonic rule is that every step is strictly positive, and DNL and INL are end-point figures.
+tester/run_tester.tcl drives one ngspice session a part over a pipe (its deck and trim schedule in tester/macro.tcl, which the model bench shares), as a production tester drives its instrument. At the corner's process, 27 C and 1.8 V it steps the offset trim over code 0 and the gain trim over code 255. The offset code is the one whose code 0 output lies nearest 0.2 V, and the gain code the one whose span (code 255 at that gain code minus code 0 at offset code 8) lies nearest 1.0 V, so unequal trim steps cost nothing. A target more than half an end step beyond either end of a sweep is out of reach, and the end code is kept. The tester then holds both codes, sets the corner's supply and temperature, and steps all 256 codes. Codes are stepped in a transient with 20 ns edges through 1 kOhm, and each code is read 1.5 us after its edge. A gain code moves the array's gate line, so each gain point is read 10 us after its edge and the first 20 us after the full-scale step. After the transfer the tester reads code 0 once more after 10 us, ramps the supply to 1.55 V in 1 us and reads it again 9 us later, and prints the difference as offset_shift_mv. vref and vsum come from 20 kOhm with 5 pF of decoupling, as in every bench (benches/reference.inc). A DC sweep is not used, because ngspice's DC sweep falls back to gmin stepping on the extracted cells' reversed fingers and on whole-code steps (doc/notes/tester.md). The deck uses KLU and a truncation tolerance of 10, and each run leaves its transfer in transfer.txt. The arithmetic lives in tester/trim.tcl with tcltest cases in tests/trim.test. The monotonic rule is that every step is strictly positive, and DNL and INL are end-point figures.
 
 ## Documents
 
