@@ -155,8 +155,8 @@ N 680 740 790 740 {lab=vdd}
 N 790 740 790 620 {lab=vdd}
 T {2 fingers, one per source} 805 730 0 0 0.2 0.2 {}
 N 680 650 680 710 {lab=s1}
-C {sky130_fd_pr/nfet_01v8.sym} 660 900 0 0 {name=MON1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 960 900 0 1 {name=MOFF1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 900 0 0 {name=MON1 L=0.5 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 900 0 1 {name=MOFF1 L=0.5 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 680 770 680 840 {lab=y1}
 N 680 840 680 870 {lab=y1}
 N 680 840 940 840 {lab=y1}
@@ -172,8 +172,8 @@ N 940 930 940 960 {lab=vss}
 N 940 960 1000 960 {lab=vss}
 C {devices/lab_pin.sym} 1000 960 0 1 {name=l19 lab=vss}
 N 680 930 680 1020 {lab=sum}
-T {to sum, small
-for low leakage} 700 940 0 0 0.2 0.2 {}
+T {to sum, 2 fingers, one per
+source for headroom at 1.55 v} 700 940 0 0 0.2 0.2 {}
 T {to vss, same size} 850 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 620 0 0 {name=MS2[4:1] L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1240 540 1240 590 {lab=vdd}
@@ -189,8 +189,8 @@ N 1240 740 1350 740 {lab=vdd}
 N 1350 740 1350 620 {lab=vdd}
 T {4 fingers, one per source} 1365 730 0 0 0.2 0.2 {}
 N 1240 650 1240 710 {lab=s2}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 900 0 0 {name=MON2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 900 0 1 {name=MOFF2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 900 0 0 {name=MON2 L=0.5 W=1.68 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 900 0 1 {name=MOFF2 L=0.5 W=1.68 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1240 770 1240 840 {lab=y2}
 N 1240 840 1240 870 {lab=y2}
 N 1240 840 1500 840 {lab=y2}
@@ -206,8 +206,8 @@ N 1500 930 1500 960 {lab=vss}
 N 1500 960 1560 960 {lab=vss}
 C {devices/lab_pin.sym} 1560 960 0 1 {name=l26 lab=vss}
 N 1240 930 1240 1020 {lab=sum}
-T {to sum, small
-for low leakage} 1260 940 0 0 0.2 0.2 {}
+T {to sum, 4 fingers, one per
+source for headroom at 1.55 v} 1260 940 0 0 0.2 0.2 {}
 T {to vss, same size} 1410 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 620 0 0 {name=MS3_1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1800 540 1800 590 {lab=vdd}
@@ -235,8 +235,8 @@ N 1800 680 2250 680 {lab=s3}
 N 2250 650 2250 680 {lab=s3}
 N 2250 680 2250 710 {lab=s3}
 C {devices/lab_wire.sym} 2030 680 0 0 {name=l30 lab=s3}
-C {sky130_fd_pr/nfet_01v8.sym} 2230 900 0 0 {name=MON3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2530 900 0 1 {name=MOFF3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2230 900 0 0 {name=MON3 L=0.5 W=3.36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2530 900 0 1 {name=MOFF3 L=0.5 W=3.36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2250 770 2250 840 {lab=y3}
 N 2250 840 2250 870 {lab=y3}
 N 2250 840 2510 840 {lab=y3}
@@ -252,8 +252,8 @@ N 2510 930 2510 960 {lab=vss}
 N 2510 960 2570 960 {lab=vss}
 C {devices/lab_pin.sym} 2570 960 0 1 {name=l35 lab=vss}
 N 2250 930 2250 1020 {lab=sum}
-T {to sum, small
-for low leakage} 2270 940 0 0 0.2 0.2 {}
+T {to sum, 8 fingers, one per
+source for headroom at 1.55 v} 2270 940 0 0 0.2 0.2 {}
 T {to vss, same size} 2420 980 0 0 0.2 0.2 {}
 N -100 540 2500 540 {lab=vdd}
 C {devices/lab_pin.sym} -100 540 0 0 {name=l36 lab=vdd}
