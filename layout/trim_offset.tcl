@@ -20,12 +20,12 @@ proc via {level x y} {
 }
 
 # kit devices, one generated cell for each size
-proc device {type w l nf left y} {
+proc device {type w l nf left y {cover 100}} {
     global made
-    set key "$type $w $l $nf"
+    set key "$type $w $l $nf $cover"
     if {![info exists made($key)]} {
         set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-            w $w l $l nf $nf viagt 100]
+            w $w l $l nf $nf viagt $cover]
     }
     set cell $made($key)
     lassign [cellname property $cell FIXED_BBOX] x1 y1 x2 y2
@@ -86,7 +86,20 @@ proc pin {net channel x y} {
 proc sd {d k net channel} { pin $net $channel [stripe $d $k] [dict get $d y] }
 # a gate via sits 0.05 um above its contact, so that on a 0.15 um gate its met2
 # stays clear of the drain via
-proc gatepin {d net channel} { pin $net $channel [dict get $d x] [expr {[dict get $d gate] + 0.05}] }
+proc gatepin {d net channel {x ""}} {
+    if {$x eq ""} { set x [dict get $d x] }
+    pin $net $channel $x [expr {[dict get $d gate] + 0.05}]
+}
+# a source stripe between fingers reaches the ring above it on met2
+proc ringtie {d k} {
+    set x [stripe $d $k]
+    set y [dict get $d y]
+    set ring [dict get $d ring]
+    via 1 $x $y
+    via 1 $x $ring
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$ring + 0.19}]
+}
+
 proc ringpin {d net channel} {
     pin $net $channel [expr {[dict get $d x] - [dict get $d half] + 0.3}] [dict get $d ring]
 }
@@ -165,13 +178,14 @@ pin nt cascode [expr {$left + 3 * $pitch}] [expr {[dict get [lindex $cells 1] ga
 ringline [lindex $cells 0] [lindex $cells end]
 ringpin [lindex $cells 0] vss cascode
 
-# code inverters and steering switches, one slice for each bit with its own trunks
+# code inverters and steering switches, one slice for each bit with its own
+# trunks; bit k's switch pair has 2^k fingers, one for each source of the bit
 set yp [expr {$yc - 10.75}]
 set yn [expr {$yp - 3.5}]
-set slice 7.02
+set base 0
 set first {}
 for {set bit 0} {$bit < 4} {incr bit} {
-    set base [expr {$bit * $slice}]
+    set nf [expr {1 << $bit}]
     foreach net "b$bit bn$bit bb$bit y$bit" offset {0.9 2.0 3.2 5.6} {
         dict set trunks $net [expr {$base + $offset}]
     }
@@ -179,24 +193,42 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set bp [device pfet_01v8 0.84 0.15 1 [expr {$base + 4.08}] $yp]
     set in [device nfet_01v8 0.42 0.15 1 $base $yn]
     set bn [device nfet_01v8 0.42 0.15 1 [dict get $in right] $yn]
-    set on [device nfet_01v8 0.42 0.5 1 [dict get $bn right] $yn]
-    set off [device nfet_01v8 0.42 0.5 1 [dict get $on right] $yn]
+
+    # the ring contacts of the switches stop short of their shared side, where
+    # the mcon rows of two abutting four-finger rings end 0.17 um apart
+    set on [device nfet_01v8 0.42 0.5 $nf [dict get $bn right] $yn 90]
+    set off [device nfet_01v8 0.42 0.5 $nf [dict get $on right] $yn 90]
     if {$bit == 0} { set first [list $ip $in] }
     foreach d [list $ip $bp $in $bn] { tie $d 0 }
-    tie $off 1
     sd $ip 1 bn$bit inverters
     sd $bp 1 bb$bit inverters
     gatepin $ip b$bit top_inverters
     gatepin $bp bn$bit top_inverters
     sd $in 1 bn$bit switches
     sd $bn 1 bb$bit switches
-    sd $on 0 sum switches
-    sd $on 1 y$bit switches
-    bridge [stripe $on 1] [stripe $off 0] $yn
+
+    # the last stripe of the on switch is always y, next to y on the off switch
+    for {set k 0} {$k <= $nf} {incr k} {
+        sd $on $k [expr {($nf - $k) % 2 ? "sum" : "y$bit"}] switches
+        if {$k % 2 && $k == $nf} {
+            tie $off $k
+        } elseif {$k % 2} {
+            ringtie $off $k
+        } elseif {$k > 0} {
+            sd $off $k y$bit switches
+        }
+    }
+    bridge [stripe $on $nf] [stripe $off 0] $yn
+
+    # gate vias: the on switch's over its first finger, left of the inverter
+    # above; the off switch's over its bridged stripe, away from the ring ties
+    gateline $on $on
+    gateline $off $off
     gatepin $in b$bit inverters
     gatepin $bn bn$bit inverters
-    gatepin $on bn$bit inverters
-    gatepin $off bb$bit inverters
+    gatepin $on bn$bit inverters [expr {([stripe $on 0] + [stripe $on 1]) / 2.0}]
+    gatepin $off bb$bit inverters [stripe $off 0]
+    set base [dict get $off right]
 }
 ringline [lindex $first 0] $bp
 ringline [lindex $first 1] $off
