@@ -227,3 +227,99 @@ that fails, the fix, and the test or run that covers it.
        ask for a lower-noise variant (larger mirror and OTA devices, which
        also narrows the untrimmed spread of finding 13).
      - benches/datasheet/noise.sp at three corners (doc/datasheet_benches.md).
+
+Review of the drawn core
+------------------------
+
+The macro with the buffer and both trim DACs drawn and extracted, its model
+and its datasheet were reviewed at commit bbe0ced, with a clean CI run, a
+tester run on grouped scratch netlists, a load-scaling probe of ngspice, a
+mismatch probe of grouped against separate sinks and a held-out mismatch
+draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 19
+     - The tester's budget was recorded as out of reach, but most of its
+       cost was the load of about 1,900 kit instances, which grows about as
+       the square of their number. A run took 216 s to 293 s of CPU in CI.
+     - high
+     - Each bit of the array and each group of identical copies in
+       array_bias is one instance with mult = m = count. A tester run at
+       ss_m10C_1v60 took 38 s against 307 s, with the two transfers within
+       1.0 uV at every code.
+     - The tester's cpu_s; the comparison in doc/notes/dac_array.md; the CI
+       run's time.
+   * - 20
+     - The tester's agreement was judged against an earlier sweep that was
+       itself 0.0148 LSB from the settled transfer at ff.
+     - low
+     - Judge against the settled transfer (6 us holds), within 0.01 LSB at
+       every code.
+     - The table in doc/notes/tester.md: 0.0048, 0.0036 and 0.0071 LSB at
+       tt, ss and ff.
+   * - 21
+     - The trim reaches were shown on too few parts. 599 of 600 bounded the
+       share inside only above about 99.1 %, and one part lay 0.012 mV
+       beyond the offset reach.
+     - medium
+     - A record of 1,000 samples. It held no part outside either reach,
+       which bounds the share at 99.7 % at 95 % confidence, with 0.011 % of
+       gain reach to spare in its worst part. Narrowing both spreads by
+       larger pbias mirror units in every cell was not done.
+     - The 1,000-sample record of trim_reach in
+       doc/notes/mismatch_records.md.
+   * - 22
+     - Only one planted fault was in a circuit. rf_15_segments is a strap in
+       the buffer's layout.
+     - medium
+     - The fault rb_15_segments builds Rb from 15 of its 16 segments in
+       bias_gen's schematic, which moves rf_rb to 1.067.
+     - The [[fault]] entry rb_15_segments, caught by rf_rb.
+   * - 23
+     - vref and vsum came from ideal sources in every bench, so the kickback
+       of the input pairs never reached them.
+     - low
+     - Every bench, the tester and the model bench drive both pins through
+       20 kOhm with 5 pF of decoupling, the chip's reference tap.
+     - benches/reference.inc in every deck; the tester's transfer at ss
+       moved by 0.00026 LSB.
+   * - 24
+     - The buffer's layout had no dummies at the ends of the input pair and
+       the cascode rows, M3 and M4 were one finger each side by side, and the
+       bias diode M8 sat at a row's edge.
+     - medium
+     - End dummies on the pair (tail), the cascodes (x1, x2) and the mirror
+       (n2). The pair is AABBBBAA, M3 and M4 an ABBA of 8 um fingers
+       (nf = 2), and M8 has its own diffusion between the M5 halves.
+     - DRC, LVS, buffer_phase_margin and the fault input_pair_centroid in
+       signoff/buffer.toml (doc/notes/buffer.md).
+   * - 25
+     - In some parts the trimmed offset moved with the supply. Samples 4 and
+       24 moved by +1.19 mV and +0.61 mV from 1.6 V to 1.55 V, the other 38
+       by under 0.16 mV. Bit 3's switch to sum in trim_offset, one minimum
+       finger carrying eight half-units with vdd - 0.7 V of gate drive,
+       saturated at ss, -10 C, 1.55 V, and the bit's cascode and sources
+       left saturation after it (800 mV of drop in the worst of 300 block
+       samples).
+     - medium
+     - Each bit's switch pair has 2^k fingers of W = 0.42 um, L = 0.5 um,
+       one half-unit a finger. The worst drop over 300 samples at 1.55 V is
+       8.6 mV, and leakage out of sum at ff, 70 C rises from 10 pA to 25 pA.
+     - Row trim_offset_switch_drop (40 samples at 1.55 V) in
+       signoff/trim_offset.toml; the tester's offset_shift_mv and the row
+       offset_supply_shift over the 40 samples (doc/notes/trim_offset.md).
+   * - 26
+     - The README's first command, make, stopped on a fresh clone for want of
+       the layouts and the compiled model, since CI ran only make test.
+     - high
+     - The default target draws the layouts and compiles the model before
+       its tester run, and .ci/run runs make and then make test.
+     - .ci/run on a clean clone.
