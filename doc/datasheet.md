@@ -4,12 +4,12 @@ barrel-trim is an 8-bit current-steering DAC hard macro on SKY130 for electrode 
 
 ## Features
 
-The figures in this list come from the CI run of commit aa1b604 and the records named below.
+The figures in this list come from the CI run of commit 53cabdb and the records named below.
 
 - 8-bit binary array of 255 cascoded NMOS unit sinks of 78.4 nA (each two series halves of 20 um gate length, 0.86 % current sigma in the 300-sample record of doc/notes/mismatch_records.md) with make-before-break differential switches dumping into vdd, so no code-dependent current reaches vref or vsum
 - span set by the ratio of two res_high_po resistors of 16 equal segments (Rf/Rb), by mirror ratios and by the 0.5 V reference, so it does not move with sheet resistance or process corner
 - offset trim of 1.96 mV a step and gain trim of 0.39 % a step, both neutral at code 8
-- two-stage Miller buffer with a phase margin of 73 degrees or more into 10 kOhm and 10 pF, settling to 0.5 LSB within 1.27 us
+- two-stage Miller buffer with a phase margin of 72 degrees or more into 10 kOhm and 10 pF, settling to 0.5 LSB within 1.25 us
 - 237 uA from the supply at code 255, 130 uA at code 0 (tt)
 - no clocked logic; every pin is static
 
@@ -62,53 +62,53 @@ Choosing the nearest measured point, rather than dividing the error by a nominal
 
 ## Electrical characteristics
 
-Figures from the CI run of commit aa1b604 (`signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone, 2026-12-26), on the buffer, trim_offset and trim_gain extracted from their layouts (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Min and max are over the corners tt_27C_1v80 (typical), ss_m10C_1v60 and ff_70C_1v98, after trim, with nominal devices unless a row names samples.
+Figures from the CI run of commit 53cabdb (`signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone, 2026-12-26), on the buffer, trim_offset and trim_gain extracted from their layouts (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Min and max are over the corners tt_27C_1v80 (typical), ss_m10C_1v60 and ff_70C_1v98, after trim, with nominal devices unless a row names samples.
 
 | Parameter | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|
 | Resolution | | 8 | | | bit |
 | Monotonic after trim | yes | yes | yes | yes | |
-| Output at code 0 minus 0.2 V (offset after trim) | 0.041 | 0.041 | 0.098 | -3 to 3 | mV |
+| Output at code 0 minus 0.2 V (offset after trim) | 0.043 | 0.043 | 0.101 | -3 to 3 | mV |
 | Gain error after trim | -0.098 | -0.035 | -0.034 | -0.5 to 0.5 | % of full scale |
-| Largest abs(DNL) | 0.0034 | 0.0041 | 0.0063 | 0.5 | LSB |
-| Largest abs(INL), end point | 0.0059 | 0.0074 | 0.043 | | LSB |
-| Offset before trim, both codes at 8 | 0.044 | 0.044 | 0.115 | -13.7 to 15.7 (trim reach) | mV |
+| Largest abs(DNL) | 0.0034 | 0.0047 | 0.0105 | 0.5 | LSB |
+| Largest abs(INL), end point | 0.0052 | 0.0075 | 0.048 | | LSB |
+| Offset before trim, both codes at 8 | 0.046 | 0.046 | 0.123 | -13.7 to 15.7 (trim reach) | mV |
 | Gain error before trim | -0.042 | -0.035 | -0.035 | -2.8 to 3.2 (trim reach) | % |
 | Settling, code 0 to 255, to 0.5 LSB | | | 1.18 (ss) | 2 | us |
-| Settling, code 255 to 0, to 0.5 LSB | | | 1.27 (ss) | 2 | us |
-| Buffer loop phase margin, code 0 | 73.6 | 81.6 | 89.6 | at least 60 | deg |
-| Buffer loop phase margin, code 255 | 82.7 | 90.9 | 99.2 | at least 60 | deg |
+| Settling, code 255 to 0, to 0.5 LSB | | | 1.25 (ss) | 2 | us |
+| Buffer loop phase margin, code 0 | 72.0 | 80.0 | 88.0 | at least 60 | deg |
+| Buffer loop phase margin, code 255 | 81.0 | 89.1 | 97.4 | at least 60 | deg |
 | Bias loop phase margin | 69.4 | 70.7 | 71.7 | at least 60 | deg |
 | Supply current at code 255 (tt) | | 236.9 | | 360 | uA |
 | Start-up from a 10 us supply ramp at code 255, after the ramp | 5.9 | 7.6 | 9.9 | 20 | us |
 
-The INL row is read from the tester's transfers of the same run. The settling rows are judged at ss_m10C_1v60 only. Start-up is set by the array's gate line, about 120 pF of unit-sink gate charged by the 8 uA reference branch; at the crossing ss, 70 C, 1.6 V it takes 10.5 us (make crossings on commit aa1b604, doc/crossings.md).
+The INL row is read from the tester's transfers of the same run. The settling rows are judged at ss_m10C_1v60 only. Start-up is set by the array's gate line, about 120 pF of unit-sink gate charged by the 8 uA reference branch; at the crossing ss, 70 C, 1.6 V it takes 10.5 us (make crossings on commit 9a7d81c, doc/crossings.md).
 
 ### Mismatch
 
-Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the same CI run, every part was monotonic with abs(INL) within 0.5 LSB and trimmed inside the offset and gain limits, and at 1.55 V the same held for all 40. The largest abs(DNL) was 0.328 LSB (median of the 40 parts 0.120 LSB) and the largest abs(INL) 0.178 LSB (median 0.092 LSB). Offset after trim spread from -0.95 mV to 1.42 mV and gain error from -0.36 % to 0.18 % (-0.94 mV to 1.67 mV and -0.37 % to 0.18 % at 1.55 V). Over 300 samples of the array alone with the two-halves unit sink, every part kept its major carries within 0.5 LSB (doc/notes/mismatch_records.md), and over 10,000 parts drawn in the model (doc/notes/model_records.md) every part was monotonic, 99.98 % kept abs(DNL) within 0.5 LSB (largest 0.52 LSB), and 99.87 % lay inside both trim reaches and met every limit after trim at 1.6 V and 1.55 V. In two draws of 300 transistor samples at the trim point, 599 of 600 parts lay inside both reaches; the other lies 0.012 mV beyond the offset trim's reach (doc/notes/mismatch_records.md).
+Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the same CI run, every part was monotonic with abs(INL) within 0.5 LSB and trimmed inside the offset and gain limits, and at 1.55 V the same held for all 40. The largest abs(DNL) was 0.223 LSB (median of the 40 parts 0.130 LSB) and the largest abs(INL) 0.169 LSB (median 0.102 LSB). Offset after trim spread from -1.15 mV to 1.38 mV and gain error from -0.31 % to 0.16 % (-1.11 mV to 1.43 mV and -0.32 % to 0.15 % at 1.55 V). When the supply sagged from 1.6 V to 1.55 V after the transfer, the trimmed offset of every part moved by -0.053 mV to +0.085 mV. In 1,000 transistor samples at the trim point every part lay inside both trim reaches, the worst with 0.011 % of gain reach to spare (doc/notes/mismatch_records.md). Over 300 samples of the array alone with the two-halves unit sink, every part kept its major carries within 0.5 LSB, and over 10,000 parts drawn in the model (doc/notes/model_records.md, on the netlists of commit 742af8e) every part was monotonic, 99.98 % kept abs(DNL) within 0.5 LSB (largest 0.52 LSB), and 99.87 % lay inside both trim reaches and met every limit after trim at 1.6 V and 1.55 V.
 
 ### Integration figures
 
-From one run of `make datasheet` (benches/datasheet.toml) on 2026-12-26, on the netlists of commit aa1b604 as above (buffer and trim DACs extracted), without mismatch. The details are in doc/datasheet_benches.md.
+From one run of `make datasheet` (benches/datasheet.toml) on 2026-12-26, on the netlists of commit 9a7d81c, which are those of the CI run above (buffer and trim DACs extracted), without mismatch. Against the run on the netlists of commit aa1b604, noise, supply rejection at 50 Hz, supply current and output resistance moved by 0.3 % or less, and the supply rejection at 100 kHz by up to 3.4 dB (ff, code 0), which was not traced further. The details are in doc/datasheet_benches.md.
 
 | Parameter | Code | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 | Unit |
 |---|---|---|---|---|---|
-| Output noise density at 10 Hz | 0 / 128 / 255 | 3498 / 2957 / 5609 | 3489 / 3060 / 5773 | 3539 / 2839 / 5403 | nV/sqrt(Hz) |
-| Output noise density at 1 kHz | 0 / 128 / 255 | 463 / 347 / 710 | 452 / 361 / 726 | 480 / 330 / 690 | nV/sqrt(Hz) |
+| Output noise density at 10 Hz | 0 / 128 / 255 | 3498 / 2957 / 5609 | 3490 / 3060 / 5773 | 3539 / 2839 / 5403 | nV/sqrt(Hz) |
+| Output noise density at 1 kHz | 0 / 128 / 255 | 464 / 347 / 711 | 453 / 361 / 726 | 481 / 331 / 690 | nV/sqrt(Hz) |
 | Output noise, 0.5 Hz to 150 Hz | 0 / 128 / 255 | 26.1 / 22.1 / 41.8 | 26.0 / 22.8 / 43.0 | 26.4 / 21.2 / 40.3 | uV rms |
-| Output noise, 0.5 Hz to 10 kHz | 0 / 128 / 255 | 43.6 / 33.9 / 67.7 | 42.6 / 35.1 / 69.1 | 45.1 / 32.5 / 65.8 | uV rms |
+| Output noise, 0.5 Hz to 10 kHz | 0 / 128 / 255 | 43.7 / 34.0 / 67.8 | 42.7 / 35.2 / 69.2 | 45.2 / 32.5 / 65.9 | uV rms |
 | Supply rejection at 50 Hz | 0 / 128 / 255 | 63.2 / 87.1 / 62.2 | 62.1 / 72.1 / 57.7 | 62.8 / 75.0 / 67.8 | dB |
-| Supply rejection at 100 kHz | 0 / 128 / 255 | 46.7 / 34.3 / 28.1 | 41.6 / 32.1 / 27.0 | 44.7 / 35.9 / 28.5 | dB |
+| Supply rejection at 100 kHz | 0 / 128 / 255 | 45.1 / 34.5 / 27.6 | 44.1 / 32.4 / 26.5 | 41.3 / 36.0 / 28.0 | dB |
 | Supply current | 0 / 128 / 255 | 129.9 / 184.2 / 236.9 | 117.9 / 171.8 / 224.5 | 147.0 / 201.6 / 254.5 | uA |
 | Output resistance at DC (1 Hz) | 0 / 128 / 255 | 3.09 / 1.49 / 1.05 | 2.26 / 1.23 / 0.94 | 12.6 / 3.52 / 1.90 | Ohm |
-| Loop unity-gain frequency | 0 / 255 | 2.63 / 2.73 | 2.43 / 2.54 | 2.86 / 3.02 | MHz |
+| Loop unity-gain frequency | 0 / 255 | 2.60 / 2.69 | 2.40 / 2.50 | 2.83 / 2.97 | MHz |
 
 The supply current rises with code because the output stage supplies the load, 20 uA at code 0 and 120 uA at code 255 into 10 kOhm; the array's units draw the same current from vdd in either switch state. The output noise is set by MOSFET current noise, not by the resistors: Rb contributes 28 nV/sqrt(Hz) to 29.5 nV/sqrt(Hz) at codes 0 and 255, about sqrt(4kTR) for 50 kOhm, and cancels at code 128. Below a few kilohertz the flicker noise of the bias generator's OTA and of the array reference's PMOS copies dominates, so code 255 is the noisiest code. Power-up takes the start-up time in the table above.
 
 ## Behavioural model
 
-model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.035 mV at tt, 0.027 mV at ss and 0.147 mV at ff (limit 2 mV) in the CI run of commit aa1b604. In the same CI run the model bench measured an offset step of 1.963 mV at tt (e0 = 0.0039259 of vref) and a gain step of 0.393 % (d0).
+model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.034 mV at tt, 0.024 mV at ss and 0.147 mV at ff (limit 2 mV) in the CI run of commit 53cabdb. In the same CI run the model bench measured an offset step of 1.963 mV at tt (e0 = 0.0039259 of vref) and a gain step of 0.393 % (d0).
 
 ## Layout
 
@@ -118,7 +118,7 @@ model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with t
 | trim_offset | 3974 |
 | trim_gain | 3246 |
 
-The areas come from the CI run of commit aa1b604, in which each cell passed DRC, LVS against its schematic and extraction. The array, the bias generator and the half-scale source are not drawn yet.
+The areas come from the CI run of commit 53cabdb, in which each cell passed DRC, LVS against its schematic and extraction. The array, the bias generator and the half-scale source are not drawn yet.
 
 ## Plots
 

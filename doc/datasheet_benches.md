@@ -17,56 +17,56 @@ The datasheet benches characterise the whole macro beyond the specification's ro
 
 ## Results
 
-Every figure below comes from one run of `make datasheet` on 2026-12-26, with SIGNOFF_BUILD set to the build folder of the CI run of commit aa1b604 on its clean clone and SIGNOFF_LABEL naming that run, run beside `make crossings`, on the netlists of commit aa1b604, whose CI run the tester plots read. The plots' captions name the working tree of commit 10f2805 with uncommitted changes, because the captions are written when the plots are drawn; every commit and change after aa1b604 touched only documents and signoff/pending, which these benches do not read. The leaf netlists were the schematics of that tree, with the two-halves unit sink and the eight-unit array reference copy, and the buffer, trim_offset and trim_gain extracted. No mismatch was applied (`--samples 0`). The run of 2026-12-25 on commit 38c5477, with the four-unit copy, read the same figures at code 0, and at codes 128 and 255 about 20 % more flicker noise (7030 against 5609 nV/sqrt(Hz) at 10 Hz, code 255, at tt), 4 uA less supply current and up to 3 dB different rejection at 50 Hz.
+Every figure below comes from one run of `make datasheet` on 2026-12-26 on the tree of commit 9a7d81c, run beside `make crossings`, whose plot step failed for want of matplotlib. The plots were then drawn by the same script, scripts/datasheet_plots.py, with /usr/bin/python3 (Debian's python3-matplotlib), from that run's folders and from the build folder of the CI run of commit 53cabdb on its clean clone, whose netlists are those of 9a7d81c. The leaf netlists were the schematics of that tree, with each bit of the array one instance, and the buffer, trim_offset and trim_gain extracted. vref and vsum came from 20 kOhm with 5 pF of decoupling. No mismatch was applied (`--samples 0`). Against the run of the same benches on commit aa1b604, noise, rejection at 50 Hz, supply current and output resistance moved by 0.3 % or less, the rejection at 100 kHz by up to 3.4 dB, and the loop's phase margins fell by 1.6 to 1.8 degrees, about 1.3 degrees of it with the buffer's redrawn rows (doc/notes/buffer.md). The run of 2026-12-25 on commit 38c5477, with the four-unit copy, read the same figures at code 0, and at codes 128 and 255 about 20 % more flicker noise (7030 against 5609 nV/sqrt(Hz) at 10 Hz, code 255, at tt), 4 uA less supply current and up to 3 dB different rejection at 50 Hz.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
-| Noise density at 10 Hz, code 0 (nV/sqrt(Hz)) | 3498 | 3489 | 3539 |
+| Noise density at 10 Hz, code 0 (nV/sqrt(Hz)) | 3498 | 3490 | 3539 |
 | Noise density at 10 Hz, code 128 (nV/sqrt(Hz)) | 2957 | 3060 | 2839 |
 | Noise density at 10 Hz, code 255 (nV/sqrt(Hz)) | 5609 | 5773 | 5403 |
-| Noise density at 1 kHz, code 0 (nV/sqrt(Hz)) | 463 | 452 | 480 |
-| Noise density at 1 kHz, code 128 (nV/sqrt(Hz)) | 347 | 361 | 330 |
-| Noise density at 1 kHz, code 255 (nV/sqrt(Hz)) | 710 | 726 | 690 |
+| Noise density at 1 kHz, code 0 (nV/sqrt(Hz)) | 464 | 453 | 481 |
+| Noise density at 1 kHz, code 128 (nV/sqrt(Hz)) | 347 | 361 | 331 |
+| Noise density at 1 kHz, code 255 (nV/sqrt(Hz)) | 711 | 726 | 690 |
 | Rb's share at 1 kHz, code 0 (nV/sqrt(Hz)) | 28.96 | 28.41 | 29.49 |
 | Rb's share at 1 kHz, code 128 (nV/sqrt(Hz)) | 0.19 | 0.21 | 0.66 |
 | Rb's share at 1 kHz, code 255 (nV/sqrt(Hz)) | 28.56 | 28.44 | 28.04 |
 | Noise 0.5 Hz to 150 Hz, code 0 (uV rms) | 26.1 | 26.0 | 26.4 |
 | Noise 0.5 Hz to 150 Hz, code 128 (uV rms) | 22.1 | 22.8 | 21.2 |
 | Noise 0.5 Hz to 150 Hz, code 255 (uV rms) | 41.8 | 43.0 | 40.3 |
-| Noise 0.5 Hz to 10 kHz, code 0 (uV rms) | 43.6 | 42.6 | 45.1 |
-| Noise 0.5 Hz to 10 kHz, code 128 (uV rms) | 33.9 | 35.1 | 32.5 |
-| Noise 0.5 Hz to 10 kHz, code 255 (uV rms) | 67.7 | 69.1 | 65.8 |
+| Noise 0.5 Hz to 10 kHz, code 0 (uV rms) | 43.7 | 42.7 | 45.2 |
+| Noise 0.5 Hz to 10 kHz, code 128 (uV rms) | 34.0 | 35.2 | 32.5 |
+| Noise 0.5 Hz to 10 kHz, code 255 (uV rms) | 67.8 | 69.2 | 65.9 |
 | Rb's share 0.5 Hz to 10 kHz, code 0 (uV rms) | 2.89 | 2.84 | 2.95 |
 | Rb's share 0.5 Hz to 10 kHz, code 128 (uV rms) | 0.09 | 0.10 | 0.11 |
 | Rb's share 0.5 Hz to 10 kHz, code 255 (uV rms) | 2.85 | 2.84 | 2.80 |
 | PSRR at 50 Hz, code 0 (dB) | 63.2 | 62.1 | 62.8 |
 | PSRR at 50 Hz, code 128 (dB) | 87.1 | 72.1 | 75.0 |
 | PSRR at 50 Hz, code 255 (dB) | 62.2 | 57.7 | 67.8 |
-| PSRR at 100 kHz, code 0 (dB) | 46.7 | 41.6 | 44.7 |
-| PSRR at 100 kHz, code 128 (dB) | 34.3 | 32.1 | 35.9 |
-| PSRR at 100 kHz, code 255 (dB) | 28.1 | 27.0 | 28.5 |
+| PSRR at 100 kHz, code 0 (dB) | 45.1 | 44.1 | 41.3 |
+| PSRR at 100 kHz, code 128 (dB) | 34.5 | 32.4 | 36.0 |
+| PSRR at 100 kHz, code 255 (dB) | 27.6 | 26.5 | 28.0 |
 | Supply current, code 0 (uA) | 129.9 | 117.9 | 147.0 |
 | Supply current, code 128 (uA) | 184.2 | 171.8 | 201.6 |
 | Supply current, code 255 (uA) | 236.9 | 224.5 | 254.5 |
 | Supply current, least of 17 codes (uA) | 129.9 | 117.9 | 147.0 |
 | Supply current, largest of 17 codes (uA) | 236.9 | 224.5 | 254.5 |
-| Output resistance at 1 Hz, code 0 (Ohm) | 3.09 | 2.26 | 12.62 |
+| Output resistance at 1 Hz, code 0 (Ohm) | 3.09 | 2.26 | 12.59 |
 | Output resistance at 1 Hz, code 128 (Ohm) | 1.49 | 1.23 | 3.52 |
 | Output resistance at 1 Hz, code 255 (Ohm) | 1.05 | 0.94 | 1.90 |
-| Output impedance at 1 kHz, code 0 (Ohm) | 3.12 | 2.31 | 12.62 |
-| Output impedance at 1 kHz, code 128 (Ohm) | 1.51 | 1.26 | 3.53 |
+| Output impedance at 1 kHz, code 0 (Ohm) | 3.12 | 2.30 | 12.59 |
+| Output impedance at 1 kHz, code 128 (Ohm) | 1.51 | 1.26 | 3.52 |
 | Output impedance at 1 kHz, code 255 (Ohm) | 1.07 | 0.96 | 1.91 |
 | Rising settling to 0.5 LSB (us) | 0.97 | 1.18 | 0.78 |
-| Falling settling to 0.5 LSB (us) | 0.98 | 1.27 | 0.77 |
-| Lowest sum during the edges (V) | 0.465 | 0.460 | 0.466 |
-| Phase margin, code 0 (deg) | 81.6 | 89.6 | 73.6 |
-| Phase margin, code 255 (deg) | 90.9 | 99.2 | 82.7 |
-| Unity-gain frequency, code 0 (MHz) | 2.63 | 2.43 | 2.86 |
-| Unity-gain frequency, code 255 (MHz) | 2.73 | 2.54 | 3.02 |
+| Falling settling to 0.5 LSB (us) | 0.97 | 1.25 | 0.77 |
+| Lowest sum during the edges (V) | 0.463 | 0.459 | 0.464 |
+| Phase margin, code 0 (deg) | 80.0 | 88.0 | 72.0 |
+| Phase margin, code 255 (deg) | 89.1 | 97.4 | 81.0 |
+| Unity-gain frequency, code 0 (MHz) | 2.60 | 2.40 | 2.83 |
+| Unity-gain frequency, code 255 (MHz) | 2.69 | 2.50 | 2.97 |
 | Loop gain at 1 kHz, code 0 (dB) | 67.0 | 67.5 | 56.8 |
-| Loop gain at 1 kHz, code 255 (dB) | 70.5 | 69.2 | 70.5 |
+| Loop gain at 1 kHz, code 255 (dB) | 70.5 | 69.3 | 70.5 |
 
-Where the same figure is a sign-off row, it agrees with the CI run of commit aa1b604 to the printed digits: supply current at code 255 of 236.9 uA, settling at ss of 1.18 us and 1.27 us, and every phase margin.
+Where the same figure is a sign-off row, it agrees with the CI run of commit 53cabdb to the printed digits: supply current at code 255 of 236.9 uA, settling at ss of 1.18 us and 1.25 us, and every phase margin.
 
 ## Noise
 
@@ -76,20 +76,20 @@ The output noise is 5 to 11 times that floor near 100 kHz and more at lower freq
 
 ## Supply rejection
 
-The rejection at 50 Hz is 57 dB or better at every corner and code. At 100 kHz, where the buffer's loop gain is down to 29 dB to 32 dB, it falls to 32.1 dB to 35.9 dB at code 128 and 27.0 dB to 28.5 dB at code 255.
+The rejection at 50 Hz is 57 dB or better at every corner and code. At 100 kHz, where the buffer's loop gain is down to 29 dB to 32 dB, it falls to 32.4 dB to 36.0 dB at code 128 and 26.5 dB to 28.0 dB at code 255.
 
 ## Limits of these benches
 
 - The benches run at the three sign-off corners only, without mismatch, and not at the crossings of the specification's ranges.
 - Rf's own share of the noise is not printed by the noise bench, because its segments lose their names in the extracted buffer. Rb stands for the poly resistors there.
 - .noise is small-signal at a fixed code. The noise during a code change is not measured, since ngspice devices make no noise in a transient, and neither is the glitch energy of a code edge.
-- The code pins are driven from a supply of their own, so the rejection figures leave out the pin drivers' share. vref and vsum are ideal sources, so their own noise and supply rejection belong to the chip's reference and are not included.
+- The code pins are driven from a supply of their own, so the rejection figures leave out the pin drivers' share. vref and vsum come from ideal sources behind 20 kOhm with 5 pF of decoupling, so the reference's own noise and supply rejection are not included, only the thermal noise of the 20 kOhm.
 - The supply current is read with the code static, not during a code edge.
 - The output resistance is small-signal. The load-current range at which the buffer leaves regulation is not measured.
 
 ## Plots
 
-scripts/datasheet_plots.py writes these PNGs into doc/plots/, each with a caption naming the run that made it. The tester plots come from the CI run of commit aa1b604 and the others from the `make datasheet` run above.
+scripts/datasheet_plots.py writes these PNGs into doc/plots/, each with a caption naming the run that made it. The tester plots come from the CI run of commit 53cabdb and the others from the `make datasheet` run above.
 
 | File | Content | Source |
 |---|---|---|
