@@ -33,3 +33,7 @@ Devices that the benches probe by name keep their old instance names (xm6, xm25,
 ## Benches after the change
 
 At tt_27C_1v80 (signoff sim, one run each, on the redrawn netlists with the new resistors and the bias stand-ins of that day, before finding 16 of the design review mended their pcas), bias_gen_op gives iref = 10.007 uA, array_bias_op iaref = 4.0008 uA, buffer_op 0.20002 V and 1.1998 V at codes 0 and 255 with 5.22 nA of clamp leakage, buffer_ac 76.2 and 88.1 degrees of phase margin, and buffer_step 0.95 us and 0.96 us of settling. These are the figures that doc/buffer_sizing.md held before the change, within 0.5 degrees.
+
+## Later changes
+
+The drawings changed after that comparison, and the table above describes them as they were then. The unit cell takes its copy count as the parameter units, which every device passes to mult and m, and array_bias draws each group of identical copies as one instance of mult = m = count (commit 9147f71, compared by the tester's transfer in doc/notes/dac_array.md). The buffer's M3 and M4 are two fingers each (doc/notes/buffer.md), and trim_offset's switch pairs have 2^k fingers for bit k (doc/notes/trim_offset.md). No netgen comparison with the earlier netlists was run for these, since each changes the netlist on purpose.
