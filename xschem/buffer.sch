@@ -81,7 +81,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 670 80 0 0 {name=M5 L=1 W=24 nf=6 mult=1 ad="'int
 N 690 110 690 80 {}
 N 690 110 690 300 {}
 T {mirror load, lvt like m6
-long for gain and offset} 460 -520 0 1 0.2 0.2 {}
+long for gain and offset,
+two 8 um fingers, drawn abba} 460 -520 0 1 0.2 0.2 {}
 T {matches m3} 940 -510 0 0 0.2 0.2 {}
 T {cascode, gain of m1
 alone is 100} 430 -260 0 1 0.2 0.2 {}
