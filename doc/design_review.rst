@@ -263,9 +263,10 @@ draw.
        itself 0.0148 LSB from the settled transfer at ff.
      - low
      - Judge against the settled transfer (6 us holds), within 0.01 LSB at
-       every code.
-     - The table in doc/notes/tester.md: 0.0048, 0.0036 and 0.0071 LSB at
-       tt, ss and ff.
+       every code. With the redrawn cells, 1.5 us holds left code 32 at ff
+       0.0109 LSB off, so every code is now held 2 us.
+     - The table in doc/notes/tester.md: 0.0018, 0.0020 and 0.0040 LSB at
+       tt, ss and ff with 2 us holds.
    * - 21
      - The trim reaches were shown on too few parts. 599 of 600 bounded the
        share inside only above about 99.1 %, and one part lay 0.012 mV

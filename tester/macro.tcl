@@ -8,7 +8,7 @@ namespace eval macro {
 
     # timing of the stimulus
     variable edge 20e-9
-    variable hold_step 1.5e-6
+    variable hold_step 2e-6
     variable hold_full_scale 20e-6
     variable hold_gain_step 10e-6
     variable max_step 300e-9

@@ -87,7 +87,7 @@ doc/datasheet.md gives the same rows as minimum, typical and maximum over the co
 
 The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, dnl_mismatch at most 0.223 LSB over the 40 samples (range 0.036 to 0.223, limit 0.5), offset_supply_shift from -0.053 mV to +0.085 mV over the 40 samples (limit 0.3 mV either way), startup_live 1 at every corner, bias_ota_gain 68.2 dB, 65.9 dB and 68.2 dB (at least 55), and rf_rb 0.999996, 0.999998 and 0.99998 (within 1 % of 1). The planted fault msb_126_units was caught by function_typical, rb_15_segments, Rb built from 15 of its 16 segments in bias_gen's schematic, by rf_rb at 1.0667, and rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, by rf_rb at 0.9375. In the drawn cells' configurations, the buffer's phase margin on its extracted layout was 67.7 degrees at its worst corner (ff) and its planted fault input_pair_centroid was caught by LVS, every step of both trim DACs was within 10 % of nominal at three corners, and trim_offset's largest drop across a switch to sum was 7.5 mV over 40 samples at ss_m10C_1v60 and 1.55 V (limit 50 mV).
 
-Each bit of the array and each group of identical copies in array_bias has been one instance with mult = m = count since commit 9147f71, so a deck holds about 380 kit MOSFET instances instead of about 1,900. In the same run a tester run took 28.3 s to 40.6 s of CPU (median 31.6 s over 83 runs, 29.6 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 17.6 s to 19.7 s. The CI run of commit aa1b604, before the grouping, had taken 216 s to 293 s a tester run and 55 minutes and 388 CPU-minutes in all. The row with the least margin is the bias loop's phase margin, 69.4 degrees at ss_m10C_1v60 against 60.
+Each bit of the array and each group of identical copies in array_bias has been one instance with mult = m = count since commit 9147f71, so the tester's deck of the CI run of commit 53cabdb held 451 kit MOSFET instances (278 of them in the extracted buffer and trim DACs) instead of about 1,900. In the same run a tester run took 28.3 s to 40.6 s of CPU (median 31.6 s over 83 runs, 29.6 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 17.6 s to 19.7 s. The CI run of commit aa1b604, before the grouping, had taken 216 s to 293 s a tester run and 55 minutes and 388 CPU-minutes in all. The row with the least margin is the bias loop's phase margin, 69.4 degrees at ss_m10C_1v60 against 60.
 
 ## Tools and use
 
@@ -108,7 +108,7 @@ Both commands run scripts/setup.sh first, which installs Tcl, make and patch fro
 
 ## Production tester
 
-tester/run_tester.tcl drives one ngspice session a part over a pipe (its deck and trim schedule in tester/macro.tcl, which the model bench shares), as a production tester drives its instrument. At the corner's process, 27 C and 1.8 V it steps the offset trim over code 0 and the gain trim over code 255. The offset code is the one whose code 0 output lies nearest 0.2 V, and the gain code the one whose span (code 255 at that gain code minus code 0 at offset code 8) lies nearest 1.0 V, so unequal trim steps cost nothing. A target more than half an end step beyond either end of a sweep is out of reach, and the end code is kept. The tester then holds both codes, sets the corner's supply and temperature, and steps all 256 codes. Codes are stepped in a transient with 20 ns edges through 1 kOhm, and each code is read 1.5 us after its edge. A gain code moves the array's gate line, so each gain point is read 10 us after its edge and the first 20 us after the full-scale step. After the transfer the tester reads code 0 once more after 10 us, ramps the supply to 1.55 V in 1 us and reads it again 9 us later, and prints the difference as offset_shift_mv. vref and vsum come from 20 kOhm with 5 pF of decoupling, as in every bench (benches/reference.inc). A DC sweep is not used, because ngspice's DC sweep falls back to gmin stepping on the extracted cells' reversed fingers and on whole-code steps (doc/notes/tester.md). The deck uses KLU and a truncation tolerance of 10, and each run leaves its transfer in transfer.txt. The arithmetic lives in tester/trim.tcl with tcltest cases in tests/trim.test. The monotonic rule is that every step is strictly positive, and DNL and INL are end-point figures.
+tester/run_tester.tcl drives one ngspice session a part over a pipe (its deck and trim schedule in tester/macro.tcl, which the model bench shares), as a production tester drives its instrument. At the corner's process, 27 C and 1.8 V it steps the offset trim over code 0 and the gain trim over code 255. The offset code is the one whose code 0 output lies nearest 0.2 V, and the gain code the one whose span (code 255 at that gain code minus code 0 at offset code 8) lies nearest 1.0 V, so unequal trim steps cost nothing. A target more than half an end step beyond either end of a sweep is out of reach, and the end code is kept. The tester then holds both codes, sets the corner's supply and temperature, and steps all 256 codes. Codes are stepped in a transient with 20 ns edges through 1 kOhm, and each code is read 2 us after its edge. A gain code moves the array's gate line, so each gain point is read 10 us after its edge and the first 20 us after the full-scale step. After the transfer the tester reads code 0 once more after 10 us, ramps the supply to 1.55 V in 1 us and reads it again 9 us later, and prints the difference as offset_shift_mv. vref and vsum come from 20 kOhm with 5 pF of decoupling, as in every bench (benches/reference.inc). A DC sweep is not used, because ngspice's DC sweep falls back to gmin stepping on the extracted cells' reversed fingers and on whole-code steps (doc/notes/tester.md). The deck uses KLU and a truncation tolerance of 10, and each run leaves its transfer in transfer.txt. The arithmetic lives in tester/trim.tcl with tcltest cases in tests/trim.test. The monotonic rule is that every step is strictly positive, and DNL and INL are end-point figures.
 
 ## Documents
 

@@ -58,7 +58,7 @@ The part is trimmed once in production at 27 C and 1.8 V, and the codes are held
 2. Set the offset code to 8 and the code to 255. Step the gain code from 0 to 15 and read the output at each. The span at gain code k is the code-255 output at k minus the code-0 output at offset code 8. Keep the gain code whose span lies nearest 1.0 V.
 3. A target more than half an end step beyond either end of a sweep is out of reach, and the end code is kept.
 
-Choosing the nearest measured point, rather than dividing the error by a nominal step, makes unequal trim steps cost nothing. The offset trim reaches from about -13.7 mV to +15.7 mV of error before trim and the gain trim from about -2.8 % to +3.2 %; the residual after trim is at most half a step, 0.98 mV and 0.20 %, at the trim point. The production tester (tester/run_tester.tcl) follows this procedure on the transistors, with a 1.5 us wait after each offset step and 10 us after each gain step, since a gain code moves the array's gate line.
+Choosing the nearest measured point, rather than dividing the error by a nominal step, makes unequal trim steps cost nothing. The offset trim reaches from about -13.7 mV to +15.7 mV of error before trim and the gain trim from about -2.8 % to +3.2 %; the residual after trim is at most half a step, 0.98 mV and 0.20 %, at the trim point. The production tester (tester/run_tester.tcl) follows this procedure on the transistors, with a 2 us wait after each offset step and 10 us after each gain step, since a gain code moves the array's gate line.
 
 ## Electrical characteristics
 

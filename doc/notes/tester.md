@@ -78,7 +78,7 @@ The CPU times are the tester's cpu_s with three or more runs on the machine: the
 
 ### Holds of the trim sweeps
 
-A gain code changes the current of the array's reference branch, and the gate line ng, which carried the gates of 306 sinks in bc87be9 (357 since the reference copy was doubled), follows it with a time constant of about a microsecond. Read 1.5 us after each edge, the gain sweep of bc87be9 lagged: its smallest gain step was 0.88 of the largest at ss (tester run on bc87be9's netlists, above). With a sink of four times the gate area, which was tried and taken out again (doc/notes/dac_array.md), the lag reached a whole step, the tester chose a gain code one step off and the part ended at +0.37 % of gain error at tt. The tester therefore reads each gain point 10 us after its edge and the first one 20 us after the full-scale step. With that sink the steps were then 3.94 mV to 3.95 mV from the first, and the gain error after trim was -0.025 % at tt and -0.100 % at ss (signoff sim runs of 2026-12-25). The offset sweep and the transfer keep their 1.5 us holds, since neither moves ng. Settled holds cost little, because the solver takes its longest steps there.
+A gain code changes the current of the array's reference branch, and the gate line ng, which carried the gates of 306 sinks in bc87be9 (357 since the reference copy was doubled), follows it with a time constant of about a microsecond. Read 1.5 us after each edge, the gain sweep of bc87be9 lagged: its smallest gain step was 0.88 of the largest at ss (tester run on bc87be9's netlists, above). With a sink of four times the gate area, which was tried and taken out again (doc/notes/dac_array.md), the lag reached a whole step, the tester chose a gain code one step off and the part ended at +0.37 % of gain error at tt. The tester therefore reads each gain point 10 us after its edge and the first one 20 us after the full-scale step. With that sink the steps were then 3.94 mV to 3.95 mV from the first, and the gain error after trim was -0.025 % at tt and -0.100 % at ss (signoff sim runs of 2026-12-25). The offset sweep and the transfer keep the short hold of every code (1.5 us then, 2 us since the agreement below), since neither moves ng. Settled holds cost little, because the solver takes its longest steps there.
 
 ### KLU's pivot tolerance
 
@@ -88,20 +88,24 @@ The unit sink of two series halves stalls KLU even at a pivot tolerance of 0.1 o
 
 ## Cost with the grouped array
 
-Since each bit of the array and each group of copies in array_bias became one instance with mult = m = count (doc/notes/dac_array.md), the macro holds about 380 kit MOSFET instances instead of about 1,900. A tester run at ss_m10C_1v60 (`signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60 --samples 0`, 2026-12-26, with two or three other simulations on the machine) took 38.1 s of CPU on the tree of commit 9147f71, against 307 s on the tree of commit bbe0ced in a run beside it, and the two transfers agreed within 1.0 uV at every code. With the reference taps of commit 42bc937 a run took 29.2 s and its transfer moved by at most 0.00026 LSB. In the CI run of commit 53cabdb, with up to eight runs at once on 8 cores, a tester run took 28.3 s to 40.6 s of CPU (median 31.6 s over 83 runs, 29.6 s at ss_m10C_1v60 without mismatch), and `make` and `make test` together took 477 s of wall time and 51.9 CPU-minutes. No run was timed with the machine otherwise idle, but every run above had other simulations beside it, so the budgets of 60 s a run alone at ss_m10C_1v60 and of 120 CPU-minutes and 20 minutes for CI are met.
+Since each bit of the array and each group of copies in array_bias became one instance with mult = m = count (doc/notes/dac_array.md), the tester's deck holds 451 kit MOSFET instances instead of about 1,900 (counted in the CI run of commit 53cabdb, 278 of them in the extracted buffer and trim DACs). A tester run at ss_m10C_1v60 (`signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60 --samples 0`, 2026-12-26, with two or three other simulations on the machine) took 38.1 s of CPU on the tree of commit 9147f71, against 307 s on the tree of commit bbe0ced in a run beside it, and the two transfers agreed within 1.0 uV at every code. With the reference taps of commit 42bc937 a run took 29.2 s and its transfer moved by at most 0.00026 LSB. In the CI run of commit 53cabdb, with up to eight runs at once on 8 cores, a tester run took 28.3 s to 40.6 s of CPU (median 31.6 s over 83 runs, 29.6 s at ss_m10C_1v60 without mismatch), and `make` and `make test` together took 477 s of wall time and 51.9 CPU-minutes. No run was timed with the machine otherwise idle, but every run above had other simulations beside it, so the budgets of 60 s a run alone at ss_m10C_1v60 and of 120 CPU-minutes and 20 minutes for CI are met.
 
 ## Agreement with the settled transfer
 
-The tester reads each code 1.5 us after its edge. Its transfer was compared with that of a scratch copy of the tester whose holds were 6 us, which gives the settled transfer, at each corner on the tree of commit ba37fa0 (`signoff sim signoff/barrel_trim.toml tester --corner CORNER --samples 0`, one run of each at each corner, 2026-12-26, up to five at a time). Both read trim codes 8 and 8 at every corner.
+The tester reads each code 2 us after its edge. Its transfer is compared with that of a scratch copy of the tester whose holds are 6 us, which gives the settled transfer, at each corner (`signoff sim signoff/barrel_trim.toml tester --corner CORNER --samples 0`, one run of each at each corner, 2026-12-26, up to five at a time). Every run read trim codes 8 and 8.
 
-| Corner | Largest abs(tester - settled) | At code | CPU, tester / settled |
+| Corner | 1.5 us holds, tree of ba37fa0 | 1.5 us holds, CI run of 53cabdb | 2 us holds, tree of the commit that set them |
 |---|---|---|---|
-| tt_27C_1v80 | 0.0048 LSB | 64 | 40.5 s / 47.1 s |
-| ss_m10C_1v60 | 0.0036 LSB | 64 | 29.2 s / 43.9 s |
-| ff_70C_1v98 | 0.0071 LSB | 160 | 36.4 s / 48.0 s |
+| tt_27C_1v80 | 0.0048 LSB (code 64) | 0.0046 LSB (code 128) | 0.0018 LSB (code 192) |
+| ss_m10C_1v60 | 0.0036 LSB (code 64) | 0.0027 LSB (code 64) | 0.0020 LSB (code 128) |
+| ff_70C_1v98 | 0.0071 LSB (code 160) | 0.0109 LSB (code 32) | 0.0040 LSB (code 192) |
 
-Every code agrees with the settled transfer within 0.01 LSB at every corner.
+The figures are the largest abs(tester - settled) over the 256 codes, each against a settled run on the same netlists. With 2 us holds every code agrees with the settled transfer within 0.01 LSB at every corner, and a run took 30.3 s to 34.1 s of CPU with two other runs on the machine, about what a run with 1.5 us holds took in CI.
+
+### Design failure
+
+With 1.5 us holds the tester agreed within 0.0071 LSB on the tree of commit ba37fa0, but after the buffer's rows and trim_offset's switches were redrawn, code 32 at ff_70C_1v98 read 0.0109 LSB from the settled transfer in the CI run of commit 53cabdb. Cause: the settling tail after the carry into bit 5, which 1.5 us leaves unfinished at ff. Which of the redrawn cells lengthened it was not traced. Fix: holds of 2 us, which settle every code within 0.0040 LSB and cost no measurable CPU time, because the solver takes its longest steps in the settled part of a hold.
 
 ## Supply sag after the transfer
 
-After the 256 codes the tester sets code 0 again, reads it after 10 us at the corner's supply, then ramps the supply to 1.55 V in 1 us and reads code 0 once more 9 us later. offset_shift_mv is the second reading less the first, the move of the trimmed offset when the battery sags to 1.55 V. At ss_m10C_1v60 without mismatch it read -0.0056 mV (signoff sim of the tester, 2026-12-26, on the tree of commit ba37fa0 with this change).
+After the 256 codes the tester sets code 0 again, reads it after 10 us at the corner's supply, then ramps the supply to 1.55 V in 1 us and reads code 0 once more 9 us later. offset_shift_mv is the second reading less the first, the move of the trimmed offset when the battery sags to 1.55 V. At ss_m10C_1v60 without mismatch it read -0.0056 mV (signoff sim of the tester, 2026-12-26, on the tree of commit ba37fa0 with this change). In the CI run of commit 53cabdb the 40 samples at 1.6 V read -0.053 mV to +0.085 mV. The same 40 samples run at 1.55 V, where the ramp ends where it starts and has nothing to move, read -0.065 mV to +0.077 mV, so the figure resolves about 0.08 mV. Both readings follow the 255 to 0 step by 10 us and 20 us, and the source of that spread between them was not traced.
