@@ -255,9 +255,9 @@ draw.
        array_bias is one instance with mult = m = count. A tester run at
        ss_m10C_1v60 took 38 s against 307 s, with the two transfers within
        1.0 uV at every code.
-     - The tester's cpu_s (28.3 s to 40.6 s in the CI run of commit
-       53cabdb); the comparison in doc/notes/dac_array.md; that CI run's
-       477 s and 51.9 CPU-minutes.
+     - The tester's cpu_s (32.6 s to 49.9 s in the CI run of commit
+       d075827); the comparison in doc/notes/dac_array.md; that CI run's
+       550 s and 61.0 CPU-minutes.
    * - 20
      - The tester's agreement was judged against an earlier sweep that was
        itself 0.0148 LSB from the settled transfer at ff.

@@ -42,7 +42,7 @@ The buffer and both trim DACs are drawn, each by one Magic Tcl script in layout/
 | trim_offset | 3974 | the 17 bank diodes and the 15 binary sources in one 4 x 8 array with the bits spread through it and dummies at the row ends, and a switch row of one slice a bit with 2^k-finger switch pairs | every step within 10 % of a half unit; every switch to sum within 50 mV at ss, -10 C, 1.55 V in 40 samples |
 | trim_gain | 3246 | the 8 diode units and the binary sources interleaved in one row of 25 fingers with end dummies | every step within 10 % of 0.394 % |
 
-The areas come from the CI run of commit 53cabdb, in which each of the three configurations ended SIGNOFF PASS, and equal those of the CI run of commit aa1b604 before the buffer's rows and trim_offset's switches were redrawn. The macro's configuration simulates all three extracted in every bench that holds them, and the tester takes them from signoff's netlist while the other leaves come from their schematics. `make layout-plots` draws doc/layout_buffer.png, doc/layout_trim_offset.png and doc/layout_trim_gain.png with scripts/layout_png.py.
+The areas come from the CI run of commit d075827, in which each of the three configurations ended SIGNOFF PASS, and equal those of the CI run of commit aa1b604 before the buffer's rows and trim_offset's switches were redrawn. The macro's configuration simulates all three extracted in every bench that holds them, and the tester takes them from signoff's netlist while the other leaves come from their schematics. `make layout-plots` draws doc/layout_buffer.png, doc/layout_trim_offset.png and doc/layout_trim_gain.png with scripts/layout_png.py.
 
 The block benches, which probe devices by name, run on the schematics through benches/design.toml, which holds the three sign-off corners and the crossings.
 
@@ -60,7 +60,7 @@ The block benches, which probe devices by name, run on the schematics through be
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 53cabdb (2026-12-26), with an empty HOME. The buffer, trim_offset and trim_gain were simulated from their extracted layouts (capacitance only) in every bench that holds them, the other blocks as schematics with junction areas and estimated wire loads. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, and SIGNOFF PASS for signoff/buffer.toml, signoff/trim_offset.toml and signoff/trim_gain.toml. `make` and `make test` together took 477 s of wall time on 8 cores and 51.9 min of CPU.
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit d075827 (2026-12-26), with an empty HOME. The buffer, trim_offset and trim_gain were simulated from their extracted layouts (capacitance only) in every bench that holds them, the other blocks as schematics with junction areas and estimated wire loads. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, and SIGNOFF PASS for signoff/buffer.toml, signoff/trim_offset.toml and signoff/trim_gain.toml. `make` and `make test` together took 550 s of wall time on 8 cores and 61.0 min of CPU.
 
 doc/datasheet.md gives the same rows as minimum, typical and maximum over the corners, with the integrator's figures (noise, supply rejection, supply current against code, output resistance) and the plots.
 
@@ -68,10 +68,10 @@ doc/datasheet.md gives the same rows as minimum, typical and maximum over the co
 |---|---|---|---|---|
 | function_typical, monotonic after trim (1 = yes) | 1 | 1 | | |
 | function, monotonic after trim | 1 | 1 | 1 | 1 |
-| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0047 | 0.0034 | 0.0105 |
+| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0015 | 0.0019 | 0.0030 |
 | offset after trim (mV) | -3 to 3 | 0.043 | 0.101 | 0.070 |
-| gain_error after trim (%) | -0.5 to 0.5 | -0.035 | -0.098 | -0.034 |
-| offset_before_trim (mV, stretch) | -13.7 to 15.7 | 0.046 | 0.123 | 0.092 |
+| gain_error after trim (%) | -0.5 to 0.5 | -0.035 | -0.098 | -0.033 |
+| offset_before_trim (mV, stretch) | -13.7 to 15.7 | 0.043 | 0.121 | 0.088 |
 | gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.035 | -0.042 | -0.037 |
 | mismatch_yield, 40 samples | 0.95 | | 1.0 (40 of 40) | |
 | settling_rise (us) | 2 | | 1.18 | |
@@ -81,13 +81,13 @@ doc/datasheet.md gives the same rows as minimum, typical and maximum over the co
 | supply_current at code 255 (uA) | 360 | 236.9 | | |
 | bias_stability (deg) | 60 | 70.7 | 69.4 | 71.7 |
 | startup (us) | 20 | 7.6 | 9.9 | 5.9 |
-| model_agreement (mV) | 2 | 0.034 | 0.024 | 0.147 |
+| model_agreement (mV) | 2 | 0.030 | 0.024 | 0.148 |
 | inl_after_trim_tight, 40 samples (stretch) | 0.95 | | 1.0 | |
 | mismatch_yield_1v55, 40 samples (stretch) | 0.95 | | 1.0 | |
 
 The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, dnl_mismatch at most 0.223 LSB over the 40 samples (range 0.036 to 0.223, limit 0.5), offset_supply_shift from -0.053 mV to +0.085 mV over the 40 samples (limit 0.3 mV either way), startup_live 1 at every corner, bias_ota_gain 68.2 dB, 65.9 dB and 68.2 dB (at least 55), and rf_rb 0.999996, 0.999998 and 0.99998 (within 1 % of 1). The planted fault msb_126_units was caught by function_typical, rb_15_segments, Rb built from 15 of its 16 segments in bias_gen's schematic, by rf_rb at 1.0667, and rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, by rf_rb at 0.9375. In the drawn cells' configurations, the buffer's phase margin on its extracted layout was 67.7 degrees at its worst corner (ff) and its planted fault input_pair_centroid was caught by LVS, every step of both trim DACs was within 10 % of nominal at three corners, and trim_offset's largest drop across a switch to sum was 7.5 mV over 40 samples at ss_m10C_1v60 and 1.55 V (limit 50 mV).
 
-Each bit of the array and each group of identical copies in array_bias has been one instance with mult = m = count since commit 9147f71, so the tester's deck of the CI run of commit 53cabdb held 451 kit MOSFET instances (278 of them in the extracted buffer and trim DACs) instead of about 1,900. In the same run a tester run took 28.3 s to 40.6 s of CPU (median 31.6 s over 83 runs, 29.6 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 17.6 s to 19.7 s. The CI run of commit aa1b604, before the grouping, had taken 216 s to 293 s a tester run and 55 minutes and 388 CPU-minutes in all. The row with the least margin is the bias loop's phase margin, 69.4 degrees at ss_m10C_1v60 against 60.
+Each bit of the array and each group of identical copies in array_bias has been one instance with mult = m = count since commit 9147f71, so a tester deck holds 451 kit MOSFET instances instead of about 1,900 (counted in the CI run of commit 53cabdb, 278 of them in the extracted buffer and trim DACs). In the CI run of commit d075827 a tester run took 32.6 s to 49.9 s of CPU (median 36.8 s over 83 runs, 37.3 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 18.5 s to 21.1 s. Every code has been held 2 us since that commit. The CI run of commit 53cabdb, with 1.5 us holds, took 28.3 s to 40.6 s a tester run. The CI run of commit aa1b604, before the grouping, had taken 216 s to 293 s a tester run and 55 minutes and 388 CPU-minutes in all. The row with the least margin is the bias loop's phase margin, 69.4 degrees at ss_m10C_1v60 against 60.
 
 ## Tools and use
 

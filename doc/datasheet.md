@@ -4,7 +4,7 @@ barrel-trim is an 8-bit current-steering DAC hard macro on SKY130 for electrode 
 
 ## Features
 
-The figures in this list come from the CI run of commit 53cabdb and the records named below.
+The figures in this list come from the CI run of commit d075827 and the records named below.
 
 - 8-bit binary array of 255 cascoded NMOS unit sinks of 78.4 nA (each two series halves of 20 um gate length, 0.86 % current sigma in the 300-sample record of doc/notes/mismatch_records.md) with make-before-break differential switches dumping into vdd, so no code-dependent current reaches vref or vsum
 - span set by the ratio of two res_high_po resistors of 16 equal segments (Rf/Rb), by mirror ratios and by the 0.5 V reference, so it does not move with sheet resistance or process corner
@@ -62,17 +62,17 @@ Choosing the nearest measured point, rather than dividing the error by a nominal
 
 ## Electrical characteristics
 
-Figures from the CI run of commit 53cabdb (`signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone, 2026-12-26), on the buffer, trim_offset and trim_gain extracted from their layouts (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Min and max are over the corners tt_27C_1v80 (typical), ss_m10C_1v60 and ff_70C_1v98, after trim, with nominal devices unless a row names samples.
+Figures from the CI run of commit d075827 (`signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone, 2026-12-26), on the buffer, trim_offset and trim_gain extracted from their layouts (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Min and max are over the corners tt_27C_1v80 (typical), ss_m10C_1v60 and ff_70C_1v98, after trim, with nominal devices unless a row names samples.
 
 | Parameter | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|
 | Resolution | | 8 | | | bit |
 | Monotonic after trim | yes | yes | yes | yes | |
 | Output at code 0 minus 0.2 V (offset after trim) | 0.043 | 0.043 | 0.101 | -3 to 3 | mV |
-| Gain error after trim | -0.098 | -0.035 | -0.034 | -0.5 to 0.5 | % of full scale |
-| Largest abs(DNL) | 0.0034 | 0.0047 | 0.0105 | 0.5 | LSB |
-| Largest abs(INL), end point | 0.0052 | 0.0075 | 0.048 | | LSB |
-| Offset before trim, both codes at 8 | 0.046 | 0.046 | 0.123 | -13.7 to 15.7 (trim reach) | mV |
+| Gain error after trim | -0.098 | -0.035 | -0.033 | -0.5 to 0.5 | % of full scale |
+| Largest abs(DNL) | 0.0015 | 0.0015 | 0.0030 | 0.5 | LSB |
+| Largest abs(INL), end point | 0.0054 | 0.0075 | 0.038 | | LSB |
+| Offset before trim, both codes at 8 | 0.043 | 0.043 | 0.121 | -13.7 to 15.7 (trim reach) | mV |
 | Gain error before trim | -0.042 | -0.035 | -0.035 | -2.8 to 3.2 (trim reach) | % |
 | Settling, code 0 to 255, to 0.5 LSB | | | 1.18 (ss) | 2 | us |
 | Settling, code 255 to 0, to 0.5 LSB | | | 1.25 (ss) | 2 | us |
@@ -86,7 +86,7 @@ The INL row is read from the tester's transfers of the same run. The settling ro
 
 ### Mismatch
 
-Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the same CI run, every part was monotonic with abs(INL) within 0.5 LSB and trimmed inside the offset and gain limits, and at 1.55 V the same held for all 40. The largest abs(DNL) was 0.223 LSB (median of the 40 parts 0.130 LSB) and the largest abs(INL) 0.169 LSB (median 0.102 LSB). Offset after trim spread from -1.15 mV to 1.38 mV and gain error from -0.31 % to 0.16 % (-1.11 mV to 1.43 mV and -0.32 % to 0.15 % at 1.55 V). When the supply sagged from 1.6 V to 1.55 V after the transfer, the trimmed offset of every part moved by -0.053 mV to +0.085 mV. In 1,000 transistor samples at the trim point every part lay inside both trim reaches, the worst with 0.011 % of gain reach to spare (doc/notes/mismatch_records.md). Over 300 samples of the array alone with the two-halves unit sink, every part kept its major carries within 0.5 LSB, and over 10,000 parts drawn in the model (doc/notes/model_records.md, on the netlists of commit 742af8e) every part was monotonic, 99.98 % kept abs(DNL) within 0.5 LSB (largest 0.52 LSB), and 99.87 % lay inside both trim reaches and met every limit after trim at 1.6 V and 1.55 V.
+Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the same CI run, every part was monotonic with abs(INL) within 0.5 LSB and trimmed inside the offset and gain limits, and at 1.55 V the same held for all 40. The largest abs(DNL) was 0.223 LSB (median of the 40 parts 0.129 LSB) and the largest abs(INL) 0.169 LSB (median 0.102 LSB). Offset after trim spread from -1.15 mV to 1.38 mV and gain error from -0.31 % to 0.16 % (-1.11 mV to 1.43 mV and -0.32 % to 0.15 % at 1.55 V). When the supply sagged from 1.6 V to 1.55 V after the transfer, the trimmed offset of every part moved by -0.053 mV to +0.085 mV. In 1,000 transistor samples at the trim point every part lay inside both trim reaches, the worst with 0.011 % of gain reach to spare (doc/notes/mismatch_records.md). Over 300 samples of the array alone with the two-halves unit sink, every part kept its major carries within 0.5 LSB, and over 10,000 parts drawn in the model (doc/notes/model_records.md, on the netlists of commit 742af8e) every part was monotonic, 99.98 % kept abs(DNL) within 0.5 LSB (largest 0.52 LSB), and 99.87 % lay inside both trim reaches and met every limit after trim at 1.6 V and 1.55 V.
 
 ### Integration figures
 
@@ -108,7 +108,7 @@ The supply current rises with code because the output stage supplies the load, 2
 
 ## Behavioural model
 
-model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.034 mV at tt, 0.024 mV at ss and 0.147 mV at ff (limit 2 mV) in the CI run of commit 53cabdb. In the same CI run the model bench measured an offset step of 1.963 mV at tt (e0 = 0.0039259 of vref) and a gain step of 0.393 % (d0).
+model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.030 mV at tt, 0.024 mV at ss and 0.148 mV at ff (limit 2 mV) in the CI run of commit d075827. In the same CI run the model bench measured an offset step of 1.963 mV at tt (e0 = 0.0039259 of vref) and a gain step of 0.393 % (d0).
 
 ## Layout
 
@@ -118,7 +118,7 @@ model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with t
 | trim_offset | 3974 |
 | trim_gain | 3246 |
 
-The areas come from the CI run of commit 53cabdb, in which each cell passed DRC, LVS against its schematic and extraction. The array, the bias generator and the half-scale source are not drawn yet.
+The areas come from the CI run of commit d075827, in which each cell passed DRC, LVS against its schematic and extraction. The array, the bias generator and the half-scale source are not drawn yet.
 
 ## Plots
 

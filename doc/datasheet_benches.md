@@ -17,7 +17,7 @@ The datasheet benches characterise the whole macro beyond the specification's ro
 
 ## Results
 
-Every figure below comes from one run of `make datasheet` on 2026-12-26 on the tree of commit 9a7d81c, run beside `make crossings`, whose plot step failed for want of matplotlib. The plots were then drawn by the same script, scripts/datasheet_plots.py, with /usr/bin/python3 (Debian's python3-matplotlib), from that run's folders and from the build folder of the CI run of commit 53cabdb on its clean clone, whose netlists are those of 9a7d81c. The leaf netlists were the schematics of that tree, with each bit of the array one instance, and the buffer, trim_offset and trim_gain extracted. vref and vsum came from 20 kOhm with 5 pF of decoupling. No mismatch was applied (`--samples 0`). Against the run of the same benches on commit aa1b604, noise, rejection at 50 Hz, supply current and output resistance moved by 0.3 % or less, the rejection at 100 kHz by up to 3.4 dB, and the loop's phase margins fell by 1.6 to 1.8 degrees, about 1.3 degrees of it with the buffer's redrawn rows (doc/notes/buffer.md). The run of 2026-12-25 on commit 38c5477, with the four-unit copy, read the same figures at code 0, and at codes 128 and 255 about 20 % more flicker noise (7030 against 5609 nV/sqrt(Hz) at 10 Hz, code 255, at tt), 4 uA less supply current and up to 3 dB different rejection at 50 Hz.
+Every figure below comes from one run of `make datasheet` on 2026-12-26 on the tree of commit 9a7d81c, run beside `make crossings`, whose plot step failed for want of matplotlib. The plots were then drawn by the same script, scripts/datasheet_plots.py, with /usr/bin/python3 (Debian's python3-matplotlib), from that run's folders and from the build folder of the CI run of commit d075827 on its clean clone, whose netlists are those of 9a7d81c and whose tester holds each code 2 us instead of 1.5 us. The leaf netlists were the schematics of that tree, with each bit of the array one instance, and the buffer, trim_offset and trim_gain extracted. vref and vsum came from 20 kOhm with 5 pF of decoupling. No mismatch was applied (`--samples 0`). Against the run of the same benches on commit aa1b604, noise, rejection at 50 Hz, supply current and output resistance moved by 0.3 % or less, the rejection at 100 kHz by up to 3.4 dB, and the loop's phase margins fell by 1.6 to 1.8 degrees, about 1.3 degrees of it with the buffer's redrawn rows (doc/notes/buffer.md). The run of 2026-12-25 on commit 38c5477, with the four-unit copy, read the same figures at code 0, and at codes 128 and 255 about 20 % more flicker noise (7030 against 5609 nV/sqrt(Hz) at 10 Hz, code 255, at tt), 4 uA less supply current and up to 3 dB different rejection at 50 Hz.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
@@ -66,7 +66,7 @@ Every figure below comes from one run of `make datasheet` on 2026-12-26 on the t
 | Loop gain at 1 kHz, code 0 (dB) | 67.0 | 67.5 | 56.8 |
 | Loop gain at 1 kHz, code 255 (dB) | 70.5 | 69.3 | 70.5 |
 
-Where the same figure is a sign-off row, it agrees with the CI run of commit 53cabdb to the printed digits: supply current at code 255 of 236.9 uA, settling at ss of 1.18 us and 1.25 us, and every phase margin.
+Where the same figure is a sign-off row, it agrees with the CI run of commit d075827 to the printed digits: supply current at code 255 of 236.9 uA, settling at ss of 1.18 us and 1.25 us, and every phase margin.
 
 ## Noise
 
@@ -89,7 +89,7 @@ The rejection at 50 Hz is 57 dB or better at every corner and code. At 100 kHz, 
 
 ## Plots
 
-scripts/datasheet_plots.py writes these PNGs into doc/plots/, each with a caption naming the run that made it. The tester plots come from the CI run of commit 53cabdb and the others from the `make datasheet` run above.
+scripts/datasheet_plots.py writes these PNGs into doc/plots/, each with a caption naming the run that made it. The tester plots come from the CI run of commit d075827 and the others from the `make datasheet` run above.
 
 | File | Content | Source |
 |---|---|---|

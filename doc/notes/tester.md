@@ -88,7 +88,7 @@ The unit sink of two series halves stalls KLU even at a pivot tolerance of 0.1 o
 
 ## Cost with the grouped array
 
-Since each bit of the array and each group of copies in array_bias became one instance with mult = m = count (doc/notes/dac_array.md), the tester's deck holds 451 kit MOSFET instances instead of about 1,900 (counted in the CI run of commit 53cabdb, 278 of them in the extracted buffer and trim DACs). A tester run at ss_m10C_1v60 (`signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60 --samples 0`, 2026-12-26, with two or three other simulations on the machine) took 38.1 s of CPU on the tree of commit 9147f71, against 307 s on the tree of commit bbe0ced in a run beside it, and the two transfers agreed within 1.0 uV at every code. With the reference taps of commit 42bc937 a run took 29.2 s and its transfer moved by at most 0.00026 LSB. In the CI run of commit 53cabdb, with up to eight runs at once on 8 cores, a tester run took 28.3 s to 40.6 s of CPU (median 31.6 s over 83 runs, 29.6 s at ss_m10C_1v60 without mismatch), and `make` and `make test` together took 477 s of wall time and 51.9 CPU-minutes. No run was timed with the machine otherwise idle, but every run above had other simulations beside it, so the budgets of 60 s a run alone at ss_m10C_1v60 and of 120 CPU-minutes and 20 minutes for CI are met.
+Since each bit of the array and each group of copies in array_bias became one instance with mult = m = count (doc/notes/dac_array.md), the tester's deck holds 451 kit MOSFET instances instead of about 1,900 (counted in the CI run of commit 53cabdb, 278 of them in the extracted buffer and trim DACs). A tester run at ss_m10C_1v60 (`signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60 --samples 0`, 2026-12-26, with two or three other simulations on the machine) took 38.1 s of CPU on the tree of commit 9147f71, against 307 s on the tree of commit bbe0ced in a run beside it, and the two transfers agreed within 1.0 uV at every code. With the reference taps of commit 42bc937 a run took 29.2 s and its transfer moved by at most 0.00026 LSB. In the CI run of commit 53cabdb, with up to eight runs at once on 8 cores, a tester run took 28.3 s to 40.6 s of CPU (median 31.6 s over 83 runs, 29.6 s at ss_m10C_1v60 without mismatch), and `make` and `make test` together took 477 s of wall time and 51.9 CPU-minutes. With 2 us holds (below), the CI run of commit d075827 took 32.6 s to 49.9 s a tester run (median 36.8 s, 37.3 s at ss_m10C_1v60 without mismatch) and 550 s and 61.0 CPU-minutes in all. No run was timed with the machine otherwise idle, but every run above had other simulations beside it, so the budgets of 60 s a run alone at ss_m10C_1v60 and of 120 CPU-minutes and 20 minutes for CI are met.
 
 ## Agreement with the settled transfer
 
