@@ -5,7 +5,8 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/barrel_trim.toml
 CELLS := bias_gen halfscale_source trim_offset trim_gain dac_unit array_bias bit_driver buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := buffer trim_offset trim_gain
+# every layout script but the shared drawing procedures draws one cell
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all setup netlists layout layout-plots model transfer records model-sigmas model-records crossings datasheet test tcltest signoff clean
@@ -33,7 +34,7 @@ build/xschem/%.spice: xschem/%.sch
 # device cell is read back
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl >magic.log 2>&1
 	@test -s $@ || { cat build/layout/$*/magic.log; echo "magic wrote no layout for $*"; exit 1; }
