@@ -89,6 +89,12 @@ vground vss 0 0
 [macro::reference_tap sumlevel vsum {dc {vsum} ac 1}]
 xbias vdd vss vref pbias pcas bias_gen
 xbuffer vdd vss vsum sum out pbias pcas buffer
+
+* one of bias_gen's ten reference unit pairs, its drain held at fb, carries I_ref / 10
+xcopy_unit copy_source pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xcopy_cascode copy_drain pcas copy_source vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+vcopy copy_drain copy_level 0
+ecopy copy_level vss xbias.fb vss 1
 itest vss sum 0
 csum sum vss 1p
 iextra out vss 0
@@ -96,14 +102,12 @@ rload out vss $load
 cload out vss 10p
 .end"
 
-# rb from the current that bias_gen's ten mirror units put into it
+# rb from fb over I_ref, read on a copy of one reference unit pair, since the
+# drawn bias_gen's devices have no names to probe. The copy has its own mismatch
+# draw, so rb holds for nominal runs only, which is how this bench is run.
 set part [open_part buffer_block]
 session::run $part "op"
-set rb_current "0"
-for {set unit 0} {$unit < 10} {incr unit} {
-    append rb_current " + @m.xbias.xmc$unit.msky130_fd_pr__pfet_01v8_lvt\[id\]"
-}
-set rb [value $part rb "v(xbias.fb) / ($rb_current)"]
+set rb [value $part rb "v(xbias.fb) / (10 * i(vcopy))"]
 
 # test currents of vref / rb, the net currents at codes 0 and 255
 set test_current [format %.6g [expr {$vref / $rb}]]
