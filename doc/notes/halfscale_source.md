@@ -32,6 +32,27 @@ With mismatch (20 samples at tt, in an earlier session) error_o8_hu has a sigma 
 
 The block adds about 0.75 pF of gate load to pbias and about 30 fF (together with trim_offset) to sum.
 
+## Layout
+
+layout/halfscale_source.tcl draws the ten copies and their cascodes as one row of columns, each column a copy (pfet_01v8, W = 4, L = 4, one finger) above its lvt cascode (W = 4, L = 1). The copies abut on shared n-tap rings, with a dummy copy at each end whose gate, source and drain are tied to vdd. The cascodes sit below at the same pitch on rings of their own, and one n-well covers both lines. Every copy's drain reaches its own cascode's source on met2, pbias and pcas are met1 gate lines along the two lines, and the cascode drains meet on a met3 rail for sum. A p-tap strip under the rail carries vss.
+
+The copies are not common-centroid, since nine whole units cannot sit symmetrically about one leg. The fractional leg XMPF takes the sixth of the ten active slots, with five whole units to its left and four to its right, which leaves the current-weighted centroid of the copy 0.014 of the 5.43 um pitch (0.08 um) from the row's centre. XMPF is aligned to the top of the row, so that its gate contact meets the pbias line, and its ring sides carry no contacts, because contacts there would fall out of step with those of its taller neighbours.
+
+Every schematic device is one drawn finger, so LVS matches them one to one. The extracted netlist holds 22 kit devices (20 and 2 dummies), and the cell measures 961 um^2 (65.7 um by 14.6 um, well included).
+
+The row halfscale_copy_ratio is the current into sum (held at 0.7 V) over bias_gen's I_ref, divided by 248/255, with bias_gen from its schematic. Its limit of 0.1 % is the pair's systematic target of 0.25 half-units at o = 8 taken over 248 half-units. From `signoff run signoff/halfscale_source.toml` on the worktree of commit f709d81:
+
+| Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
+|---|---|---|---|
+| copy_ratio, extracted | 1.0006 | 1.0012 | 0.99995 |
+| copy_ratio, schematic (`signoff sim ... --schematic`) | 0.99981 | 1.0004 | 0.99916 |
+
+The row misses at ss_m10C_1v60 by 0.02 %, and the configuration ends SIGNOFF FAIL. The extracted figure lies 0.08 % above the schematic's at every corner because Magic's extraction writes no nrd and nrs, while the schematic netlists give every device nrd = nrs = 0.29/W. The reference units in bias_gen's schematic keep that source resistance and the extracted copies lose it. The schematic of this cell with nrd and nrs removed gives 1.0012 at ss_m10C_1v60 (a scratch run of the same bench), so the drawn cell equals its schematic apart from these two parameters. The offset disappears once bias_gen is drawn and extracted as well.
+
+The same bench with sum at 0.5 V (the VSD of the reference units, whose drains sit at fb = vref) and at 0.9 V shows the copy's finite output resistance. On the schematic the ratio reads 1.0000, 1.0007 and 0.9993 at 0.5 V, so the 0.2 V of VDS difference costs 0.02 % to 0.03 %, and the rest of the spread between corners is the fractional leg's narrow-width VT.
+
 ## Design failures
 
-None so far.
+The first drawing abutted the short fractional copy on rings with contacts on all sides, and its side contacts overlapped its neighbours' out of step (18 licon.2 errors). The fractional copy's rings now have no side contacts.
+
+The gencells' rings carry li but no mcon, so a met1 line over the ring tops did not reach the rings and LVS found vdd split from the wells. The vdd line now has an mcon strip along the ring.
