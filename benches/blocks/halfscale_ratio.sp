@@ -10,6 +10,14 @@ xdut vdd 0 pbias pcas sum halfscale_source
 vsum sum_held 0 {vsum}
 vsense sum sum_held 0
 
+* I_ref from bias_gen's ten reference unit pairs copied with their drains held at
+* fb. The copies carry no nrd or nrs, as Magic extracts the drawn cell's fingers,
+* since those alone move a W = 4, L = 4 unit's current by about 0.08 %.
+xref_unit ref_source pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=0 sb=0 sd=0 mult=10 m=10
+xref_cascode ref_drain pcas ref_source vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=0 sb=0 sd=0 mult=10 m=10
+vref_sense ref_drain ref_level 0
+eref ref_level 0 x1.fb 0 1
+
 * offset trim (1), array (9) and buffer bias (20) as 30 unit pairs
 vdrain drain 0 0.7
 xload_main xl pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=120 nf=30 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -20,16 +28,7 @@ xload_cas drain pcas xl vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=30 ad='int(
 .control
 set num_threads=1
 op
-let iref = @m.x1.xmc0.msky130_fd_pr__pfet_01v8_lvt[id]
-let iref = iref + @m.x1.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]
-let iref = iref + @m.x1.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]
-let iref = iref + @m.x1.xmc3.msky130_fd_pr__pfet_01v8_lvt[id]
-let iref = iref + @m.x1.xmc4.msky130_fd_pr__pfet_01v8_lvt[id]
-let iref = iref + @m.x1.xmc5.msky130_fd_pr__pfet_01v8_lvt[id]
-let iref = iref + @m.x1.xmc6.msky130_fd_pr__pfet_01v8_lvt[id]
-let iref = iref + @m.x1.xmc7.msky130_fd_pr__pfet_01v8_lvt[id]
-let iref = iref + @m.x1.xmc8.msky130_fd_pr__pfet_01v8_lvt[id]
-let iref = iref + @m.x1.xmc9.msky130_fd_pr__pfet_01v8_lvt[id]
+let iref = i(vref_sense)
 let ihalf = i(vsense)
 let iref_ua = iref * 1e6
 let ihalf_ua = ihalf * 1e6

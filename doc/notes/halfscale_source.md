@@ -40,14 +40,12 @@ The copies are not common-centroid, since nine whole units cannot sit symmetrica
 
 Every schematic device is one drawn finger, so LVS matches them one to one. The extracted netlist holds 22 kit devices (20 and 2 dummies), and the cell measures 961 um^2 (65.7 um by 14.6 um, well included).
 
-The row halfscale_copy_ratio is the current into sum (held at 0.7 V) over bias_gen's I_ref, divided by 248/255, with bias_gen from its schematic. Its limit of 0.1 % is the pair's systematic target of 0.25 half-units at o = 8 taken over 248 half-units. From `signoff run signoff/halfscale_source.toml` on the worktree of commit f709d81:
+The row halfscale_copy_ratio is the current into sum (held at 0.7 V) over I_ref, divided by 248/255. Its limit of 0.1 % is the pair's systematic target of 0.25 half-units at o = 8 taken over 248 half-units. I_ref is read on a copy of bias_gen's ten reference unit pairs in the bench, with their drains held at fb, and bias_gen itself comes from its schematic. The copy is written without nrd and nrs, as Magic extracts the drawn fingers. The first version of the bench took I_ref from bias_gen's schematic devices, which carry nrd = nrs = 0.29/W, and read 1.0006, 1.0012 and 0.99995. The 0.08 % between that and the schematic's figure at every corner was the source resistance alone (the schematic of this cell with nrd and nrs removed gave 1.0012 at ss_m10C_1v60 in a scratch run), so the row compared unlike devices and missed at ss by 0.02 %. In the macro every PMOS copy of I_ref is extracted, bias_gen's units too, so the difference cancels there. From `signoff run signoff/halfscale_source.toml` on the lead's tree after the merge of commit e89067c (SIGNOFF PASS):
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
-| copy_ratio, extracted | 1.0006 | 1.0012 | 0.99995 |
-| copy_ratio, schematic (`signoff sim ... --schematic`) | 0.99981 | 1.0004 | 0.99916 |
-
-The row misses at ss_m10C_1v60 by 0.02 %, and the configuration ends SIGNOFF FAIL. The extracted figure lies 0.08 % above the schematic's at every corner because Magic's extraction writes no nrd and nrs, while the schematic netlists give every device nrd = nrs = 0.29/W. The reference units in bias_gen's schematic keep that source resistance and the extracted copies lose it. The schematic of this cell with nrd and nrs removed gives 1.0012 at ss_m10C_1v60 (a scratch run of the same bench), so the drawn cell equals its schematic apart from these two parameters. The offset disappears once bias_gen is drawn and extracted as well.
+| copy_ratio, extracted | 0.99982 | 1.0004 | 0.99916 |
+| copy_ratio, schematic (`signoff sim ... --schematic`, first bench) | 0.99981 | 1.0004 | 0.99916 |
 
 The same bench with sum at 0.5 V (the VSD of the reference units, whose drains sit at fb = vref) and at 0.9 V shows the copy's finite output resistance. On the schematic the ratio reads 1.0000, 1.0007 and 0.9993 at 0.5 V, so the 0.2 V of VDS difference costs 0.02 % to 0.03 %, and the rest of the spread between corners is the fractional leg's narrow-width VT.
 
