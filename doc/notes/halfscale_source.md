@@ -40,7 +40,7 @@ The copies are not common-centroid, since nine whole units cannot sit symmetrica
 
 Every schematic device is one drawn finger, so LVS matches them one to one. The extracted netlist holds 22 kit devices (20 and 2 dummies), and the cell measures 961 um^2 (65.7 um by 14.6 um, well included).
 
-The row halfscale_copy_ratio is the current into sum (held at 0.7 V) over I_ref, divided by 248/255. Its limit of 0.1 % is the pair's systematic target of 0.25 half-units at o = 8 taken over 248 half-units. I_ref is read on a copy of bias_gen's ten reference unit pairs in the bench, with their drains held at fb, and bias_gen itself comes from its schematic. The copy is written without nrd and nrs, as Magic extracts the drawn fingers. The first version of the bench took I_ref from bias_gen's schematic devices, which carry nrd = nrs = 0.29/W, and read 1.0006, 1.0012 and 0.99995. The 0.08 % between that and the schematic's figure at every corner was the source resistance alone (the schematic of this cell with nrd and nrs removed gave 1.0012 at ss_m10C_1v60 in a scratch run), so the row compared unlike devices and missed at ss by 0.02 %. In the macro every PMOS copy of I_ref is extracted, bias_gen's units too, so the difference cancels there. From `signoff run signoff/halfscale_source.toml` on the lead's tree after the merge of commit e89067c (SIGNOFF PASS):
+The row halfscale_copy_ratio is the current into sum (held at 0.7 V) over I_ref, divided by 248/255. Its limit of 0.1 % is the pair's systematic target of 0.25 half-units at o = 8 taken over 248 half-units. I_ref is read on a copy of bias_gen's ten reference unit pairs in the bench, with their drains held at fb, and bias_gen itself comes from its schematic. The copy is written without nrd and nrs, as Magic extracts the drawn fingers. The first version of the bench took I_ref from bias_gen's schematic devices, which carry nrd = nrs = 0.29/W, and read 1.0006, 1.0012 and 0.99995. The 0.08 % between that and the schematic's figure at every corner was the source resistance alone (the schematic of this cell with nrd and nrs removed gave 1.0012 at ss_m10C_1v60 in a scratch run), so the row compared unlike devices and missed at ss by 0.02 %. In the macro every PMOS copy of I_ref is extracted, bias_gen's units too, so the difference cancels there. From `signoff run signoff/halfscale_source.toml` on the tree of commit d786897 (SIGNOFF PASS):
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
