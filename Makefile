@@ -5,6 +5,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/barrel_trim.toml
 CELLS := bias_gen halfscale_source trim_offset trim_gain dac_unit array_bias bit_driver buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LVS_NETLISTS := build/lvs/bias_gen.spice
 # every layout script but the shared drawing procedures draws one cell
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -17,7 +18,7 @@ all: setup netlists spice/dac_array.spice transfer
 setup:
 	bash scripts/setup.sh
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 # xschem writes no parameters on the top cell's .subckt line, so a cell whose
 # devices take their multiplicity from a parameter gets its default here
@@ -29,6 +30,13 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 	$(if $(SUBCKT_PARAMS_$*),sed -i 's/^\.subckt $* .*/& $(SUBCKT_PARAMS_$*)/' $@ && grep -q '^\.subckt $* .* $(SUBCKT_PARAMS_$*)$$' $@)
+
+# A drawn cell is matched against its schematic without the estimated wire
+# loads, since those stand for wiring that the layout itself holds. The macro
+# keeps them while it simulates the schematic.
+build/lvs/%.spice: build/xschem/%.spice
+	@mkdir -p build/lvs
+	grep -v '^Cwire_' $< > $@
 
 # each cell in its own Magic folder, emptied first so that no stale generated
 # device cell is read back
