@@ -155,8 +155,8 @@ jump [expr {$ccx + 10.5}] [expr {$ccy - 10.75}] vdd
 
 draw_trunks
 
-# ports on their tracks
-foreach {net name} {vdd c4sd vss c1sd vref c3g pbias c4g pcas c5g} { port $net $name }
+# ports on their tracks, and fb labelled for probes at the level above
+foreach {net name} {vdd c4sd vss c1sd vref c3g pbias c4g pcas c5g fb rsd} { port $net $name }
 
 # relative to build/layout/bias_gen, the folder the script runs in
 gds write ../../layout/bias_gen.gds
