@@ -59,6 +59,44 @@ bias_loop reads the loop gain from the closed-loop response, T = H / (1 - H) wit
 
 With mismatch (20 samples at tt, in an earlier session) the offset at fb has a sigma of 1.9 mV, above the 1.5 mV budget. The input pair, the fold sinks and the load mirror contribute about equally.
 
+## Layout
+
+The cell is drawn in rows above the Rb row, with the met4 trunks to their right and the two capacitors right of the trunks. Every row takes its sources and drains to tracks in the channel below it and its gates to the channel above (layout/draw.tcl). The cell measures 170.1 um by 124.1 um (21114 um2).
+
+| Row | Devices, left to right | End dummies |
+|---|---|---|
+| Rb | 16 segments of res_high_po_2p85, L = 26.16, in series, one generator row of 18 | one at each end, both pads on vss |
+| 1 | M3 and M4 sharing vss, MNB, MHN and MCN sharing vss | none |
+| 2 | M5, M6, MNBC | none |
+| 3 | M1 and M2 as A B B A, one finger of w = 7 each, in one diffusion | on n3 |
+| 4 | MR0 to MR9 in one diffusion, then MT with MH1, and MH2 | on vdd |
+| 5 | MC0 to MC9 in one diffusion above the units, then M7 and M8 sharing vdd, and MCD | on xr |
+| 6 | start-up: MSU1 and MSU2 in series in one diffusion, MSD, MS | none |
+
+Rb's row is the buffer's Rf segment in the same orientation and pitch, so Rf/Rb depends on the segment and not on the sheet resistance. The chain starts at fb on the lower pad of segment 1 and ends on vss at the lower pad of segment 16. The input pair is common-centroid. Single-finger ABBA keeps each device's drain at the outer stripes, so both end dummies sit on n3, and each of M1 and M2 has one finger of each orientation. The ten reference units and their ten cascodes are each one row between dummies, the cascodes directly above the units on the same centre line. The start-up devices are the top row, away from the matched rows. XCP is four 25 um by 25 um units in parallel (the generator stops at 30 um a side) and XCC one unit of 20 um, both with their bottom plates on vdd and their top plates on pbias and pcas.
+
+Every dummy has its gate and both stripes on one net, so LVS drops it as a shorted dummy, and the two end resistors have both pads on vss. signoff's LVS adds up the drawn finger widths, so the schematic's M1 and M2 (W = 14, nf = 1) match their two drawn fingers of w = 7, and XCP (W = L = 50) matches its four units after they are merged in parallel. The ten vector copies MR[9..0] and MC[9..0] match ten drawn fingers each. The schematic's estimated wire loads Cwire_pbias and Cwire_pcas are ideal capacitors that the layout cannot hold, so the cell is matched against build/lvs/bias_gen.spice, which the Makefile writes from the schematic's netlist without them. fb is labelled in the top cell as well as the five ports.
+
+The extracted netlist holds 71 kit instances: 48 MOSFETs (6 of them dummies), 18 resistor segments (2 dummies) and 5 MIM units. Its wiring capacitance is 1143 fF in all, of which 328 fF is on pbias and 91 fF on pcas, against the schematic's estimate of 300 fF on each.
+
+### Reference current row
+
+benches/blocks/bias_gen_iref.sp holds the extracted cell with the same 41 unit pairs on pbias and pcas as bias_gen_op. It copies pbias and pcas into one schematic unit pair (pfet_01v8 W = 4, L = 4 under a pfet_01v8_lvt W = 4, L = 1) whose drain is held at 0.7 V, and biases a schematic Rb of 16 segments at vref to read the corner's Rb. The figure is 10 I_copy Rb / vref, which is 1 when the drawn Rb and mirror are those of the schematic. A segment lost moves it by about 6.6 %, a reference unit lost by about 10 %. The bias loop's phase margin was not chosen as the row, since the macro's bias_stability row already holds it with the whole macro as the load, and a DC ratio also sees the drawn Rb and mirror rows directly.
+
+The limits of 0.9979 and 1.001 are sums of four parts. Finite gain at the 55 dB minimum with pbias 0.25 V away from the OTA's balance leaves 0.44 mV at fb (0.09 %), and the OTA's own offset without mismatch is 5 uV at most (bias_gen_op, 0.001 %). Both act either way and set the upper limit. The copy's drain at 0.7 V against the units' drain at fb (0.5 V) lowers the copy by 0.014 % to 0.035 % (the bench with the copy's drain at 0.5 V reads 1.00001 at every corner). Magic's extraction writes no nrd and nrs, so the extracted PMOS devices take the kit's default of 0.14/w where the schematic gives 0.29/W. The extracted units are then stronger than the schematic copy, which lowers the figure by 0.08 %. The schematic netlist with nrd and nrs deleted reproduces the extracted figure at tt exactly (0.99902). These two lower it only, and with the first two set the lower limit.
+
+The figures come from `signoff run signoff/bias_gen.toml` on commit e3ee95e, which ended SIGNOFF PASS, and from `signoff sim signoff/bias_gen.toml bias_gen_iref --schematic` on the same tree.
+
+| Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
+|---|---|---|---|
+| iref ratio, extracted cell | 0.99902 | 0.99888 | 0.99909 |
+| iref ratio, schematic | 0.99980 | 0.99966 | 0.99987 |
+| iref ratio, extracted cell with rb_15_segments | 1.0656 | 1.0655 | 1.0657 |
+
+tests/faults/rb_15_segments.patch takes segment 16 out of the chain in both the schematic and the layout. In the layout the chain then ends at the upper pad of segment 15 into vss, and segment 16 has both pads on vss like the end dummies, so LVS still matches. With the patch applied to commit 89696c8 and both netlists and the layout rebuilt, drc and lvs of signoff/bias_gen.toml passed and the row above read 1.0656 at tt, and the macro's model bench (signoff/barrel_trim.toml, bias_gen still simulated as its schematic) read rf_rb = 1.0667 at tt.
+
+In a scratch copy of signoff/barrel_trim.toml that gives bias_gen its layout of commit 842c169 (unchanged since) and build/lvs/bias_gen.spice as its schematic, bias_loop read a phase margin of 66.6, 65.1 and 68.0 degrees at tt, ss and ff, against 69.4 degrees at ss with the schematic. With the extracted capacitance of n3, n4 and nd left out the ss figure rose to 67.8 degrees, with that of fb left out to 66.1 degrees, so the fold nodes' wiring costs most of the difference. In the same copy the model bench stopped, because it reads Rb from the drain currents of XMC0 to XMC9 by name. bias_gen_op probes the OTA's devices by name as well, so it cannot run on the extracted cell either (read from the deck, not run).
+
 ## Design failures
 
 The figures below come from runs of the earlier versions that they describe, made in earlier sessions; those versions are no longer in the tree and were not run again.
@@ -68,3 +106,5 @@ The first OTA was a five-transistor stage with its output on pbias. At ff, 70 C,
 A tail with a cascode did not fit. The lvt pair's VSG spreads by 0.35 V between ss and ff, and no pair size kept both the ff output and the ss, 1.55 V tail in saturation. The fix was an uncascoded tail and the pair's body at vdd.
 
 The start-up pull-up as one pfet_01v8 of W = 0.42, L = 20 stopped the ss run, because the kit's model bin for that size has a negative Pclm and ngspice refuses it. Two devices of L = 15 in series are used.
+
+The first LVS of the drawn cell failed because the schematic holds the ideal capacitors Cwire_pbias and Cwire_pcas, which signoff refuses as elements that cannot be drawn. The cell is matched against the netlist without them, and the schematic keeps them for the macro, which still simulates it.
