@@ -5,12 +5,14 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/barrel_trim.toml
 CELLS := bias_gen halfscale_source trim_offset trim_gain dac_unit array_bias bit_driver buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LVS_NETLISTS := build/lvs/bias_gen.spice
 # every layout script but the shared drawing procedures draws one cell
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+# drawn cells that the macro simulates extracted, with parallel fingers merged
+MACRO_DRAWN := bias_gen halfscale_source trim_offset trim_gain array_bias bit_driver buffer
+MERGED := $(MACRO_DRAWN:%=build/merged/%.spice)
 
-.PHONY: all setup netlists layout layout-plots model transfer records model-sigmas model-records crossings datasheet test tcltest signoff clean
+.PHONY: all setup netlists layout merged layout-plots model transfer records model-sigmas model-records crossings datasheet test tcltest signoff clean
 
 all: setup netlists spice/dac_array.spice transfer
 
@@ -18,7 +20,7 @@ all: setup netlists spice/dac_array.spice transfer
 setup:
 	bash scripts/setup.sh
 
-netlists: $(NETLISTS) $(LVS_NETLISTS)
+netlists: $(NETLISTS)
 
 # xschem writes no parameters on the top cell's .subckt line, so a cell whose
 # devices take their multiplicity from a parameter gets its default here
@@ -31,13 +33,6 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 	$(if $(SUBCKT_PARAMS_$*),sed -i 's/^\.subckt $* .*/& $(SUBCKT_PARAMS_$*)/' $@ && grep -q '^\.subckt $* .* $(SUBCKT_PARAMS_$*)$$' $@)
 
-# A drawn cell is matched against its schematic without the estimated wire
-# loads, since those stand for wiring that the layout itself holds. The macro
-# keeps them while it simulates the schematic.
-build/lvs/%.spice: build/xschem/%.spice
-	@mkdir -p build/lvs
-	grep -v '^Cwire_' $< > $@
-
 # each cell in its own Magic folder, emptied first so that no stale generated
 # device cell is read back
 layout: $(LAYOUTS)
@@ -46,6 +41,15 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl >magic.log 2>&1
 	@test -s $@ || { cat build/layout/$*/magic.log; echo "magic wrote no layout for $*"; exit 1; }
+
+# signoff's extraction of each drawn cell in its own configuration, then every
+# group of parallel fingers as one instance of mult = m = count
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_parallel.tcl
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* >build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	tclsh scripts/merge_parallel.tcl build/extracted/$*.spice $@
 
 # the layout pictures in doc/, outside CI
 layout-plots: $(LAYOUTS)
@@ -61,7 +65,7 @@ build/model/barrel_trim.osdi: model/barrel_trim.va
 	openvaf $< -o $@
 
 # the tester takes the drawn cells extracted, and the configuration loads the model
-transfer: netlists layout model spice/dac_array.spice
+transfer: netlists layout merged model spice/dac_array.spice
 	signoff sim $(CONFIG) tester --corner tt_27C_1v80 --samples 0 --out build/transfer
 	@cat build/transfer/spec/table.md
 
@@ -84,7 +88,7 @@ model-sigmas: netlists spice/dac_array.spice
 	signoff sim benches/design.toml macro_blocks --corner ss_m10C_1v60 --samples 300 --out $(MODEL_RECORDS)/blocks
 	python3 scripts/model_records.py sigmas --blocks $(MODEL_RECORDS)/blocks
 
-model-records: netlists layout spice/dac_array.spice model
+model-records: netlists layout merged spice/dac_array.spice model
 	signoff sim $(CONFIG) model --corner ss_m10C_1v60 --at temp=27 --at vdd=1.8 -j 1 --out $(MODEL_RECORDS)/trim_point
 	signoff sim $(CONFIG) model --corner ss_m10C_1v60 -j 1 --out $(MODEL_RECORDS)/corner
 	signoff sim $(CONFIG) model --corner ss_m10C_1v60 --at vdd=1.55 -j 1 --out $(MODEL_RECORDS)/low_supply
@@ -99,7 +103,7 @@ crossings: netlists spice/dac_array.spice
 # datasheet benches outside CI at the three sign-off corners, two runs at a
 # time, then doc/plots from them and from the tester's transfers in a signoff
 # build folder (SIGNOFF_BUILD, named in the plots by SIGNOFF_LABEL)
-datasheet: netlists layout spice/dac_array.spice
+datasheet: netlists layout merged spice/dac_array.spice
 	for corner in tt_27C_1v80 ss_m10C_1v60 ff_70C_1v98; do \
 	  for bench in noise psrr idd rout edges loop_gain; do echo "$$corner $$bench"; done; \
 	done | xargs -P 2 -n 2 sh -c 'mkdir -p build/datasheet/$$0 && signoff sim benches/datasheet.toml $$1 --corner $$0 --samples 0 --out build/datasheet/$$0/$$1 >build/datasheet/$$0/$$1.log 2>&1 || { cat build/datasheet/$$0/$$1.log; exit 255; }; tail -n 2 build/datasheet/$$0/$$1.log'
@@ -117,7 +121,7 @@ datasheet: netlists layout spice/dac_array.spice
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists layout model spice/dac_array.spice
+signoff: netlists layout merged model spice/dac_array.spice
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \

@@ -81,10 +81,6 @@ N 1380 -370 1380 -330 {lab=pbias}
 N 1380 -430 1380 -560 {lab=vdd}
 T {about 5 pf,
 sets loop pole} 1240 -470 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 -300 0 0 {name=Cwire_pbias m=1 value=0.3p}
-N 1300 -270 1300 120 {lab=vss}
-T {estimated
-wire load} 1315 -255 0 0 0.2 0.2 {}
 T {reference units and rb} 1560 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 -420 0 0 {name=MR[9..0] L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1660 -560 1660 -450 {lab=vdd}
@@ -125,10 +121,6 @@ N 200 530 200 570 {lab=pcas}
 N 200 470 200 340 {lab=vdd}
 T {0.8 pf to vdd, pcas follows
 supply steps as pbias does} 30 400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 320 600 0 0 {name=Cwire_pcas m=1 value=0.3p}
-N 320 630 320 1020 {lab=vss}
-T {estimated
-wire load} 335 645 0 0 0.2 0.2 {}
 T {output mirrors} 400 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 480 0 0 {name=MCD L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 500 340 500 450 {lab=vdd}
