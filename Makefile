@@ -8,8 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # every layout script but the shared drawing procedures draws one cell
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
-# drawn cells that the macro simulates extracted, with parallel fingers merged
-MACRO_DRAWN := bias_gen halfscale_source trim_offset trim_gain array_bias bit_driver buffer
+# drawn cells that the macro simulates extracted with parallel fingers merged;
+# the buffer is left to signoff's own extraction (signoff/barrel_trim.toml)
+MACRO_DRAWN := bias_gen halfscale_source trim_offset trim_gain array_bias bit_driver
 MERGED := $(MACRO_DRAWN:%=build/merged/%.spice)
 
 .PHONY: all setup netlists layout merged layout-plots model transfer records model-sigmas model-records crossings datasheet test tcltest signoff clean
