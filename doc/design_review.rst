@@ -325,3 +325,169 @@ draw.
      - The default target draws the layouts and compiles the model before
        its tester run, and .ci/run runs make and then make test.
      - .ci/run on a clean clone.
+
+The rest of the core drawn
+--------------------------
+
+bias_gen, halfscale_source, array_bias, bit_driver and the unit cell are drawn
+by Magic Tcl scripts in layout/, each with a configuration of its own in
+signoff/, and all but the unit cell are simulated extracted in every macro
+bench. The matching that each drawn cell holds is listed first, then the
+findings met while the cells were put back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 40
+
+   * - Cell
+     - Devices
+     - Placement
+   * - buffer
+     - input pair M1, M2 and cascodes
+     - M1/M2 AABBBBAA in one diffusion between dummies on tail, the
+       cascodes as ABBA halves between dummies (finding 24).
+   * - buffer
+     - load mirror M3, M4 and bias diode M8
+     - M3/M4 ABBA of 8 um fingers between dummies on n2, M8 in a diffusion
+       of its own between the M5 halves.
+   * - buffer
+     - Rf and Rz
+     - Rf's 16 res_high_po_2p85 segments in one row with a dummy at each
+       end, Rz beside them after a further dummy.
+   * - bias_gen
+     - Rb
+     - 16 segments in one row with a dummy on vss at each end, the same
+       segment, pitch and orientation as the buffer's Rf, since Rf/Rb sets
+       the span.
+   * - bias_gen
+     - OTA input pair M1, M2
+     - ABBA of single fingers of w = 7 um, L = 14 um in one diffusion, the
+       end dummies on n3, where single-finger ABBA puts the drains.
+   * - bias_gen
+     - reference units MR0 to MR9 and cascodes MC0 to MC9
+     - the units in one row between dummies on vdd, the cascodes directly
+       above on the same centre line between dummies on xr.
+   * - bias_gen
+     - start-up MSU1, MSU2, MSD, MS
+     - a row of their own above the matched rows. The fold and load
+       devices are drawn as plain pairs without dummies.
+   * - halfscale_source
+     - nine whole copies, the fractional leg XMPF and their cascodes
+     - one row of ten columns, each a copy above its cascode, with a dummy
+       copy at each end. XMPF holds the sixth of the ten slots, five units
+       to its left and four to its right, which puts the current-weighted
+       centroid 0.08 um (0.014 of the pitch) from the row's centre. Nine
+       whole units cannot sit exactly symmetric about one leg.
+   * - array_bias
+     - the 102 reference sink copies, both halves
+     - 204 fingers of W = 1 um, L = 20 um in 17 rows of 12, every row
+       vss nb1 ns1 nb1 vss with every gate on ng and symmetric about its
+       centre, a dummy on vss at each row end and a dummy row above and
+       below the block. All nb1 stripes meet on one trunk and all ns1
+       stripes on another, so LVS merges them into the grouped schematic
+       devices.
+   * - array_bias
+     - the 102 cascodes MN2
+     - one row of 102 fingers on ns1 aref ns1 with a dummy at each end.
+   * - array_bias
+     - mirror units MP1 (eight) and the replica's ninth MP9, cascodes MC1
+     - the nine units in one row, the left dummy on vdd and the right one on
+       pd9, since a lone ninth finger cannot share a drain stripe with the
+       eight; MC1's eight cascodes in the row below between dummies on
+       aref. MC9 is a finger of its own. The gate-line capacitors XC1 and
+       XC2 have their bottom plates on vss.
+   * - bit_driver
+     - input and skewed output inverters
+     - four inverter columns at the 10.3 um pitch of a unit row, with vss,
+       on, vdd and off on met3 at the unit's track heights so that a driver
+       abuts a row of units.
+   * - dac_unit
+     - switch pair, cascode and both sink halves
+     - a tile of 21.43 um by 10.3 um with sum, vdd, vss, ng, ncas, on and off
+       on met3 tracks from edge to edge and the sink ring's sides on the
+       tile's edges. It has no dummies; the matching is left to the array's
+       placement, which is not drawn.
+   * - trim_offset, trim_gain
+     - binary sources and their diode banks
+     - interleaved in one array or row with end dummies (doc/notes of each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 27
+     - The first copy-ratio rows compared extracted copies with schematic
+       references. Magic writes no nrd or nrs, while every xschem netlist
+       gives nrd = nrs = 0.29/W, and that alone makes a W = 4, L = 4 PMOS
+       unit carry about 0.08 % less current. halfscale_source's ratio read
+       1.0012 at ss against 1.0004 on its schematic and missed its 0.1 %
+       limit.
+     - medium
+     - Benches that compare a drawn cell with a reference copy it from
+       devices written as Magic writes them (the half-scale ratio, the
+       model bench's rb). In the macro every PMOS copy of I_ref is
+       extracted, so the difference cancels there. The array's schematic
+       units against array_bias's extracted reference copies remain about
+       170 ppm apart, which is gain before trim.
+     - halfscale_copy_ratio, array_bias_copy_error and bias_gen_iref in
+       their configurations; rf_rb reads 0.999999 at ss (model bench on the
+       tree of commit ae56e58, against 0.99922 with nrd in the copy).
+   * - 28
+     - With seven cells extracted by signoff, every finger was its own kit
+       instance: the tester's deck held 858 kit MOSFETs against 451, and a
+       tester run at ss_m10C_1v60 took 71.5 s of CPU against 37.3 s, past
+       the 60 s budget. array_bias alone holds 406 fingers.
+     - high
+     - Each drawn cell but the buffer is taken from signoff's extraction in
+       its own configuration with every group of parallel fingers as one
+       instance of mult = m = count (scripts/merge_parallel.tcl, make
+       merged), as the schematics group their copies. The buffer stays on
+       signoff's own extraction, since a given netlist must match its
+       schematic and the planted layout fault rf_15_segments would then
+       stop before rf_rb.
+     - The tester at ss_m10C_1v60 without mismatch on the tree of commit
+       3c9af1d: 350 kit MOSFETs, 25.3 s of CPU, both trim codes equal and
+       every code within 0.1 uV of the unmerged run; signoff matches each
+       merged netlist against its schematic in every macro run.
+   * - 29
+     - The row bias_ota_gain read the OTA's gain from device parameters by
+       name, which the drawn bias_gen no longer has.
+     - low
+     - The row reads the OTA's gain inside its closed loop, pbias over
+       vref - fb at 1 Hz (benches/blocks/bias_ota.sp). It includes the tail
+       and bias branches that follow pbias, as the loop's error does, and
+       reads higher than the held-bias figure (88.1 dB against 65.9 dB at
+       ss on the schematic), so the 55 dB limit now has more margin. The
+       held-bias figure stays on the schematic in bias_gen_op
+       (benches/design.toml).
+     - bias_ota_gain at the three corners (89.6 dB at ss on the tree of
+       commit ae56e58).
+   * - 30
+     - The bias loop's phase margin fell from 69.4 to 65.1 degrees at ss
+       with bias_gen extracted. The extracted wiring on n3, n4 and nd adds
+       a pole (without it the margin is 67.8 degrees in a scratch run),
+       and fb's wiring takes about another degree.
+     - low
+     - Not changed. The row bias_stability holds 60 degrees, and the margin
+       is recorded at the two worst crossings in doc/crossings.md.
+     - bias_stability at every corner.
+   * - 31
+     - bias_gen's schematic held 0.3 pF of estimated wire load on pbias and
+       on pcas, which LVS refuses as ideal elements.
+     - low
+     - Both capacitors are gone from the drawing. The extraction gives
+       328 fF on pbias and 91 fF on pcas.
+     - signoff/bias_gen.toml (LVS, its own row bias_gen_iref).
+   * - 32
+     - The Rb fault was a slip in bias_gen's schematic only.
+     - medium
+     - tests/faults/rb_15_segments.patch leaves segment 16 out of the chain
+       in the schematic and in the layout script alike, so LVS still
+       matches and the rows must catch it.
+     - The fault rb_15_segments, caught by rf_rb (1.0667 at tt in a scratch
+       copy of commit ae56e58).

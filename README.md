@@ -18,13 +18,13 @@ The output depends only on the ratio of two res_high_po resistors built from the
 
 | Cell | Kind | Content |
 |---|---|---|
-| bias_gen | xschem leaf | folded-cascode OTA forcing vref across Rb (16 segments), PMOS mirror with lvt cascodes, replica pcas, start-up |
-| halfscale_source | xschem leaf | cascoded PMOS copy of 248/255 of I_ref into sum |
+| bias_gen | xschem leaf, drawn | folded-cascode OTA forcing vref across Rb (16 segments), PMOS mirror with lvt cascodes, replica pcas, start-up |
+| halfscale_source | xschem leaf, drawn | cascoded PMOS copy of 248/255 of I_ref into sum |
 | trim_offset | xschem leaf, drawn | 4-bit DAC pushing (15 - o) half-units into sum |
 | trim_gain | xschem leaf, drawn | 4-bit DAC in the array reference branch, 0.39 % a step |
-| dac_unit | xschem leaf | long-L nfet sink in two series halves (W = 1 um, L = 20 um each), cascode and differential switch pair, every device of mult = m = units (the copies that one instance stands for) |
-| array_bias | xschem leaf | eight-unit PMOS copy of I_ref into a 102-unit reference branch, replica ncas, decoupled gate lines |
-| bit_driver | xschem leaf | make-before-break complementary switch driver |
+| dac_unit | xschem leaf, drawn (not yet tiled) | long-L nfet sink in two series halves (W = 1 um, L = 20 um each), cascode and differential switch pair, every device of mult = m = units (the copies that one instance stands for) |
+| array_bias | xschem leaf, drawn | eight-unit PMOS copy of I_ref into a 102-unit reference branch, replica ncas, decoupled gate lines |
+| bit_driver | xschem leaf, drawn | make-before-break complementary switch driver |
 | buffer | xschem leaf, drawn | two-stage Miller OTA with Rf, Cf, Cc and Rz, clamp on sum |
 | dac_array | SPICE, typed out by scripts/dac_array.tcl | one dac_unit instance a bit, whose devices carry mult = m = 2^k, 8 bit drivers, array_bias |
 | barrel_trim | SPICE, hand-written | the macro |
@@ -34,15 +34,23 @@ The leaf schematics in xschem/ are drawn in xschem and are the sources: signal f
 
 ## Layout
 
-The buffer and both trim DACs are drawn, each by one Magic Tcl script in layout/ that places the kit's generated devices and draws wires, vias and labels (`make layout` writes build/layout/CELL.gds). Each has its own configuration of kind analog in signoff/ with DRC in the kit's KLayout deck and Magic's full rules, LVS against its xschem netlist, a capacitance-only extraction and rows of its own on the extracted cell at the three corners.
+Every leaf cell is drawn, each by one Magic Tcl script in layout/ that places the kit's generated devices and draws wires, vias and labels, with the drawing procedures that the scripts share in layout/draw.tcl (`make layout` writes build/layout/CELL.gds). Each has its own configuration of kind analog in signoff/ with DRC in the kit's KLayout deck and Magic's full rules, LVS against its xschem netlist, a capacitance-only extraction and a row of its own on the extracted cell at the three corners.
 
 | Cell | Area (um2) | Placement | Own row |
 |---|---|---|---|
 | buffer | 20160 | input pair M1/M2 as AABBBBAA in one diffusion between dummies on tail, cascodes M1C/M2C as ABBA halves between dummies, M3/M4 as ABBA between dummies on n2, M8 in its own diffusion between the M5 halves, Rf's 16 segments in one row with dummies at both ends, Cc and Cf with their bottom plates on out | phase margin at code 0 from buffer_ac, at least 60 deg |
 | trim_offset | 3974 | the 17 bank diodes and the 15 binary sources in one 4 x 8 array with the bits spread through it and dummies at the row ends, and a switch row of one slice a bit with 2^k-finger switch pairs | every step within 10 % of a half unit; every switch to sum within 50 mV at ss, -10 C, 1.55 V in 40 samples |
 | trim_gain | 3246 | the 8 diode units and the binary sources interleaved in one row of 25 fingers with end dummies | every step within 10 % of 0.394 % |
+| bias_gen | 21114 | Rb's 16 segments in one row with dummies at both ends, of the buffer's Rf segment, pitch and orientation; OTA input pair ABBA between dummies; the ten reference units in one row between dummies with their cascodes above; start-up in a row apart; pbias and pcas MIMs with their bottom plates on vdd | 10 I_copy Rb / vref from 0.9979 to 1.001 (I_ref against vref/Rb) |
+| halfscale_source | 961 | the ten copies and their cascodes in one row of columns with a dummy copy at each end, the fractional leg in the sixth slot so that the copy's centroid is 0.08 um from the row's centre | copy ratio within 0.1 % of 248/255 |
+| array_bias | 54459 | the 204 reference sink fingers in 17 rows of 12, each row symmetric about its centre, with dummies at the row ends and a dummy row above and below; the 102 cascodes in one row with end dummies; the eight mirror units and the replica's ninth in one row with dummies; gate-line MIMs with their bottom plates on vss | 102 unit currents against the reference current at gain code 8 within 250 ppm |
+| bit_driver | 93 | four inverter columns at the 10.3 um pitch of a unit row, rails and outputs at the unit's track heights | on/off crossing level at least 1.02 V into 128 units |
+| dac_unit | 221 | one unit as a tile of 21.43 um by 10.3 um with its seven nets on met3 tracks from edge to edge, ready to tile by abutment | unit current change within 0.1 % over sum from 0.45 V to 0.95 V |
+| total | 104228 | the eight leaf cells, one unit cell among them (255 tiled units would take about 56,400 um2) | |
 
-The areas come from the CI run of commit d075827, in which each of the three configurations ended SIGNOFF PASS, and equal those of the CI run of commit aa1b604 before the buffer's rows and trim_offset's switches were redrawn. The macro's configuration simulates all three extracted in every bench that holds them, and the tester takes them from signoff's netlist while the other leaves come from their schematics. `make layout-plots` draws doc/layout_buffer.png, doc/layout_trim_offset.png and doc/layout_trim_gain.png with scripts/layout_png.py.
+The areas of bias_gen, halfscale_source, array_bias, bit_driver and dac_unit come from `signoff run` of their configurations on the trees of commits 2061560 to ecdff10, and those of the buffer and the trim DACs from the CI run of commit d075827; each configuration ended SIGNOFF PASS. The matching choices are listed in doc/design_review.rst, and each cell's note in doc/notes/ describes its drawing. `make layout-plots` draws doc/layout_CELL.png for every drawn cell with scripts/layout_png.py.
+
+The macro's configuration simulates seven of the eight leaves extracted in every macro bench. dac_unit stays a schematic there, since the specification judges DNL on the schematic array, which is not tiled yet. Every drawn cell but the buffer is taken as signoff's extraction in its own configuration with each group of parallel fingers written as one instance of mult = m = count (`make merged`, scripts/merge_parallel.tcl), which keeps the fingers' mismatch and cuts the tester's deck from 858 to 350 kit MOSFETs (doc/notes/tester.md). The buffer is left to signoff's own extraction, so that its planted layout fault reaches the row that must catch it.
 
 The block benches, which probe devices by name, run on the schematics through benches/design.toml, which holds the three sign-off corners and the crossings.
 
@@ -97,7 +105,8 @@ The project needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Magic, netgen,
 |---|---|
 | `make` | installs the distribution packages that are missing, netlists the xschem leaves, types out the array, and runs the production tester once at the typical corner, printing its table |
 | `make test` | the same set-up, then the tcltest cases of the tester's arithmetic and `signoff run` on every configuration in signoff/ |
-| `make layout` | draws the three cells with Magic into build/layout/ (also run by `make test`) |
+| `make layout` | draws the eight leaf cells with Magic into build/layout/ (also run by `make test`) |
+| `make merged` | the drawn cells that the macro simulates, from signoff's extraction with parallel fingers merged, into build/merged/ (also run by `make` and `make test`) |
 | `make model` | compiles model/barrel_trim.va with OpenVAF into build/model/barrel_trim.osdi (also run by `make test`) |
 | `make model-sigmas`, `make model-records` | outside CI: the block sigmas over 300 mismatch samples (macro_blocks), then 10,000 parts on the model, trimmed and read at ss_m10C_1v60 and 1.55 V, in build/model_records/summary.md (doc/notes/model_records.md) |
 | `make datasheet` | outside CI: the datasheet's own benches (noise, supply rejection, supply current against code, output resistance, edges, loop gain) at the three corners through benches/datasheet.toml, then the plots in doc/plots/ (doc/datasheet_benches.md) |

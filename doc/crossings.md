@@ -37,6 +37,33 @@ ss_m10C_1v55 has the least headroom in bias_gen and in the switch tails, and ff_
 
 At ss_70C_1v60 trim_gain_dc read steps from 0.380 % to 0.400 %, where the other crossings read a spread under 0.001 %. The same deck with reltol = 1e-6 (a direct ngspice run, 2026-12-26) reads every step between 0.3899 % and 0.3901 %. A step is 31 nA of the 8 uA at aref, and ngspice's default Newton tolerance (1e-3 of 8 uA) is a quarter of that, so the spread is the simulator's tolerance, not the circuit.
 
+## With the core extracted
+
+The two worst crossings were run again with seven of the eight leaves extracted (bias_gen, halfscale_source, array_bias, bit_driver, buffer and both trim DACs, the array's units from their schematic), through the macro's configuration: `signoff sim signoff/barrel_trim.toml BENCH --corner ss_m10C_1v60 --at vdd=1.55` and `--corner ff_70C_1v98 --at vdd=1.6`, without mismatch, on the tree of commit 01384e8. Every row holds at both.
+
+| Figure | ss_m10C_1v55 | ff_70C_1v60 |
+|---|---|---|
+| tester.monotonic | 1 | 1 |
+| tester.step_min_lsb | 0.99575 | 0.99741 |
+| tester.dnl_abs_max_lsb | 0.0030 | 0.0016 |
+| tester.inl_abs_max_lsb | 0.0051 | 0.0349 |
+| tester.offset_mv | 0.147 | 0.375 |
+| tester.gain_error_pct | -0.128 | -0.098 |
+| tester.offset_shift_mv | -0.028 | 0.047 |
+| tester.trim codes (offset, gain) | 8, 8 | 8, 8 |
+| tester.cpu_s | 25.0 | 24.4 |
+| settling.rise_us | 1.157 | 0.775 |
+| settling.fall_us | 1.269 | 0.800 |
+| settling.sum_min_v | 0.458 | 0.462 |
+| loop.pm_code0_deg | 87.9 | 71.7 |
+| loop.pm_code255_deg | 98.0 | 80.4 |
+| loop.loop_gain_code0_db | 67.5 | 57.4 |
+| bias_loop.pm_deg | 65.0 | 68.1 |
+| startup.settle_us | 10.5 | 7.7 |
+| startup.live_ok | 1 | 1 |
+
+Against the run on the tree of commit 9a7d81c in the table below, where only the buffer and the trim DACs were extracted, the bias loop lost 4.3 degrees at ss_m10C_1v55 (69.3 to 65.0), which the extracted wiring of bias_gen's fold nodes explains (the design review, finding 30). The buffer's loop lost 3.6 and 2.9 degrees at code 0, settling slowed by at most 0.11 us, and the tester's offset and gain error after trim moved by at most 0.005 mV and 0.02 %, its DNL by under 0.003 LSB.
+
 ## Table
 
 The table below is build/crossings/table.md as scripts/crossings.py wrote it for that run.

@@ -90,6 +90,20 @@ The unit sink of two series halves stalls KLU even at a pivot tolerance of 0.1 o
 
 Since each bit of the array and each group of copies in array_bias became one instance with mult = m = count (doc/notes/dac_array.md), the tester's deck holds 451 kit MOSFET instances instead of about 1,900 (counted in the CI run of commit 53cabdb, 278 of them in the extracted buffer and trim DACs). A tester run at ss_m10C_1v60 (`signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60 --samples 0`, 2026-12-26, with two or three other simulations on the machine) took 38.1 s of CPU on the tree of commit 9147f71, against 307 s on the tree of commit bbe0ced in a run beside it, and the two transfers agreed within 1.0 uV at every code. With the reference taps of commit 42bc937 a run took 29.2 s and its transfer moved by at most 0.00026 LSB. In the CI run of commit 53cabdb, with up to eight runs at once on 8 cores, a tester run took 28.3 s to 40.6 s of CPU (median 31.6 s over 83 runs, 29.6 s at ss_m10C_1v60 without mismatch), and `make` and `make test` together took 477 s of wall time and 51.9 CPU-minutes. With 2 us holds (below), the CI run of commit d075827 took 32.6 s to 49.9 s a tester run (median 36.8 s, 37.3 s at ss_m10C_1v60 without mismatch) and 550 s and 61.0 CPU-minutes in all. No run was timed with the machine otherwise idle, but every run above had other simulations beside it, so the budgets of 60 s a run alone at ss_m10C_1v60 and of 120 CPU-minutes and 20 minutes for CI are met.
 
+## Cost with the whole core drawn
+
+Every extracted finger is a kit instance of its own. With bias_gen, halfscale_source, array_bias and bit_driver extracted beside the buffer and both trim DACs, the tester's deck at ss_m10C_1v60 held 858 kit MOSFET instances against 451 in the CI run of commit d075827 (array_bias alone draws 406 fingers, 68 of them dummies), and a tester run took 71.5 s of CPU (`signoff sim signoff/barrel_trim.toml tester --corner ss_m10C_1v60 --samples 0` on the tree of commit ecdff10 with the four layout keys, machine otherwise idle). On the deck of a run made just before, with bias_gen still a schematic (850 instances), loading took 7.9 s and the first operating point 3.4 s (direct ngspice runs of that deck); the rest is the two transients, whose cost follows the instance count.
+
+The macro's configuration therefore takes each drawn cell but the buffer as signoff's extraction in the cell's own configuration with every group of parallel fingers written as one instance of mult = m = count (scripts/merge_parallel.tcl, `make merged`). Parallel here means the same model, w, l, gate and body with drain and source on the same two nets in either order. Junction areas and perimeters are summed on each net and shared out evenly, and every capacitor passes through, so each net keeps its totals. The kit scales an instance's mismatch draw by 1/sqrt(l w mult), so the merged instance keeps the distribution of its fingers, as the schematics' grouped copies do. signoff matches each merged netlist against its schematic in every macro run. The buffer stays on signoff's own extraction, because a given netlist must match its schematic, and the planted layout fault rf_15_segments (a metal strap across one Rf segment) would then stop before the row rf_rb that must catch it.
+
+| Deck at ss_m10C_1v60, no mismatch | Kit MOSFET instances | CPU of a tester run (s) |
+|---|---|---|
+| CI run of commit d075827, three cells extracted | 451 | 37.3 (in CI) |
+| seven cells from signoff's extraction, tree of commit ecdff10 | 858 | 71.5 |
+| six merged and the buffer from signoff's extraction, tree of commit 3c9af1d | 350 | 25.3 |
+
+The merged run chose the same trim codes (8 and 8) and read every code of its transfer within 0.1 uV (0.00003 LSB) of the run on signoff's extraction. The counts are the expanded kit MOSFETs of each run's deck, every subcircuit instance counted with its devices.
+
 ## Agreement with the settled transfer
 
 The tester reads each code 2 us after its edge. Its transfer is compared with that of a scratch copy of the tester whose holds are 6 us, which gives the settled transfer, at each corner (`signoff sim signoff/barrel_trim.toml tester --corner CORNER --samples 0`, one run of each at each corner, 2026-12-26, up to five at a time). Every run read trim codes 8 and 8.
