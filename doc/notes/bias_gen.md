@@ -27,7 +27,7 @@ The gate biases come from two copies of the unit device (no cascode, so they do 
 
 pcas is a low-voltage cascode bias. The diode is the same device type as the cascodes, so VT cancels and each unit's main device keeps VSD = VSG(diode) - VSG(cascode), about 0.3 V, which is about 0.1 V above its VDSAT at every corner.
 
-pbias is decoupled to vdd by a 5 pF MIM capacitor (50 um by 50 um), which is also the loop's dominant pole, and pcas by a 0.8 pF MIM capacitor. Each net carries a 0.3 pF estimated wire load to vss (Cwire_pbias, Cwire_pcas), to be removed once the layout exists.
+pbias is decoupled to vdd by a 5 pF MIM capacitor (50 um by 50 um), which is also the loop's dominant pole, and pcas by a 0.8 pF MIM capacitor. Each net carried a 0.3 pF estimated wire load to vss (Cwire_pbias, Cwire_pcas) until the cell was drawn. The drawing no longer holds them, and the macro simulates the extracted wiring.
 
 ## Start-up
 
@@ -35,7 +35,7 @@ At power-up pbias follows vdd through its capacitor and all units are off. Two l
 
 ## Results
 
-From signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run: bias_gen_op and bias_loop at each corner, and at ss_m10C_1v60 with --at vdd=1.55. The benches put 36 extra unit pairs on pbias and pcas (drains at 0.7 V) standing in for the half-scale source, array, trims and buffer.
+From signoff sim runs on commit 396e515 (2026-12-25), one bench at one corner a run: bias_gen_op and bias_loop at each corner, and at ss_m10C_1v60 with --at vdd=1.55. The benches put 36 extra unit pairs on pbias and pcas (drains at 0.7 V; 41 since array_bias's copy grew to eight units) standing in for the half-scale source, array, trims and buffer.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 | ss_m10C_1v60 at 1.55 V |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ The figures come from `signoff run signoff/bias_gen.toml` on commit e3ee95e, whi
 
 tests/faults/rb_15_segments.patch takes segment 16 out of the chain in both the schematic and the layout. In the layout the chain then ends at the upper pad of segment 15 into vss, and segment 16 has both pads on vss like the end dummies, so LVS still matches. With the patch applied to commit 89696c8 and both netlists and the layout rebuilt, drc and lvs of signoff/bias_gen.toml passed and the row above read 1.0656 at tt, and the macro's model bench (signoff/barrel_trim.toml, bias_gen still simulated as its schematic) read rf_rb = 1.0667 at tt.
 
-In a scratch copy of signoff/barrel_trim.toml that gives bias_gen its layout of commit 842c169 (unchanged since) and build/lvs/bias_gen.spice as its schematic, bias_loop read a phase margin of 66.6, 65.1 and 68.0 degrees at tt, ss and ff, against 69.4 degrees at ss with the schematic. With the extracted capacitance of n3, n4 and nd left out the ss figure rose to 67.8 degrees, with that of fb left out to 66.1 degrees, so the fold nodes' wiring costs most of the difference. In the same copy the model bench stopped, because it reads Rb from the drain currents of XMC0 to XMC9 by name. bias_gen_op probes the OTA's devices by name as well, so it cannot run on the extracted cell either (read from the deck, not run).
+In a scratch copy of signoff/barrel_trim.toml that gave bias_gen its layout of commit 842c169 (unchanged since) and its netlist without the wire loads as its schematic, bias_loop read a phase margin of 66.6, 65.1 and 68.0 degrees at tt, ss and ff, against 69.4 degrees at ss with the schematic. With the extracted capacitance of n3, n4 and nd left out the ss figure rose to 67.8 degrees, with that of fb left out to 66.1 degrees, so the fold nodes' wiring costs most of the difference. In the same copy the model bench stopped, because it then read Rb from the drain currents of XMC0 to XMC9 by name, and bias_gen_op probes the OTA's devices by name as well. The model bench now reads I_ref on a copy of one reference unit pair held at fb, and the macro's row bias_ota_gain reads the OTA's gain inside its loop from ports and fb (benches/blocks/bias_ota.sp).
 
 ## Design failures
 
@@ -107,4 +107,4 @@ A tail with a cascode did not fit. The lvt pair's VSG spreads by 0.35 V between 
 
 The start-up pull-up as one pfet_01v8 of W = 0.42, L = 20 stopped the ss run, because the kit's model bin for that size has a negative Pclm and ngspice refuses it. Two devices of L = 15 in series are used.
 
-The first LVS of the drawn cell failed because the schematic holds the ideal capacitors Cwire_pbias and Cwire_pcas, which signoff refuses as elements that cannot be drawn. The cell is matched against the netlist without them, and the schematic keeps them for the macro, which still simulates it.
+The first LVS of the drawn cell failed because the schematic held the ideal capacitors Cwire_pbias and Cwire_pcas, which signoff refuses as elements that cannot be drawn. The cell was first matched against a copy of the netlist without them. Since the macro now simulates the extracted cell, both capacitors were taken out of the drawing, and the cell is matched against its own netlist.
