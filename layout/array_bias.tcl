@@ -1,41 +1,6 @@
 load array_bias
 source [file join [file dirname [info script]] draw.tcl]
 
-# a row of fingers as mos draws it, for diffusions too narrow for its via rows
-# (one via at each stripe's middle, ring vias at the foot of the ring sides)
-proc narrow_mos {device w l cx cy stripes gates below above body} {
-    set nf [llength $gates]
-    place $device $cx $cy [list w $w l $l nf $nf botc 0 viagl 100 viagr 100]
-    set p [expr {$l + 0.29}]
-    set middle [expr {$cy - 0.155}]
-    set top [expr {$middle + $w / 2.0}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$cx + ($k - $nf / 2.0) * $p}]
-        via 1 $x $middle
-        strap $x $middle $below [lindex $stripes $k]
-    }
-    set yg [expr {$cy + $w / 2.0 + 0.12}]
-    for {set f 0} {$f < $nf} {incr f} {
-        set x [expr {$cx + ($f + 0.5 - $nf / 2.0) * $p}]
-        set net [lindex $gates $f]
-        via 1 $x $yg
-        if {$net ne [lindex $stripes $f] || $net ne [lindex $stripes [expr {$f + 1}]]} {
-            strap $x $yg $above $net
-            continue
-        }
-        set xs [expr {$x + ($f < $nf / 2.0 ? -0.5 : 0.5) * $p}]
-        rect metal2 [expr {min($x, $xs) - 0.13}] [expr {$yg - 0.18}] [expr {max($x, $xs) + 0.13}] [expr {$yg + 0.18}]
-        rect metal2 [expr {$xs - 0.13}] $middle [expr {$xs + 0.13}] $yg
-    }
-    set hx [expr {$nf / 2.0 * $p + 0.57}]
-    set hy [expr {$w / 2.0 + 0.63}]
-    foreach side {-1 1} {
-        set x [expr {$cx + $side * $hx}]
-        via 1 $x [expr {$cy - $hy + 0.43}]
-        strap $x [expr {$cy - $hy + 0.43}] $below $body
-    }
-}
-
 # stripe nets of a row: the outer stripes repeat their neighbours for the end dummies
 proc with_dummies {inner} { return [list [lindex $inner 0] {*}$inner [lindex $inner end]] }
 
@@ -84,17 +49,17 @@ set inner {}
 for {set k 0} {$k < 51} {incr k} { lappend inner ns1 aref }
 lappend inner ns1
 set width [mos_width 1 104]
-narrow_mos nfet_01v8 0.5 1 [expr {$x0 + $width / 2.0}] $cy [with_dummies $inner] \
+mos nfet_01v8 0.5 1 [expr {$x0 + $width / 2.0}] $cy [with_dummies $inner] \
     [list ns1 {*}[lrepeat 102 ncas] ns1] casc pcasc vss
 set x [expr {$x0 + $width + 2.0}]
 
 set stripes {}
 for {set k 0} {$k <= 13} {incr k} { lappend stripes [expr {$k % 2 ? "ncas" : "rep"}] }
 set width [mos_width 1 13]
-narrow_mos nfet_01v8 0.5 1 [expr {$x + $width / 2.0}] $cy $stripes [lrepeat 13 ncas] casc pcasc vss
+mos nfet_01v8 0.5 1 [expr {$x + $width / 2.0}] $cy $stripes [lrepeat 13 ncas] casc pcasc vss
 set x [expr {$x + $width + 2.0}]
 set width [mos_width 6 1]
-narrow_mos nfet_01v8 0.5 6 [expr {$x + $width / 2.0}] $cy {rep vss} {ncas} casc pcasc vss
+mos nfet_01v8 0.5 6 [expr {$x + $width / 2.0}] $cy {rep vss} {ncas} casc pcasc vss
 set x [expr {$x + $width + 3.0}]
 
 # ng tap: one res_high_po_2p85 segment, both pads down to the cascode channel

@@ -1,37 +1,6 @@
 load bias_gen
 source [file join [file dirname [info script]] draw.tcl]
 
-# Under 0.66 um a finger has no room for the row's via between its ends, so the
-# stripe and ring vias of a narrow device sit on the diffusion's centre line.
-proc narrow {device w l cx cy stripes gates below above body} {
-    set nf [llength $gates]
-    place $device $cx $cy [list w $w l $l nf $nf botc 0 viagl 100 viagr 100]
-    set p [expr {$l + 0.29}]
-    if {[string match n* $device]} {
-        set shift -0.155; set pad 0.12; set ring 0.63
-    } else {
-        set shift -0.18; set pad 0.14; set ring 0.655
-    }
-    set yd [expr {$cy + $shift}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$cx + ($k - $nf / 2.0) * $p}]
-        via 1 $x $yd
-        strap $x $yd $below [lindex $stripes $k]
-    }
-    set yg [expr {$cy + $w / 2.0 + $pad}]
-    for {set f 0} {$f < $nf} {incr f} {
-        set x [expr {$cx + ($f + 0.5 - $nf / 2.0) * $p}]
-        via 1 $x $yg
-        strap $x $yg $above [lindex $gates $f]
-    }
-    set hx [expr {$nf / 2.0 * $p + 0.57}]
-    foreach side {-1 1} {
-        set x [expr {$cx + $side * $hx}]
-        via 1 $x $cy
-        strap $x $cy $below $body
-    }
-}
-
 # Rb row: dummy, Rb 16, dummy
 set y [channel rsd 0 {vss fb}]
 set rb_l 26.16
@@ -130,12 +99,12 @@ set cy [expr {$y + 1.0 + 1.655}]
 set gate_top [channel c6g [expr {$cy + 1.655}] {vss ncb st}]
 set x 1.0
 set w [mos_width 15 2]
-narrow pfet_01v8 0.42 15 [expr {$x + $w / 2}] $cy {vdd su st} {vss vss} c6sd c6g vdd
+mos pfet_01v8 0.42 15 [expr {$x + $w / 2}] $cy {vdd su st} {vss vss} c6sd c6g vdd
 set x [expr {$x + $w + 3}]
 set w [mos_width 1 1]
 mos nfet_01v8 2 1 [expr {$x + $w / 2}] $cy {st vss} {ncb} c6sd c6g vss
 set x [expr {$x + $w + 2}]
-narrow nfet_01v8 0.42 1 [expr {$x + $w / 2}] $cy {pbias vss} {st} c6sd c6g vss
+mos nfet_01v8 0.42 1 [expr {$x + $w / 2}] $cy {pbias vss} {st} c6sd c6g vss
 set y $gate_top
 
 # trunks right of the rows, then the capacitors

@@ -6,18 +6,17 @@ source [file join [file dirname [info script]] draw.tcl]
 # below, nfet gates above; offsets from the cell origin as the generator draws them
 proc finger {device w l x y} {
     if {[string match p* $device]} {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device w $w l $l nf 1 topc 0]
+        set contacts {topc 0}
         set centre [expr {$y + 0.18}]
         set pad [expr {$y - $w / 2.0 - 0.14}]
         set ring [expr {$w / 2.0 + 0.655}]
     } else {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device w $w l $l nf 1 botc 0]
+        set contacts {botc 0}
         set centre [expr {$y - 0.155}]
         set pad [expr {$y + $w / 2.0 + 0.12}]
         set ring [expr {$w / 2.0 + 0.63}]
     }
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    place $device $x $y [list w $w l $l nf 1 {*}$contacts]
     set half [expr {($l + 0.29) / 2.0}]
     return [dict create x $x centre $centre pad $pad source [expr {$x - $half}] \
         drain [expr {$x + $half}] side [expr {$half + 0.57}] ring $ring]

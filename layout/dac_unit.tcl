@@ -2,11 +2,7 @@ drc off
 load dac_unit
 source [file join [file dirname [info script]] draw.tcl]
 
-proc device {w l nf x y} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $l nf $nf botc 0]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
-}
+proc device {w l nf x y} { place nfet_01v8 $x $y [list w $w l $l nf $nf botc 0] }
 
 proc track {net y} {
     global tracks

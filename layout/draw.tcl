@@ -75,10 +75,20 @@ proc mos {device w l cx cy stripes gates below above body} {
     } else {
         set shift -0.18; set pad 0.14; set ring 0.655
     }
-    set bottom [expr {$cy + $shift - $w / 2.0}]
-    set top [expr {$cy + $shift + $w / 2.0}]
+    set middle [expr {$cy + $shift}]
+    set bottom [expr {$middle - $w / 2.0}]
+    set top [expr {$middle + $w / 2.0}]
+
+    # Under 0.66 um a stripe has no room for a via row, so a narrow device has
+    # one via at each stripe's middle and at the foot of each ring side.
+    set narrow [expr {$w < 0.66}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx + ($k - $nf / 2.0) * $p}]
+        if {$narrow} {
+            via 1 $x $middle
+            strap $x $middle $below [lindex $stripes $k]
+            continue
+        }
         box [grid [expr {$x - 0.13}]]um [grid [expr {$bottom + 0.2}]]um \
             [grid [expr {$x + 0.13}]]um [grid [expr {$top - 0.2}]]um
         sky130::via1_draw
@@ -96,12 +106,17 @@ proc mos {device w l cx cy stripes gates below above body} {
         # a dummy's gate goes to its outer stripe, so it takes no track
         set xs [expr {$x + ($f < $nf / 2.0 ? -0.5 : 0.5) * $p}]
         rect metal2 [expr {min($x, $xs) - 0.13}] [expr {$yg - 0.18}] [expr {max($x, $xs) + 0.13}] [expr {$yg + 0.18}]
-        rect metal2 [expr {$xs - 0.13}] [expr {$top - 0.3}] [expr {$xs + 0.13}] $yg
+        rect metal2 [expr {$xs - 0.13}] [expr {$narrow ? $middle : $top - 0.3}] [expr {$xs + 0.13}] $yg
     }
     set hx [expr {$nf / 2.0 * $p + 0.57}]
     set hy [expr {$w / 2.0 + $ring}]
     foreach side {-1 1} {
         set x [expr {$cx + $side * $hx}]
+        if {$narrow} {
+            via 1 $x [expr {$cy - $hy + 0.43}]
+            strap $x [expr {$cy - $hy + 0.43}] $below $body
+            continue
+        }
         box [grid [expr {$x - 0.13}]]um [grid [expr {$cy - $hy + 0.3}]]um \
             [grid [expr {$x + 0.13}]]um [grid [expr {$cy - 0.5}]]um
         sky130::via1_draw

@@ -3,9 +3,7 @@ load halfscale_source
 source [file join [file dirname [info script]] draw.tcl]
 
 proc leg {device w l x y {extra {}}} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device w $w l $l nf 1 {*}$extra]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    place $device $x $y [list w $w l $l nf 1 {*}$extra]
     set half [expr {($l + 0.29) / 2.0}]
     return [dict create x $x y $y left [expr {$x - $half}] right [expr {$x + $half}] \
         gate [expr {$y + $w / 2.0 + 0.32}] ring [expr {$y + $w / 2.0 + 0.83}] \

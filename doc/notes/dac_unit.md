@@ -27,7 +27,7 @@ Every net runs on a met3 track from edge to edge of the tile:
 | off | 9.0 |
 | sum | 9.8 |
 
-Tiles placed side by side therefore join every net, and a row of them meets bit_driver, which uses the same heights, at its end. Stacking tiles at the 10.3 um pitch puts the next sink ring 0.3 um above the sum track. No tiled array was drawn or checked for DRC yet. The unit has no dummies, since matching between units is left to the array's placement. The extracted netlist holds 5 kit devices, one for each schematic device, and LVS matches them against the schematic netlist with mult = m = units and units = 1 on its .subckt line ("5 devices and 7 ports match"). The drawn shapes measure 221 um^2.
+Tiles placed side by side therefore join every net, and a row of them meets bit_driver, which uses the same heights, at its end. Stacking tiles at the 10.3 um pitch puts the next sink ring 0.3 um above the sum track. No tiled array is drawn yet. A 3 by 3 grid of the tile at 21.43 um by 10.3 um, placed from build/layout/dac_unit.gds in a scratch Magic session on the tree of commit 7828689, had no errors in Magic's full rules, while the same grid at a 20.9 um column pitch had 108. The kit's KLayout deck was not run on the grid. The unit has no dummies, since matching between units is left to the array's placement. The extracted netlist holds 5 kit devices, one for each schematic device, and LVS matches them against the schematic netlist with mult = m = units and units = 1 on its .subckt line ("5 devices and 7 ports match"). The drawn shapes measure 221 um^2.
 
 ## Sign-off
 
