@@ -48,7 +48,7 @@ Every leaf cell is drawn, each by one Magic Tcl script in layout/ that places th
 | dac_unit | 221 | one unit as a tile of 21.43 um by 10.3 um with its seven nets on met3 tracks from edge to edge, ready to tile by abutment | unit current change within 0.1 % over sum from 0.45 V to 0.95 V |
 | total | 104228 | the eight leaf cells, one unit cell among them (255 tiled units would take about 56,400 um2) | |
 
-The areas of bias_gen, halfscale_source, array_bias, bit_driver and dac_unit come from `signoff run` of their configurations on the trees of commits 2061560 to ecdff10, and those of the buffer and the trim DACs from the CI run of commit d075827; each configuration ended SIGNOFF PASS. The matching choices are listed in doc/design_review.rst, and each cell's note in doc/notes/ describes its drawing. `make layout-plots` draws doc/layout_CELL.png for every drawn cell with scripts/layout_png.py.
+The areas come from the CI run of commit 4eda05e, in which each configuration ended SIGNOFF PASS. The matching choices are listed in doc/design_review.rst, and each cell's note in doc/notes/ describes its drawing. `make layout-plots` draws doc/layout_CELL.png for every drawn cell with scripts/layout_png.py.
 
 The macro's configuration simulates seven of the eight leaves extracted in every macro bench. dac_unit stays a schematic there, since the specification judges DNL on the schematic array, which is not tiled yet. Every drawn cell but the buffer is taken as signoff's extraction in its own configuration with each group of parallel fingers written as one instance of mult = m = count (`make merged`, scripts/merge_parallel.tcl), which keeps the fingers' mismatch and cuts the tester's deck from 858 to 350 kit MOSFETs (doc/notes/tester.md). The buffer is left to signoff's own extraction, so that its planted layout fault reaches the row that must catch it.
 
@@ -68,7 +68,7 @@ The block benches, which probe devices by name, run on the schematics through be
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit d075827 (2026-12-26), with an empty HOME. The buffer, trim_offset and trim_gain were simulated from their extracted layouts (capacitance only) in every bench that holds them, the other blocks as schematics with junction areas and estimated wire loads. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, and SIGNOFF PASS for signoff/buffer.toml, signoff/trim_offset.toml and signoff/trim_gain.toml. `make` and `make test` together took 550 s of wall time on 8 cores and 61.0 min of CPU.
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 4eda05e (2026-12-26), with an empty HOME. bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer were simulated from their extracted layouts (capacitance only) in every bench that holds them, and the array's units as schematics with junction areas. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, and SIGNOFF PASS for each of the eight drawn cells' configurations. `make` and `make test` together took 544 s of wall time on 8 cores and 51.1 min of CPU.
 
 doc/datasheet.md gives the same rows as minimum, typical and maximum over the corners, with the integrator's figures (noise, supply rejection, supply current against code, output resistance) and the plots.
 
@@ -76,26 +76,42 @@ doc/datasheet.md gives the same rows as minimum, typical and maximum over the co
 |---|---|---|---|---|
 | function_typical, monotonic after trim (1 = yes) | 1 | 1 | | |
 | function, monotonic after trim | 1 | 1 | 1 | 1 |
-| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0015 | 0.0019 | 0.0030 |
-| offset after trim (mV) | -3 to 3 | 0.043 | 0.101 | 0.070 |
-| gain_error after trim (%) | -0.5 to 0.5 | -0.035 | -0.098 | -0.033 |
-| offset_before_trim (mV, stretch) | -13.7 to 15.7 | 0.043 | 0.121 | 0.088 |
-| gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.035 | -0.042 | -0.037 |
+| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0041 | 0.0071 | 0.0034 |
+| offset after trim (mV) | -3 to 3 | 0.052 | 0.107 | 0.086 |
+| gain_error after trim (%) | -0.5 to 0.5 | -0.054 | -0.117 | -0.052 |
+| offset_before_trim (mV, stretch) | -13.7 to 15.7 | 0.052 | 0.128 | 0.099 |
+| gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.054 | -0.059 | -0.058 |
 | mismatch_yield, 40 samples | 0.95 | | 1.0 (40 of 40) | |
 | settling_rise (us) | 2 | | 1.18 | |
-| settling_fall (us) | 2 | | 1.25 | |
-| phase_margin_code0 (deg) | 60 | 80.0 | 88.0 | 72.0 |
-| phase_margin_code255 (deg) | 60 | 89.1 | 97.4 | 81.0 |
-| supply_current at code 255 (uA) | 360 | 236.9 | | |
-| bias_stability (deg) | 60 | 70.7 | 69.4 | 71.7 |
-| startup (us) | 20 | 7.6 | 9.9 | 5.9 |
-| model_agreement (mV) | 2 | 0.030 | 0.024 | 0.148 |
+| settling_fall (us) | 2 | | 1.24 | |
+| phase_margin_code0 (deg) | 60 | 79.9 | 87.9 | 71.8 |
+| phase_margin_code255 (deg) | 60 | 88.9 | 97.2 | 80.8 |
+| supply_current at code 255 (uA) | 360 | 236.8 | | |
+| bias_stability (deg) | 60 | 66.7 | 65.1 | 68.0 |
+| startup (us) | 20 | 8.0 | 10.3 | 6.2 |
+| model_agreement (mV) | 2 | 0.036 | 0.024 | 0.148 |
 | inl_after_trim_tight, 40 samples (stretch) | 0.95 | | 1.0 | |
 | mismatch_yield_1v55, 40 samples (stretch) | 0.95 | | 1.0 | |
 
-The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, dnl_mismatch at most 0.223 LSB over the 40 samples (range 0.036 to 0.223, limit 0.5), offset_supply_shift from -0.053 mV to +0.085 mV over the 40 samples (limit 0.3 mV either way), startup_live 1 at every corner, bias_ota_gain 68.2 dB, 65.9 dB and 68.2 dB (at least 55), and rf_rb 0.999996, 0.999998 and 0.99998 (within 1 % of 1). The planted fault msb_126_units was caught by function_typical, rb_15_segments, Rb built from 15 of its 16 segments in bias_gen's schematic, by rf_rb at 1.0667, and rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, by rf_rb at 0.9375. In the drawn cells' configurations, the buffer's phase margin on its extracted layout was 67.7 degrees at its worst corner (ff) and its planted fault input_pair_centroid was caught by LVS, every step of both trim DACs was within 10 % of nominal at three corners, and trim_offset's largest drop across a switch to sum was 7.5 mV over 40 samples at ss_m10C_1v60 and 1.55 V (limit 50 mV).
+The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, dnl_mismatch at most 0.227 LSB over the 40 samples (range 0.046 to 0.227, limit 0.5), offset_supply_shift from -0.043 mV to +0.100 mV over the 40 samples (limit 0.3 mV either way), startup_live 1 at every corner, bias_ota_gain 100.1 dB, 89.6 dB and 99.2 dB inside the loop (at least 55), and rf_rb 0.999997, 0.999999 and 0.99998 (within 1 % of 1). The planted fault msb_126_units was caught by function_typical, rb_15_segments, Rb built from 15 of its 16 segments in bias_gen's schematic and layout, by rf_rb at 1.0667, and rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, by rf_rb at 0.9375.
 
-Each bit of the array and each group of identical copies in array_bias has been one instance with mult = m = count since commit 9147f71, so a tester deck holds 451 kit MOSFET instances instead of about 1,900 (counted in the CI run of commit 53cabdb, 278 of them in the extracted buffer and trim DACs). In the CI run of commit d075827 a tester run took 32.6 s to 49.9 s of CPU (median 36.8 s over 83 runs, 37.3 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 18.5 s to 21.1 s. Every code has been held 2 us since that commit. The CI run of commit 53cabdb, with 1.5 us holds, took 28.3 s to 40.6 s a tester run. The CI run of commit aa1b604, before the grouping, had taken 216 s to 293 s a tester run and 55 minutes and 388 CPU-minutes in all. The row with the least margin is the bias loop's phase margin, 69.4 degrees at ss_m10C_1v60 against 60.
+The drawn cells' own rows in the same CI run, at tt, ss and ff:
+
+| Configuration | Row | Limit | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
+|---|---|---|---|---|---|
+| buffer | buffer_phase_margin (deg) | at least 60 | 75.8 | 83.7 | 67.7 |
+| trim_offset | every step (half units) | 0.9 to 1.1 | 1.0011 | 0.9871 | 1.0109 |
+| trim_offset | largest switch drop, 40 samples at 1.55 V (mV) | 50 | | 7.5 | |
+| trim_gain | every step (% of code 8 current) | 0.355 to 0.434 | 0.3925 | 0.3868 | 0.3969 |
+| bias_gen | 10 I_copy Rb / vref | 0.9979 to 1.001 | 0.99902 | 0.99888 | 0.99909 |
+| halfscale_source | copy ratio over 248/255 | 0.999 to 1.001 | 0.99982 | 1.0004 | 0.99916 |
+| array_bias | 102 I_u over the reference current, less 1 (ppm) | -250 to 250 | -174 | -197 | -164 |
+| bit_driver | on/off crossing level (V) | at least 1.02 | 1.484 | 1.297 | 1.629 |
+| dac_unit | unit current change over sum from 0.45 V to 0.95 V (%) | 0.1 | 0.033 | 0.023 | 0.033 |
+
+The buffer's planted fault input_pair_centroid was caught by LVS in signoff/buffer.toml. The rows of bias_gen, halfscale_source and array_bias compare extracted copies with references written as Magic writes fingers, without nrd and nrs (the design review, finding 27).
+
+A tester deck now holds 350 kit MOSFET instances, with six drawn cells merged and the buffer from signoff's own extraction, against 858 with every finger its own instance and 451 in the CI run of commit d075827, when only three cells were drawn (doc/notes/tester.md). In the CI run of commit 4eda05e a tester run took 24.1 s to 45.2 s of CPU (median 28.4 s over 83 runs, 32.5 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 16.4 s to 17.6 s. Alone on the machine, a tester run at ss_m10C_1v60 without mismatch took 25.3 s on the tree of commit 3c9af1d. Every code is held 2 us. The row with the least margin is the bias loop's phase margin, 65.1 degrees at ss_m10C_1v60 against 60, which fell by 4.3 degrees when bias_gen was extracted (the design review, finding 30).
 
 ## Tools and use
 

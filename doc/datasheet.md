@@ -4,12 +4,12 @@ barrel-trim is an 8-bit current-steering DAC hard macro on SKY130 for electrode 
 
 ## Features
 
-The figures in this list come from the CI run of commit d075827 and the records named below.
+The figures in this list come from the CI run of commit 4eda05e and the records named below.
 
 - 8-bit binary array of 255 cascoded NMOS unit sinks of 78.4 nA (each two series halves of 20 um gate length, 0.86 % current sigma in the 300-sample record of doc/notes/mismatch_records.md) with make-before-break differential switches dumping into vdd, so no code-dependent current reaches vref or vsum
 - span set by the ratio of two res_high_po resistors of 16 equal segments (Rf/Rb), by mirror ratios and by the 0.5 V reference, so it does not move with sheet resistance or process corner
 - offset trim of 1.96 mV a step and gain trim of 0.39 % a step, both neutral at code 8
-- two-stage Miller buffer with a phase margin of 72 degrees or more into 10 kOhm and 10 pF, settling to 0.5 LSB within 1.25 us
+- two-stage Miller buffer with a phase margin of 71 degrees or more into 10 kOhm and 10 pF, settling to 0.5 LSB within 1.25 us
 - 237 uA from the supply at code 255, 130 uA at code 0 (tt)
 - no clocked logic; every pin is static
 
@@ -62,31 +62,31 @@ Choosing the nearest measured point, rather than dividing the error by a nominal
 
 ## Electrical characteristics
 
-Figures from the CI run of commit d075827 (`signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone, 2026-12-26), on the buffer, trim_offset and trim_gain extracted from their layouts (capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Min and max are over the corners tt_27C_1v80 (typical), ss_m10C_1v60 and ff_70C_1v98, after trim, with nominal devices unless a row names samples.
+Figures from the CI run of commit 4eda05e (`signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone, 2026-12-26), on bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer extracted from their layouts (capacitance only), with the array's units as schematics with junction areas. Min and max are over the corners tt_27C_1v80 (typical), ss_m10C_1v60 and ff_70C_1v98, after trim, with nominal devices unless a row names samples.
 
 | Parameter | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|
 | Resolution | | 8 | | | bit |
 | Monotonic after trim | yes | yes | yes | yes | |
-| Output at code 0 minus 0.2 V (offset after trim) | 0.043 | 0.043 | 0.101 | -3 to 3 | mV |
-| Gain error after trim | -0.098 | -0.035 | -0.033 | -0.5 to 0.5 | % of full scale |
-| Largest abs(DNL) | 0.0015 | 0.0015 | 0.0030 | 0.5 | LSB |
-| Largest abs(INL), end point | 0.0054 | 0.0075 | 0.038 | | LSB |
-| Offset before trim, both codes at 8 | 0.043 | 0.043 | 0.121 | -13.7 to 15.7 (trim reach) | mV |
-| Gain error before trim | -0.042 | -0.035 | -0.035 | -2.8 to 3.2 (trim reach) | % |
+| Output at code 0 minus 0.2 V (offset after trim) | 0.052 | 0.052 | 0.107 | -3 to 3 | mV |
+| Gain error after trim | -0.117 | -0.054 | -0.052 | -0.5 to 0.5 | % of full scale |
+| Largest abs(DNL) | 0.0034 | 0.0041 | 0.0071 | 0.5 | LSB |
+| Largest abs(INL), end point | 0.0083 | 0.0083 | 0.038 | | LSB |
+| Offset before trim, both codes at 8 | 0.052 | 0.052 | 0.128 | -13.7 to 15.7 (trim reach) | mV |
+| Gain error before trim | -0.059 | -0.054 | -0.054 | -2.8 to 3.2 (trim reach) | % |
 | Settling, code 0 to 255, to 0.5 LSB | | | 1.18 (ss) | 2 | us |
-| Settling, code 255 to 0, to 0.5 LSB | | | 1.25 (ss) | 2 | us |
-| Buffer loop phase margin, code 0 | 72.0 | 80.0 | 88.0 | at least 60 | deg |
-| Buffer loop phase margin, code 255 | 81.0 | 89.1 | 97.4 | at least 60 | deg |
-| Bias loop phase margin | 69.4 | 70.7 | 71.7 | at least 60 | deg |
-| Supply current at code 255 (tt) | | 236.9 | | 360 | uA |
-| Start-up from a 10 us supply ramp at code 255, after the ramp | 5.9 | 7.6 | 9.9 | 20 | us |
+| Settling, code 255 to 0, to 0.5 LSB | | | 1.24 (ss) | 2 | us |
+| Buffer loop phase margin, code 0 | 71.8 | 79.9 | 87.9 | at least 60 | deg |
+| Buffer loop phase margin, code 255 | 80.8 | 88.9 | 97.2 | at least 60 | deg |
+| Bias loop phase margin | 65.1 | 66.7 | 68.0 | at least 60 | deg |
+| Supply current at code 255 (tt) | | 236.8 | | 360 | uA |
+| Start-up from a 10 us supply ramp at code 255, after the ramp | 6.2 | 8.0 | 10.3 | 20 | us |
 
-The INL row is read from the tester's transfers of the same run. The settling rows are judged at ss_m10C_1v60 only. Start-up is set by the array's gate line, about 120 pF of unit-sink gate charged by the 8 uA reference branch; at the crossing ss, 70 C, 1.6 V it takes 10.5 us (make crossings on commit 9a7d81c, doc/crossings.md).
+The INL row is read from the tester's transfers of the same run. The settling rows are judged at ss_m10C_1v60 only. Start-up is set by the array's gate line, about 120 pF of unit-sink gate charged by the 8 uA reference branch. At the two worst crossings of the specification's ranges, with the same cells extracted, every row holds (doc/crossings.md): at ss, -10 C, 1.55 V the bias loop has 65.0 degrees and start-up takes 10.5 us.
 
 ### Mismatch
 
-Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the same CI run, every part was monotonic with abs(INL) within 0.5 LSB and trimmed inside the offset and gain limits, and at 1.55 V the same held for all 40. The largest abs(DNL) was 0.223 LSB (median of the 40 parts 0.129 LSB) and the largest abs(INL) 0.169 LSB (median 0.102 LSB). Offset after trim spread from -1.15 mV to 1.38 mV and gain error from -0.31 % to 0.16 % (-1.11 mV to 1.43 mV and -0.32 % to 0.15 % at 1.55 V). When the supply sagged from 1.6 V to 1.55 V after the transfer, the trimmed offset of every part moved by -0.053 mV to +0.085 mV. In 1,000 transistor samples at the trim point every part lay inside both trim reaches, the worst with 0.011 % of gain reach to spare (doc/notes/mismatch_records.md). Over 300 samples of the array alone with the two-halves unit sink, every part kept its major carries within 0.5 LSB, and over 10,000 parts drawn in the model (doc/notes/model_records.md, on the netlists of commit 742af8e) every part was monotonic, 99.98 % kept abs(DNL) within 0.5 LSB (largest 0.52 LSB), and 99.87 % lay inside both trim reaches and met every limit after trim at 1.6 V and 1.55 V.
+Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the same CI run, every part was monotonic with abs(INL) within 0.5 LSB and trimmed inside the offset and gain limits, and at 1.55 V the same held for all 40. The largest abs(DNL) was 0.227 LSB (median of the 40 parts 0.108 LSB) and the largest abs(INL) 0.171 LSB (median 0.093 LSB). Before trim the offset spread from -10.3 mV to 11.4 mV and the gain error from -2.06 % to 1.83 %. After trim the offset spread from -1.46 mV to 1.40 mV and the gain error from -0.28 % to 0.22 % (-1.41 mV to 1.43 mV and -0.30 % to 0.22 % at 1.55 V). When the supply sagged from 1.6 V to 1.55 V after the transfer, the trimmed offset of every part moved by -0.043 mV to +0.100 mV. In 1,000 transistor samples at the trim point, on the schematics of commit 7aceed4, every part lay inside both trim reaches, the worst with 0.011 % of gain reach to spare (doc/notes/mismatch_records.md). Over 300 samples of the array alone with the two-halves unit sink, every part kept its major carries within 0.5 LSB, and over 10,000 parts drawn in the model (doc/notes/model_records.md, on the netlists of commit 742af8e) every part was monotonic, 99.98 % kept abs(DNL) within 0.5 LSB (largest 0.52 LSB), and 99.87 % lay inside both trim reaches and met every limit after trim at 1.6 V and 1.55 V.
 
 ### Integration figures
 
@@ -108,7 +108,7 @@ The supply current rises with code because the output stage supplies the load, 2
 
 ## Behavioural model
 
-model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.030 mV at tt, 0.024 mV at ss and 0.148 mV at ff (limit 2 mV) in the CI run of commit d075827. In the same CI run the model bench measured an offset step of 1.963 mV at tt (e0 = 0.0039259 of vref) and a gain step of 0.393 % (d0).
+model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.036 mV at tt, 0.024 mV at ss and 0.148 mV at ff (limit 2 mV) in the CI run of commit 4eda05e. In the same CI run the model bench measured an offset step of 1.961 mV at tt (e0 = 0.0039229 of vref) and a gain step of 0.392 % (d0).
 
 ## Layout
 
@@ -117,8 +117,14 @@ model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with t
 | buffer | 20160 |
 | trim_offset | 3974 |
 | trim_gain | 3246 |
+| bias_gen | 21114 |
+| halfscale_source | 961 |
+| array_bias | 54459 |
+| bit_driver | 93 |
+| dac_unit (one unit) | 221 |
+| total of the leaf cells | 104228 |
 
-The areas come from the CI run of commit d075827, in which each cell passed DRC, LVS against its schematic and extraction. The array, the bias generator and the half-scale source are not drawn yet.
+The areas come from the CI run of commit 4eda05e, in which each cell passed DRC in the kit's KLayout deck and Magic's full rules, LVS against its schematic and extraction. The unit cell tiles by abutment at 21.43 um by 10.3 um, so the 255 units of the array would take about 56,400 um2 once tiled. The array is not assembled yet, and the macro simulates its units as schematics. The layout of each cell is shown under Plots.
 
 ## Plots
 
@@ -133,4 +139,6 @@ Each plot's caption names the run that made it. scripts/datasheet_plots.py draws
 | ![loop 0](plots/loop_code0.png) ![loop 255](plots/loop_code255.png) | loop gain and phase at codes 0 and 255 |
 | ![noise](plots/noise_density.png) | output noise density |
 | ![idd](plots/idd_code.png) | supply current against code |
-| ![buffer](layout_buffer.png) ![trim_offset](layout_trim_offset.png) ![trim_gain](layout_trim_gain.png) | the three drawn cells |
+| ![buffer](layout_buffer.png) ![trim_offset](layout_trim_offset.png) ![trim_gain](layout_trim_gain.png) | the buffer and both trim DACs |
+| ![bias_gen](layout_bias_gen.png) ![halfscale_source](layout_halfscale_source.png) ![array_bias](layout_array_bias.png) | the bias generator, the half-scale source and the array reference |
+| ![bit_driver](layout_bit_driver.png) ![dac_unit](layout_dac_unit.png) | the switch driver and the unit cell |

@@ -36,4 +36,4 @@ At tt_27C_1v80 (signoff sim, one run each, on the redrawn netlists with the new 
 
 ## Later changes
 
-The drawings changed after that comparison, and the table above describes them as they were then. The unit cell takes its copy count as the parameter units, which every device passes to mult and m, and array_bias draws each group of identical copies as one instance of mult = m = count (commit 9147f71, compared by the tester's transfer in doc/notes/dac_array.md). The buffer's M3 and M4 are two fingers each (doc/notes/buffer.md), and trim_offset's switch pairs have 2^k fingers for bit k (doc/notes/trim_offset.md). No netgen comparison with the earlier netlists was run for these, since each changes the netlist on purpose.
+The drawings changed after that comparison, and the table above describes them as they were then. The unit cell takes its copy count as the parameter units, which every device passes to mult and m, and array_bias draws each group of identical copies as one instance of mult = m = count (commit 9147f71, compared by the tester's transfer in doc/notes/dac_array.md). The buffer's M3 and M4 are two fingers each (doc/notes/buffer.md), and trim_offset's switch pairs have 2^k fingers for bit k (doc/notes/trim_offset.md). No netgen comparison with the earlier netlists was run for these, since each changes the netlist on purpose. Once bias_gen was drawn, its estimated wire loads Cwire_pbias and Cwire_pcas (0.3 pF each) left the drawing, since the macro simulates the extracted wiring and LVS refuses ideal capacitors. The netlist differs from the one before by those two lines alone (a diff of both netlists, commit ae56e58).
