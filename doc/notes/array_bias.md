@@ -29,7 +29,7 @@ benches/blocks/array_bias_copy.sp runs the extracted cell with bias_gen, trim_ga
 
 The smallest VDS - VDSAT is taken on the extracted cell too. Copies of the reference's upper sink half and of its cascode, driven by voltage-controlled sources at the cell's nodes ns1, nb1, ng, aref and ncas, run at exactly the bias of the drawn fingers, and their vdsat is read by name. The unit's devices are read directly.
 
-| Figure (signoff run signoff/array_bias.toml and signoff sim of array_bias_copy on the worktree of commit 471a09c) | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
+| Figure (signoff run signoff/array_bias.toml and signoff sim of array_bias_copy on the tree of commit 471a09c) | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
 | copy_ppm (row array_bias_copy_error, limit -250 to 250) | -174.1 | -196.6 | -163.7 |
 | current fed into aref at g = 8 (uA) | 8.0107 | 7.1804 | 9.1455 |
@@ -39,7 +39,7 @@ The smallest VDS - VDSAT is taken on the extracted cell too. Copies of the refer
 
 The unit's output resistance (rout I_u of 1,640 V to 2,010 V, from dac_unit_dc) and the drain offset in the table account for -10, -28 and +4 ppm. Almost all of the rest comes from the source and drain squares. xschem writes nrd = nrs = 0.29/W on every schematic device, and Magic writes none on an extracted finger. With the kit's models, a W = 1 um, L = 20 um sink at 78 nA carries 110 ppm less with its 0.29 squares than without them at the same bias, and a W = 4 um, L = 4 um PMOS unit carries 780 ppm less. A scratch run of the same bench with nrd and nrs taken out of the unit's netlist read +17, -8 and +31 ppm. The current fed into aref is 0.1 % above the schematic cell's (8.0031, 7.1735 and 9.1367 uA), for the same reason on the PMOS units. Wherever an extracted cell meets a schematic one in a ratio, the macro's benches see these offsets until both are drawn.
 
-The schematic bench array_bias_op (benches/design.toml, bias stand-in of ten units and an ideal 10 uA) read a smallest VDS - VDSAT of 107.39, 107.39 and 108.14 mV at the three corners on the same worktree.
+The schematic bench array_bias_op (benches/design.toml, bias stand-in of ten units and an ideal 10 uA) read a smallest VDS - VDSAT of 107.39, 107.39 and 108.14 mV at the three corners on the same tree.
 
 ## Design failures
 

@@ -20,7 +20,7 @@ The cell is drawn at the pitch of one row of dac_unit cells, 10.3 um, with vss, 
 
 The row bit_driver_crossing holds the lower of the two levels at which on and off cross, with the driver loaded by 128 units of the dac_unit schematic, array_bias from its schematic and 256 fF of wire on each output (benches/blocks/bit_driver_cross.sp). At the crossing both switches share the unit current with their gates at cross_v, so the tail sits one switch VGS below it. That VGS is 0.67 V at ss_m10C_1v60 (cross_v less tail_min_v on the schematic), and the tail must stay 0.35 V above vss for the sink and cascode below it, so the crossing must stay above 1.02 V.
 
-From `signoff run signoff/bit_driver.toml` on the worktree of commit 5a52b28:
+From `signoff run signoff/bit_driver.toml` on the tree of commit 5a52b28:
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|

@@ -33,7 +33,7 @@ Tiles placed side by side therefore join every net, and a row of them meets bit_
 
 The row dac_unit_current_change is the change of the unit current with sum from 0.45 V to 0.95 V, in % of its value at 0.7 V, with ng and ncas from the array_bias schematic (benches/blocks/dac_unit_sweep.sp). With every unit on, a change of x % in each unit moves the full-scale current by 2.55 x LSB, so the limit of 0.1 % keeps it to a quarter LSB, half the DNL limit.
 
-From `signoff run signoff/dac_unit.toml` on the worktree of commit fe1b89b:
+From `signoff run signoff/dac_unit.toml` on the tree of commit fe1b89b:
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
