@@ -429,14 +429,18 @@ findings met while the cells were put back.
        limit.
      - medium
      - Benches that compare a drawn cell with a reference copy it from
-       devices written as Magic writes them (the half-scale ratio, the
-       model bench's rb). In the macro every PMOS copy of I_ref is
-       extracted, so the difference cancels there. The array's schematic
-       units against array_bias's extracted reference copies remain about
-       170 ppm apart, which is gain before trim.
-     - halfscale_copy_ratio, array_bias_copy_error and bias_gen_iref in
-       their configurations; rf_rb reads 0.999999 at ss (model bench on the
-       tree of commit ae56e58, against 0.99922 with nrd in the copy).
+       devices written as Magic writes them (the half-scale ratio, bias_gen's
+       I_ref row, the model bench's rb), and array_bias's row takes its unit
+       from the drawn dac_unit. bias_gen_iref's lower limit lost the 0.08 %
+       it had carried. In the macro every PMOS copy of I_ref is extracted,
+       so the difference cancels there. The array's schematic units against
+       array_bias's extracted reference copies remain about 170 ppm apart,
+       which is gain before trim.
+     - halfscale_copy_ratio, bias_gen_iref and array_bias_copy_error in
+       their configurations read what the schematics read (array_bias -7.5
+       to 29.9 ppm against -197 to -164 ppm before); rf_rb reads 0.999999 at
+       ss (model bench on the tree of commit ae56e58, against 0.99922 with
+       nrd in the copy).
    * - 28
      - With seven cells extracted by signoff, every finger was its own kit
        instance: the tester's deck held 858 kit MOSFETs against 451, and a

@@ -18,7 +18,7 @@ vtrim atrim aref 0
 vcell vdd cvdd 0
 xdut cvdd 0 pbias pcas aref ng ncas array_bias
 
-* one array unit switched on into sum
+* one array unit, drawn and extracted as the reference's fingers are, switched on into sum
 rton on vdd 1k
 rtoff off 0 1k
 vsm sum 0 {vsum}
@@ -54,9 +54,7 @@ let iu_na = iu * 1e9
 let dv_mv = 1000 * (v(xu.tail) - v(aref))
 let h1 = v(xdut.ns1) - v(xdut.nb1) - @m.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 let h2 = v(aref) - v(xdut.ns1) - @m.xcasc.msky130_fd_pr__nfet_01v8[vdsat]
-let h3 = v(xu.src) - v(xu.mid) - @m.xu.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let h4 = v(xu.tail) - v(xu.src) - @m.xu.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let headroom_mv = 1000 * min(min(h1, h2), min(h3, h4))
+let headroom_mv = 1000 * min(h1, h2)
 echo "iaref_ua = $&iaref_ua"
 echo "iu_na = $&iu_na"
 echo "copy_ppm = $&copy_ppm"

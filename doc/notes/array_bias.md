@@ -25,19 +25,21 @@ The schematic cell holds 7 MOSFET instances, so drawing the cell adds 399 to a d
 
 ## Copy ratio
 
-benches/blocks/array_bias_copy.sp runs the extracted cell with bias_gen, trim_gain at code 8 (pins through 1 kOhm) and one schematic dac_unit, all from their schematic netlists. The unit is switched on into sum held at 0.7 V. The current fed into aref is the cell's supply current, measured through a 0 V source, less the ninth unit's current plus the trim current through its own 0 V source. The ninth unit's current is read from a copy of the ncas replica held at the cell's ncas by a voltage-controlled source. The figure copy_ppm is 102 times the unit current against that feed, less one. The operating point is solved with reltol = 1e-6 and vntol = 1 nV, since the default vntol of 1 uV on ng alone moves the unit current by about 20 ppm.
+benches/blocks/array_bias_copy.sp runs the extracted cell with bias_gen and trim_gain at code 8 (pins through 1 kOhm) from their schematic netlists, and one array unit, the drawn dac_unit extracted in the same configuration (signoff/array_bias.toml lists both cells). The unit is switched on into sum held at 0.7 V. The current fed into aref is the cell's supply current, measured through a 0 V source, less the ninth unit's current plus the trim current through its own 0 V source. The ninth unit's current is read from a copy of the ncas replica held at the cell's ncas by a voltage-controlled source. The figure copy_ppm is 102 times the unit current against that feed, less one. The operating point is solved with reltol = 1e-6 and vntol = 1 nV, since the default vntol of 1 uV on ng alone moves the unit current by about 20 ppm.
 
-The smallest VDS - VDSAT is taken on the extracted cell too. Copies of the reference's upper sink half and of its cascode, driven by voltage-controlled sources at the cell's nodes ns1, nb1, ng, aref and ncas, run at exactly the bias of the drawn fingers, and their vdsat is read by name. The unit's devices are read directly.
+The smallest VDS - VDSAT is taken on the extracted cell too. Copies of the reference's upper sink half and of its cascode, driven by voltage-controlled sources at the cell's nodes ns1, nb1, ng, aref and ncas, run at exactly the bias of the drawn fingers, and their vdsat is read by name. The unit's own headroom is read on the schematic bench array_bias_op, since the extracted unit's devices have no names.
 
-| Figure (signoff run signoff/array_bias.toml and signoff sim of array_bias_copy on the tree of commit 471a09c) | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
+The first bench took its unit from the schematic dac_unit, whose devices carry nrd = nrs = 0.29/W, while Magic writes none on an extracted finger. With the kit's models a W = 1 um, L = 20 um sink at 78 nA carries 110 ppm less with those squares than without them at the same bias, and a W = 4 um, L = 4 um PMOS unit carries 780 ppm less, so that bench read -174.1, -196.6 and -163.7 ppm (`signoff run signoff/array_bias.toml` on the tree of commit 471a09c) and the row's limit of 250 ppm held mostly that difference. With the drawn unit the ratio compares like devices:
+
+| Figure (signoff sim of array_bias_copy on the tree of commit 4eda05e with this bench) | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
-| copy_ppm (row array_bias_copy_error, limit -250 to 250) | -174.1 | -196.6 | -163.7 |
+| copy_ppm (row array_bias_copy_error, limit -250 to 250) | 16.9 | -7.5 | 29.9 |
 | current fed into aref at g = 8 (uA) | 8.0107 | 7.1804 | 9.1455 |
-| unit current (nA) | 78.523 | 70.382 | 89.647 |
-| unit cascode drain less aref (mV) | -17.07 | -55.44 | 7.23 |
-| smallest VDS - VDSAT (mV) | 107.26 | 102.03 | 114.69 |
+| unit current (nA) | 78.538 | 70.395 | 89.665 |
+| unit cascode drain less aref (mV) | -17.04 | -55.41 | 7.27 |
+| smallest VDS - VDSAT of the reference's devices (mV) | 107.41 | 102.5 | 114.69 |
 
-The unit's output resistance (rout I_u of 1,640 V to 2,010 V, from dac_unit_dc) and the drain offset in the table account for -10, -28 and +4 ppm. Almost all of the rest comes from the source and drain squares. xschem writes nrd = nrs = 0.29/W on every schematic device, and Magic writes none on an extracted finger. With the kit's models, a W = 1 um, L = 20 um sink at 78 nA carries 110 ppm less with its 0.29 squares than without them at the same bias, and a W = 4 um, L = 4 um PMOS unit carries 780 ppm less. A scratch run of the same bench with nrd and nrs taken out of the unit's netlist read +17, -8 and +31 ppm. The current fed into aref is 0.1 % above the schematic cell's (8.0031, 7.1735 and 9.1367 uA), for the same reason on the PMOS units. Wherever an extracted cell meets a schematic one in a ratio, the macro's benches see these offsets until both are drawn.
+The unit's output resistance (rout I_u of 1,640 V to 2,010 V, from dac_unit_dc) and the drain offset in the table account for -10, -28 and +4 ppm, which leaves +27, +20 and +26 ppm that were not traced. The row's limit of 250 ppm is a sixteenth of a gain trim step, since a copy error costs gain trim reach. The current fed into aref is 0.1 % above the schematic cell's (8.0031, 7.1735 and 9.1367 uA), because of the same squares on the PMOS units. In the macro the array's units stay schematics, so there the extracted reference and the schematic units stay about 170 ppm apart in gain before trim.
 
 The schematic bench array_bias_op (benches/design.toml, bias stand-in of ten units and an ideal 10 uA) read a smallest VDS - VDSAT of 107.39, 107.39 and 108.14 mV at the three corners on the same tree.
 

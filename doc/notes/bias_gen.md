@@ -81,15 +81,16 @@ The extracted netlist holds 71 kit instances: 48 MOSFETs (6 of them dummies), 18
 
 ### Reference current row
 
-benches/blocks/bias_gen_iref.sp holds the extracted cell with the same 41 unit pairs on pbias and pcas as bias_gen_op. It copies pbias and pcas into one schematic unit pair (pfet_01v8 W = 4, L = 4 under a pfet_01v8_lvt W = 4, L = 1) whose drain is held at 0.7 V, and biases a schematic Rb of 16 segments at vref to read the corner's Rb. The figure is 10 I_copy Rb / vref, which is 1 when the drawn Rb and mirror are those of the schematic. A segment lost moves it by about 6.6 %, a reference unit lost by about 10 %. The bias loop's phase margin was not chosen as the row, since the macro's bias_stability row already holds it with the whole macro as the load, and a DC ratio also sees the drawn Rb and mirror rows directly.
+benches/blocks/bias_gen_iref.sp holds the extracted cell with the same 41 unit pairs on pbias and pcas as bias_gen_op. It copies pbias and pcas into one unit pair of the reference's geometry (pfet_01v8 W = 4, L = 4 under a pfet_01v8_lvt W = 4, L = 1) whose drain is held at 0.7 V, and biases a schematic Rb of 16 segments at vref to read the corner's Rb. The copy is written without nrd and nrs, as Magic extracts the drawn units. The figure is 10 I_copy Rb / vref, which is 1 when the drawn Rb and mirror are those of the schematic. A segment lost moves it by about 6.6 %, a reference unit lost by about 10 %. The bias loop's phase margin was not chosen as the row, since the macro's bias_stability row already holds it with the whole macro as the load, and a DC ratio also sees the drawn Rb and mirror rows directly.
 
-The limits of 0.9979 and 1.001 are sums of four parts. Finite gain at the 55 dB minimum with pbias 0.25 V away from the OTA's balance leaves 0.44 mV at fb (0.09 %), and the OTA's own offset without mismatch is 5 uV at most (bias_gen_op, 0.001 %). Both act either way and set the upper limit. The copy's drain at 0.7 V against the units' drain at fb (0.5 V) lowers the copy by 0.014 % to 0.035 % (the bench with the copy's drain at 0.5 V reads 1.00001 at every corner). Magic's extraction writes no nrd and nrs, so the extracted PMOS devices take the kit's default of 0.14/w where the schematic gives 0.29/W. The extracted units are then stronger than the schematic copy, which lowers the figure by 0.08 %. The schematic netlist with nrd and nrs deleted reproduces the extracted figure at tt exactly (0.99902). These two lower it only, and with the first two set the lower limit.
+The limits of 0.9987 and 1.001 are sums of three parts. Finite gain at the 55 dB minimum with pbias 0.25 V away from the OTA's balance leaves 0.44 mV at fb (0.09 %), and the OTA's own offset without mismatch is 5 uV at most (bias_gen_op, 0.001 %). Both act either way and set the upper limit. The copy's drain at 0.7 V against the units' drain at fb (0.5 V) lowers the copy by 0.014 % to 0.035 % (the bench with the copy's drain at 0.5 V reads 1.00001 at every corner), which with the first two sets the lower limit.
 
-The figures come from `signoff run signoff/bias_gen.toml` on commit e3ee95e, which ended SIGNOFF PASS, and from `signoff sim signoff/bias_gen.toml bias_gen_iref --schematic` on the same tree.
+The first version of the bench wrote the copy with the schematic's nrd = nrs = 0.29/W. Magic's extraction writes no nrd and nrs, so the extracted units were 0.08 % stronger than that copy, the figure read 0.99902, 0.99888 and 0.99909, and its lower limit of 0.9979 had to carry the difference. The schematic netlist with nrd and nrs deleted reproduced the extracted figure at tt exactly. With the copy written as the extraction writes devices, the extracted cell reads what the schematic reads, and the lower limit lost the 0.08 % (the design review, finding 27).
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
-| iref ratio, extracted cell | 0.99902 | 0.99888 | 0.99909 |
+| iref ratio, extracted cell, first bench (`signoff run signoff/bias_gen.toml` on commit e3ee95e) | 0.99902 | 0.99888 | 0.99909 |
+| iref ratio, extracted cell, copy without nrd and nrs (`signoff run signoff/bias_gen.toml` on the tree of commit 4eda05e with this bench) | 0.99980 | 0.99966 | 0.99988 |
 | iref ratio, schematic | 0.99980 | 0.99966 | 0.99987 |
 | iref ratio, extracted cell with rb_15_segments | 1.0656 | 1.0655 | 1.0657 |
 
