@@ -90,19 +90,19 @@ Over the 40 fixed-seed mismatch samples at ss_m10C_1v60 of the same CI run, ever
 
 ### Integration figures
 
-From one run of `make datasheet` (benches/datasheet.toml) on 2026-12-26, on the netlists of commit 9a7d81c, which are those of the CI run above (buffer and trim DACs extracted), without mismatch. Against the run on the netlists of commit aa1b604, noise, supply rejection at 50 Hz, supply current and output resistance moved by 0.3 % or less, and the supply rejection at 100 kHz by up to 3.4 dB (ff, code 0), which was not traced further. The details are in doc/datasheet_benches.md.
+From one run of `make datasheet` (benches/datasheet.toml) on 2026-12-26 on the tree of commit 4eda05e, with the drawn cells extracted as in the CI run above except bias_gen, which stays a schematic there so that the noise bench can name Rb's segments, without mismatch. Against the run on the netlists of commit 9a7d81c, with only the buffer and the trim DACs extracted, noise, supply rejection at 50 Hz, supply current and output resistance moved by 0.2 % or less and the loop's unity-gain frequency by under 1 %. The supply rejection at 100 kHz fell by 12 dB to 15 dB at code 0 and rose by 3 dB to 7 dB at code 255, so its worst case over the three codes rose from 26.5 dB to 29.6 dB. Which of the newly extracted cells couples the supply into sum at 100 kHz was not traced. The details are in doc/datasheet_benches.md.
 
 | Parameter | Code | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 | Unit |
 |---|---|---|---|---|---|
-| Output noise density at 10 Hz | 0 / 128 / 255 | 3498 / 2957 / 5609 | 3490 / 3060 / 5773 | 3539 / 2839 / 5403 | nV/sqrt(Hz) |
-| Output noise density at 1 kHz | 0 / 128 / 255 | 464 / 347 / 711 | 453 / 361 / 726 | 481 / 331 / 690 | nV/sqrt(Hz) |
-| Output noise, 0.5 Hz to 150 Hz | 0 / 128 / 255 | 26.1 / 22.1 / 41.8 | 26.0 / 22.8 / 43.0 | 26.4 / 21.2 / 40.3 | uV rms |
-| Output noise, 0.5 Hz to 10 kHz | 0 / 128 / 255 | 43.7 / 34.0 / 67.8 | 42.7 / 35.2 / 69.2 | 45.2 / 32.5 / 65.9 | uV rms |
+| Output noise density at 10 Hz | 0 / 128 / 255 | 3503 / 2960 / 5614 | 3494 / 3063 / 5778 | 3543 / 2842 / 5408 | nV/sqrt(Hz) |
+| Output noise density at 1 kHz | 0 / 128 / 255 | 464 / 348 / 711 | 454 / 362 / 727 | 481 / 331 / 691 | nV/sqrt(Hz) |
+| Output noise, 0.5 Hz to 150 Hz | 0 / 128 / 255 | 26.1 / 22.1 / 41.8 | 26.1 / 22.8 / 43.0 | 26.5 / 21.2 / 40.3 | uV rms |
+| Output noise, 0.5 Hz to 10 kHz | 0 / 128 / 255 | 43.7 / 34.0 / 67.8 | 42.8 / 35.2 / 69.2 | 45.3 / 32.6 / 65.9 | uV rms |
 | Supply rejection at 50 Hz | 0 / 128 / 255 | 63.2 / 87.1 / 62.2 | 62.1 / 72.1 / 57.7 | 62.8 / 75.0 / 67.8 | dB |
-| Supply rejection at 100 kHz | 0 / 128 / 255 | 45.1 / 34.5 / 27.6 | 44.1 / 32.4 / 26.5 | 41.3 / 36.0 / 28.0 | dB |
-| Supply current | 0 / 128 / 255 | 129.9 / 184.2 / 236.9 | 117.9 / 171.8 / 224.5 | 147.0 / 201.6 / 254.5 | uA |
+| Supply rejection at 100 kHz | 0 / 128 / 255 | 31.1 / 32.1 / 33.5 | 29.6 / 30.2 / 30.8 | 32.5 / 33.6 / 34.8 | dB |
+| Supply current | 0 / 128 / 255 | 129.9 / 184.2 / 236.9 | 117.8 / 171.9 / 224.5 | 147.0 / 201.7 / 254.5 | uA |
 | Output resistance at DC (1 Hz) | 0 / 128 / 255 | 3.09 / 1.49 / 1.05 | 2.26 / 1.23 / 0.94 | 12.6 / 3.52 / 1.90 | Ohm |
-| Loop unity-gain frequency | 0 / 255 | 2.60 / 2.69 | 2.40 / 2.50 | 2.83 / 2.97 | MHz |
+| Loop unity-gain frequency | 0 / 255 | 2.59 / 2.67 | 2.38 / 2.49 | 2.81 / 2.96 | MHz |
 
 The supply current rises with code because the output stage supplies the load, 20 uA at code 0 and 120 uA at code 255 into 10 kOhm; the array's units draw the same current from vdd in either switch state. The output noise is set by MOSFET current noise, not by the resistors: Rb contributes 28 nV/sqrt(Hz) to 29.5 nV/sqrt(Hz) at codes 0 and 255, about sqrt(4kTR) for 50 kOhm, and cancels at code 128. Below a few kilohertz the flicker noise of the bias generator's OTA and of the array reference's PMOS copies dominates, so code 255 is the noisiest code. Power-up takes the start-up time in the table above.
 

@@ -17,56 +17,56 @@ The datasheet benches characterise the whole macro beyond the specification's ro
 
 ## Results
 
-Every figure below comes from one run of `make datasheet` on 2026-12-26 on the tree of commit 9a7d81c, run beside `make crossings`, whose plot step failed for want of matplotlib. The plots were then drawn by the same script, scripts/datasheet_plots.py, with /usr/bin/python3 (Debian's python3-matplotlib), from that run's folders and from the build folder of the CI run of commit d075827 on its clean clone, whose netlists are those of 9a7d81c and whose tester holds each code 2 us instead of 1.5 us. The leaf netlists were the schematics of that tree, with each bit of the array one instance, and the buffer, trim_offset and trim_gain extracted. vref and vsum came from 20 kOhm with 5 pF of decoupling. No mismatch was applied (`--samples 0`). Against the run of the same benches on commit aa1b604, noise, rejection at 50 Hz, supply current and output resistance moved by 0.3 % or less, the rejection at 100 kHz by up to 3.4 dB, and the loop's phase margins fell by 1.6 to 1.8 degrees, about 1.3 degrees of it with the buffer's redrawn rows (doc/notes/buffer.md). The run of 2026-12-25 on commit 38c5477, with the four-unit copy, read the same figures at code 0, and at codes 128 and 255 about 20 % more flicker noise (7030 against 5609 nV/sqrt(Hz) at 10 Hz, code 255, at tt), 4 uA less supply current and up to 3 dB different rejection at 50 Hz.
+Every figure below comes from one run of `make datasheet` on 2026-12-26 on the tree of commit 4eda05e, beside a few short block runs. The plots were drawn by the same run's plot step, scripts/datasheet_plots.py with /usr/bin/python3 (Debian's python3-matplotlib), from that run's folders and from the build folder of the CI run of commit 4eda05e on its clean clone. halfscale_source, trim_offset, trim_gain, array_bias and bit_driver were taken as in that CI run, extracted with their parallel fingers merged, and the buffer from signoff's own extraction. bias_gen stayed a schematic, so that the noise bench can name Rb's segments, and the array's units are schematics. vref and vsum came from 20 kOhm with 5 pF of decoupling. No mismatch was applied (`--samples 0`). Against the run of the same benches on the tree of commit 9a7d81c, with only the buffer and the trim DACs extracted, noise, rejection at 50 Hz, supply current and output resistance moved by 0.2 % or less, the loop's unity-gain frequency by under 1 % and its phase margins by under 0.2 degrees. The rejection at 100 kHz fell by 12 dB to 15 dB at code 0 and rose by 3 dB to 7 dB at code 255 (45.1, 34.5 and 27.6 dB at codes 0, 128 and 255 at tt in that run), which was not traced to a cell.
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
-| Noise density at 10 Hz, code 0 (nV/sqrt(Hz)) | 3498 | 3490 | 3539 |
-| Noise density at 10 Hz, code 128 (nV/sqrt(Hz)) | 2957 | 3060 | 2839 |
-| Noise density at 10 Hz, code 255 (nV/sqrt(Hz)) | 5609 | 5773 | 5403 |
-| Noise density at 1 kHz, code 0 (nV/sqrt(Hz)) | 464 | 453 | 481 |
-| Noise density at 1 kHz, code 128 (nV/sqrt(Hz)) | 347 | 361 | 331 |
-| Noise density at 1 kHz, code 255 (nV/sqrt(Hz)) | 711 | 726 | 690 |
-| Rb's share at 1 kHz, code 0 (nV/sqrt(Hz)) | 28.96 | 28.41 | 29.49 |
-| Rb's share at 1 kHz, code 128 (nV/sqrt(Hz)) | 0.19 | 0.21 | 0.66 |
-| Rb's share at 1 kHz, code 255 (nV/sqrt(Hz)) | 28.56 | 28.44 | 28.04 |
-| Noise 0.5 Hz to 150 Hz, code 0 (uV rms) | 26.1 | 26.0 | 26.4 |
+| Noise density at 10 Hz, code 0 (nV/sqrt(Hz)) | 3503 | 3494 | 3543 |
+| Noise density at 10 Hz, code 128 (nV/sqrt(Hz)) | 2960 | 3062 | 2842 |
+| Noise density at 10 Hz, code 255 (nV/sqrt(Hz)) | 5614 | 5778 | 5408 |
+| Noise density at 1 kHz, code 0 (nV/sqrt(Hz)) | 464 | 454 | 481 |
+| Noise density at 1 kHz, code 128 (nV/sqrt(Hz)) | 348 | 362 | 331 |
+| Noise density at 1 kHz, code 255 (nV/sqrt(Hz)) | 711 | 727 | 691 |
+| Rb's share at 1 kHz, code 0 (nV/sqrt(Hz)) | 29.00 | 28.45 | 29.53 |
+| Rb's share at 1 kHz, code 128 (nV/sqrt(Hz)) | 0.20 | 0.21 | 0.67 |
+| Rb's share at 1 kHz, code 255 (nV/sqrt(Hz)) | 28.57 | 28.46 | 28.06 |
+| Noise 0.5 Hz to 150 Hz, code 0 (uV rms) | 26.1 | 26.1 | 26.5 |
 | Noise 0.5 Hz to 150 Hz, code 128 (uV rms) | 22.1 | 22.8 | 21.2 |
 | Noise 0.5 Hz to 150 Hz, code 255 (uV rms) | 41.8 | 43.0 | 40.3 |
-| Noise 0.5 Hz to 10 kHz, code 0 (uV rms) | 43.7 | 42.7 | 45.2 |
+| Noise 0.5 Hz to 10 kHz, code 0 (uV rms) | 43.7 | 42.8 | 45.3 |
 | Noise 0.5 Hz to 10 kHz, code 128 (uV rms) | 34.0 | 35.2 | 32.5 |
 | Noise 0.5 Hz to 10 kHz, code 255 (uV rms) | 67.8 | 69.2 | 65.9 |
-| Rb's share 0.5 Hz to 10 kHz, code 0 (uV rms) | 2.89 | 2.84 | 2.95 |
-| Rb's share 0.5 Hz to 10 kHz, code 128 (uV rms) | 0.09 | 0.10 | 0.11 |
+| Rb's share 0.5 Hz to 10 kHz, code 0 (uV rms) | 2.90 | 2.84 | 2.95 |
+| Rb's share 0.5 Hz to 10 kHz, code 128 (uV rms) | 0.10 | 0.10 | 0.12 |
 | Rb's share 0.5 Hz to 10 kHz, code 255 (uV rms) | 2.85 | 2.84 | 2.80 |
 | PSRR at 50 Hz, code 0 (dB) | 63.2 | 62.1 | 62.8 |
 | PSRR at 50 Hz, code 128 (dB) | 87.1 | 72.1 | 75.0 |
 | PSRR at 50 Hz, code 255 (dB) | 62.2 | 57.7 | 67.8 |
-| PSRR at 100 kHz, code 0 (dB) | 45.1 | 44.1 | 41.3 |
-| PSRR at 100 kHz, code 128 (dB) | 34.5 | 32.4 | 36.0 |
-| PSRR at 100 kHz, code 255 (dB) | 27.6 | 26.5 | 28.0 |
-| Supply current, code 0 (uA) | 129.9 | 117.9 | 147.0 |
-| Supply current, code 128 (uA) | 184.2 | 171.8 | 201.6 |
+| PSRR at 100 kHz, code 0 (dB) | 31.1 | 29.6 | 32.5 |
+| PSRR at 100 kHz, code 128 (dB) | 32.1 | 30.2 | 33.6 |
+| PSRR at 100 kHz, code 255 (dB) | 33.5 | 30.8 | 34.8 |
+| Supply current, code 0 (uA) | 129.9 | 117.8 | 147.0 |
+| Supply current, code 128 (uA) | 184.2 | 171.9 | 201.7 |
 | Supply current, code 255 (uA) | 236.9 | 224.5 | 254.5 |
-| Supply current, least of 17 codes (uA) | 129.9 | 117.9 | 147.0 |
+| Supply current, least of 17 codes (uA) | 129.9 | 117.8 | 147.0 |
 | Supply current, largest of 17 codes (uA) | 236.9 | 224.5 | 254.5 |
-| Output resistance at 1 Hz, code 0 (Ohm) | 3.09 | 2.26 | 12.59 |
+| Output resistance at 1 Hz, code 0 (Ohm) | 3.09 | 2.26 | 12.61 |
 | Output resistance at 1 Hz, code 128 (Ohm) | 1.49 | 1.23 | 3.52 |
 | Output resistance at 1 Hz, code 255 (Ohm) | 1.05 | 0.94 | 1.90 |
-| Output impedance at 1 kHz, code 0 (Ohm) | 3.12 | 2.30 | 12.59 |
-| Output impedance at 1 kHz, code 128 (Ohm) | 1.51 | 1.26 | 3.52 |
+| Output impedance at 1 kHz, code 0 (Ohm) | 3.12 | 2.31 | 12.61 |
+| Output impedance at 1 kHz, code 128 (Ohm) | 1.51 | 1.26 | 3.53 |
 | Output impedance at 1 kHz, code 255 (Ohm) | 1.07 | 0.96 | 1.91 |
 | Rising settling to 0.5 LSB (us) | 0.97 | 1.18 | 0.78 |
-| Falling settling to 0.5 LSB (us) | 0.97 | 1.25 | 0.77 |
+| Falling settling to 0.5 LSB (us) | 0.98 | 1.24 | 0.77 |
 | Lowest sum during the edges (V) | 0.463 | 0.459 | 0.464 |
-| Phase margin, code 0 (deg) | 80.0 | 88.0 | 72.0 |
-| Phase margin, code 255 (deg) | 89.1 | 97.4 | 81.0 |
-| Unity-gain frequency, code 0 (MHz) | 2.60 | 2.40 | 2.83 |
-| Unity-gain frequency, code 255 (MHz) | 2.69 | 2.50 | 2.97 |
+| Phase margin, code 0 (deg) | 79.9 | 87.9 | 71.9 |
+| Phase margin, code 255 (deg) | 88.9 | 97.2 | 80.8 |
+| Unity-gain frequency, code 0 (MHz) | 2.59 | 2.38 | 2.81 |
+| Unity-gain frequency, code 255 (MHz) | 2.67 | 2.49 | 2.96 |
 | Loop gain at 1 kHz, code 0 (dB) | 67.0 | 67.5 | 56.8 |
 | Loop gain at 1 kHz, code 255 (dB) | 70.5 | 69.3 | 70.5 |
 
-Where the same figure is a sign-off row, it agrees with the CI run of commit d075827 to the printed digits: supply current at code 255 of 236.9 uA, settling at ss of 1.18 us and 1.25 us, and every phase margin.
+Where the same figure is a sign-off row, it agrees with the CI run of commit 4eda05e within what bias_gen's schematic changes: supply current at code 255 of 236.9 uA against 236.8 uA, settling at ss of 1.18 us and 1.24 us as there, and every phase margin within 0.1 degree.
 
 ## Noise
 
@@ -76,7 +76,7 @@ The output noise is 5 to 11 times that floor near 100 kHz and more at lower freq
 
 ## Supply rejection
 
-The rejection at 50 Hz is 57 dB or better at every corner and code. At 100 kHz, where the buffer's loop gain is down to 29 dB to 32 dB, it falls to 32.4 dB to 36.0 dB at code 128 and 26.5 dB to 28.0 dB at code 255.
+The rejection at 50 Hz is 57 dB or better at every corner and code. At 100 kHz, where the buffer's loop gain is down to 29 dB to 32 dB, it falls to 29.6 dB to 34.8 dB over the three codes and corners, the least at code 0 at ss.
 
 ## Limits of these benches
 
@@ -89,7 +89,7 @@ The rejection at 50 Hz is 57 dB or better at every corner and code. At 100 kHz, 
 
 ## Plots
 
-scripts/datasheet_plots.py writes these PNGs into doc/plots/, each with a caption naming the run that made it. The tester plots come from the CI run of commit d075827 and the others from the `make datasheet` run above.
+scripts/datasheet_plots.py writes these PNGs into doc/plots/, each with a caption naming the run that made it. The tester plots come from the CI run of commit 4eda05e and the others from the `make datasheet` run above.
 
 | File | Content | Source |
 |---|---|---|
