@@ -41,14 +41,14 @@ Every leaf cell is drawn, each by one Magic Tcl script in layout/ that places th
 | buffer | 20160 | input pair M1/M2 as AABBBBAA in one diffusion between dummies on tail, cascodes M1C/M2C as ABBA halves between dummies, M3/M4 as ABBA between dummies on n2, M8 in its own diffusion between the M5 halves, Rf's 16 segments in one row with dummies at both ends, Cc and Cf with their bottom plates on out | phase margin at code 0 from buffer_ac, at least 60 deg |
 | trim_offset | 3974 | the 17 bank diodes and the 15 binary sources in one 4 x 8 array with the bits spread through it and dummies at the row ends, and a switch row of one slice a bit with 2^k-finger switch pairs | every step within 10 % of a half unit; every switch to sum within 50 mV at ss, -10 C, 1.55 V in 40 samples |
 | trim_gain | 3246 | the 8 diode units and the binary sources interleaved in one row of 25 fingers with end dummies | every step within 10 % of 0.394 % |
-| bias_gen | 21114 | Rb's 16 segments in one row with dummies at both ends, of the buffer's Rf segment, pitch and orientation; OTA input pair ABBA between dummies; the ten reference units in one row between dummies with their cascodes above; start-up in a row apart; pbias and pcas MIMs with their bottom plates on vdd | 10 I_copy Rb / vref from 0.9979 to 1.001 (I_ref against vref/Rb) |
+| bias_gen | 21114 | Rb's 16 segments in one row with dummies at both ends, of the buffer's Rf segment, pitch and orientation; OTA input pair ABBA between dummies; the ten reference units in one row between dummies with their cascodes above; start-up in a row apart; pbias and pcas MIMs with their bottom plates on vdd | 10 I_copy Rb / vref from 0.9987 to 1.001 (I_ref against vref/Rb) |
 | halfscale_source | 961 | the ten copies and their cascodes in one row of columns with a dummy copy at each end, the fractional leg in the sixth slot so that the copy's centroid is 0.08 um from the row's centre | copy ratio within 0.1 % of 248/255 |
 | array_bias | 54459 | the 204 reference sink fingers in 17 rows of 12, each row symmetric about its centre, with dummies at the row ends and a dummy row above and below; the 102 cascodes in one row with end dummies; the eight mirror units and the replica's ninth in one row with dummies; gate-line MIMs with their bottom plates on vss | 102 unit currents against the reference current at gain code 8 within 250 ppm |
 | bit_driver | 93 | four inverter columns at the 10.3 um pitch of a unit row, rails and outputs at the unit's track heights | on/off crossing level at least 1.02 V into 128 units |
 | dac_unit | 221 | one unit as a tile of 21.43 um by 10.3 um with its seven nets on met3 tracks from edge to edge, ready to tile by abutment | unit current change within 0.1 % over sum from 0.45 V to 0.95 V |
 | total | 104228 | the eight leaf cells, one unit cell among them (255 tiled units would take about 56,400 um2) | |
 
-The areas come from the CI run of commit 4eda05e, in which each configuration ended SIGNOFF PASS. The matching choices are listed in doc/design_review.rst, and each cell's note in doc/notes/ describes its drawing. `make layout-plots` draws doc/layout_CELL.png for every drawn cell with scripts/layout_png.py.
+The areas come from the CI run of commit b4fbee7, in which each configuration ended SIGNOFF PASS. The matching choices are listed in doc/design_review.rst, and each cell's note in doc/notes/ describes its drawing. `make layout-plots` draws doc/layout_CELL.png for every drawn cell with scripts/layout_png.py.
 
 The macro's configuration simulates seven of the eight leaves extracted in every macro bench. dac_unit stays a schematic there, since the specification judges DNL on the schematic array, which is not tiled yet. Every drawn cell but the buffer is taken as signoff's extraction in its own configuration with each group of parallel fingers written as one instance of mult = m = count (`make merged`, scripts/merge_parallel.tcl), which keeps the fingers' mismatch and cuts the tester's deck from 858 to 350 kit MOSFETs (doc/notes/tester.md). The buffer is left to signoff's own extraction, so that its planted layout fault reaches the row that must catch it.
 
@@ -68,7 +68,7 @@ The block benches, which probe devices by name, run on the schematics through be
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 4eda05e (2026-12-26), with an empty HOME. bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer were simulated from their extracted layouts (capacitance only) in every bench that holds them, and the array's units as schematics with junction areas. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, and SIGNOFF PASS for each of the eight drawn cells' configurations. `make` and `make test` together took 544 s of wall time on 8 cores and 51.1 min of CPU.
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit b4fbee7 (2026-12-26), with an empty HOME. Its macro figures equal, digit for digit, those of the CI run of commit 4eda05e, from which the datasheet's plots were drawn. bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer were simulated from their extracted layouts (capacitance only) in every bench that holds them, and the array's units as schematics with junction areas. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, and SIGNOFF PASS for each of the eight drawn cells' configurations. `make` and `make test` together took 546 s of wall time on 8 cores and 50.3 min of CPU.
 
 doc/datasheet.md gives the same rows as minimum, typical and maximum over the corners, with the integrator's figures (noise, supply rejection, supply current against code, output resistance) and the plots.
 
@@ -103,15 +103,15 @@ The drawn cells' own rows in the same CI run, at tt, ss and ff:
 | trim_offset | every step (half units) | 0.9 to 1.1 | 1.0011 | 0.9871 | 1.0109 |
 | trim_offset | largest switch drop, 40 samples at 1.55 V (mV) | 50 | | 7.5 | |
 | trim_gain | every step (% of code 8 current) | 0.355 to 0.434 | 0.3925 | 0.3868 | 0.3969 |
-| bias_gen | 10 I_copy Rb / vref | 0.9979 to 1.001 | 0.99902 | 0.99888 | 0.99909 |
+| bias_gen | 10 I_copy Rb / vref | 0.9987 to 1.001 | 0.99980 | 0.99966 | 0.99988 |
 | halfscale_source | copy ratio over 248/255 | 0.999 to 1.001 | 0.99982 | 1.0004 | 0.99916 |
-| array_bias | 102 I_u over the reference current, less 1 (ppm) | -250 to 250 | -174 | -197 | -164 |
+| array_bias | 102 I_u over the reference current, less 1 (ppm) | -250 to 250 | 16.9 | -7.5 | 29.9 |
 | bit_driver | on/off crossing level (V) | at least 1.02 | 1.484 | 1.297 | 1.629 |
 | dac_unit | unit current change over sum from 0.45 V to 0.95 V (%) | 0.1 | 0.033 | 0.023 | 0.033 |
 
-The buffer's planted fault input_pair_centroid was caught by LVS in signoff/buffer.toml. The rows of bias_gen, halfscale_source and array_bias compare extracted copies with references written as Magic writes fingers, without nrd and nrs (the design review, finding 27).
+The buffer's planted fault input_pair_centroid was caught by LVS in signoff/buffer.toml. The rows of bias_gen and halfscale_source compare the extracted cell with copies written as Magic writes fingers, without nrd and nrs, and that of array_bias takes its unit from the drawn dac_unit (the design review, finding 27).
 
-A tester deck now holds 350 kit MOSFET instances, with six drawn cells merged and the buffer from signoff's own extraction, against 858 with every finger its own instance and 451 in the CI run of commit d075827, when only three cells were drawn (doc/notes/tester.md). In the CI run of commit 4eda05e a tester run took 24.1 s to 45.2 s of CPU (median 28.4 s over 83 runs, 32.5 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 16.4 s to 17.6 s. Alone on the machine, a tester run at ss_m10C_1v60 without mismatch took 25.3 s on the tree of commit 3c9af1d. Every code is held 2 us. The row with the least margin is the bias loop's phase margin, 65.1 degrees at ss_m10C_1v60 against 60, which fell by 4.3 degrees when bias_gen was extracted (the design review, finding 30).
+A tester deck now holds 350 kit MOSFET instances, with six drawn cells merged and the buffer from signoff's own extraction, against 858 with every finger its own instance and 451 in the CI run of commit d075827, when only three cells were drawn (doc/notes/tester.md). In the CI run of commit b4fbee7 a tester run took 25.0 s to 41.4 s of CPU (median 28.0 s over 83 runs, 38.3 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 16.0 s to 17.1 s. Alone on the machine, a tester run at ss_m10C_1v60 without mismatch took 25.3 s on the tree of commit 3c9af1d. Every code is held 2 us. The row with the least margin is the bias loop's phase margin, 65.1 degrees at ss_m10C_1v60 against 60, which fell by 4.3 degrees when bias_gen was extracted (the design review, finding 30).
 
 ## Tools and use
 
