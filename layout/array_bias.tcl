@@ -98,13 +98,7 @@ set band [expr {$x0 + $sink_width + 2.0}]
 trunk_band $band {vss ng nb1 ns1 aref ncas vdd pd1 pd9}
 set left [expr {$band + [llength $trunks] * 1.6 + 2.5}]
 set top [mim_array [expr {$left + 22.46}] 26.0 20 ng vss]
-set cx [expr {$left + 15.93}]
-set cy [expr {$top + 6.0 + 16.2}]
-place cap_mim_m3_1 $cx $cy {w 30 l 30 nx 1 ny 1}
-rect metal4 [expr {$cx - 1.6}] [expr {$cy + 14.6}] $cx [expr {$cy + 16.2}]
-jump [expr {$cx - 0.8}] [expr {$cy + 15.4}] ncas
-rect metal4 [expr {$cx + 15.3}] [expr {$cy - 16.9}] [expr {$cx + 16.9}] [expr {$cy - 15.0}]
-jump [expr {$cx + 16.1}] [expr {$cy - 16.1}] vss
+mim [expr {$left + 15.93}] [expr {$top + 6.0 + 16.2}] 30 ncas vss
 
 draw_trunks
 

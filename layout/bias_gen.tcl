@@ -114,13 +114,7 @@ trunk_band $band {vss vdd fb n3 n4 nd pbias pcas ncb nbn nby tail xr st}
 # XCP as four units of 25 um, XCC one of 20 um, bottom plates on vdd
 set left [expr {$band + [llength $trunks] * 1.6 + 2.5}]
 set top [mim_array [expr {$left + 27.46}] [expr {2.2 + 26.6}] 25 pbias vdd]
-set ccx [expr {$left + 10.93}]
-set ccy [expr {$top + 16.0}]
-place cap_mim_m3_1 $ccx $ccy {w 20 l 20 nx 1 ny 1}
-rect metal4 [expr {$ccx - 1.6}] [expr {$ccy + 9.6}] [expr {$ccx + 0.0}] [expr {$ccy + 11.2}]
-jump [expr {$ccx - 0.8}] [expr {$ccy + 10.4}] pcas
-rect metal4 [expr {$ccx + 9.9}] [expr {$ccy - 11.5}] [expr {$ccx + 11.1}] [expr {$ccy - 10.0}]
-jump [expr {$ccx + 10.5}] [expr {$ccy - 10.75}] vdd
+mim [expr {$left + 10.93}] [expr {$top + 16.0}] 20 pcas vdd
 
 draw_trunks
 

@@ -137,13 +137,7 @@ set left [expr {$rr_cx + [dict get $rr hx] + 2.5}]
 set base [expr {$rf_cy - [dict get $rf hy]}]
 set top [mim_array [expr {$left + 27.46}] [expr {$base + 2.2 + 26.6}] 25 ncomp out]
 set top [mim_array [expr {$left + 18.21}] [expr {$top + 7.0 + 17.35}] 15.75 sum out]
-set c3x [expr {$left + 8.93}]
-set c3y [expr {$top + 14.0}]
-place cap_mim_m3_1 $c3x $c3y {w 16 l 16 nx 1 ny 1}
-rect metal4 [expr {$c3x - 1.6}] [expr {$c3y + 7.6}] [expr {$c3x + 0.0}] [expr {$c3y + 9.2}]
-jump [expr {$c3x - 0.8}] [expr {$c3y + 8.4}] nclamp
-rect metal4 [expr {$c3x + 7.9}] [expr {$c3y - 9.5}] [expr {$c3x + 9.1}] [expr {$c3y - 8.0}]
-jump [expr {$c3x + 8.5}] [expr {$c3y - 8.75}] vss
+mim [expr {$left + 8.93}] [expr {$top + 14.0}] 16 nclamp vss
 
 draw_trunks
 

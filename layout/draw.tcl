@@ -226,6 +226,17 @@ proc mim_array {cx cy side top_net bottom_net} {
     return [expr {$cy + $half}]
 }
 
+# one MIM unit of side by side um, its top plate and bottom plate jumped to
+# their trunks from its upper left and lower right corners
+proc mim {cx cy side top_net bottom_net} {
+    set half [expr {$side / 2.0}]
+    place cap_mim_m3_1 $cx $cy [list w $side l $side nx 1 ny 1]
+    rect metal4 [expr {$cx - 1.6}] [expr {$cy + $half - 0.4}] $cx [expr {$cy + $half + 1.2}]
+    jump [expr {$cx - 0.8}] [expr {$cy + $half + 0.4}] $top_net
+    rect metal4 [expr {$cx + $half - 0.1}] [expr {$cy - $half - 1.5}] [expr {$cx + $half + 1.1}] [expr {$cy - $half}]
+    jump [expr {$cx + $half + 0.5}] [expr {$cy - $half - 0.75}] $bottom_net
+}
+
 # trunks, then every track out to its trunk
 proc draw_trunks {} {
     global taps trunks trunk_x jumps
