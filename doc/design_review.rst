@@ -466,7 +466,8 @@ findings met while the cells were put back.
        vref - fb at 1 Hz (benches/blocks/bias_ota.sp). It includes the tail
        and bias branches that follow pbias, as the loop's error does, and
        reads higher than the held-bias figure (88.1 dB against 65.9 dB at
-       ss on the schematic), so the 55 dB limit now has more margin. The
+       ss on the schematic, benches/design.toml on the tree of commit
+       23853ab), so the 55 dB limit now has more margin. The
        held-bias figure stays on the schematic in bias_gen_op
        (benches/design.toml).
      - bias_ota_gain at the three corners (89.6 dB at ss on the tree of
@@ -474,7 +475,8 @@ findings met while the cells were put back.
    * - 30
      - The bias loop's phase margin fell from 69.4 to 65.1 degrees at ss
        with bias_gen extracted. The extracted wiring on n3, n4 and nd adds
-       a pole (without it the margin is 67.8 degrees in a scratch run),
+       a pole (without it the margin is 67.8 degrees in a scratch run on the
+       layout of commit 842c169, doc/notes/bias_gen.md),
        and fb's wiring takes about another degree.
      - low
      - Not changed. The row bias_stability holds 60 degrees, and the margin
@@ -484,8 +486,8 @@ findings met while the cells were put back.
      - bias_gen's schematic held 0.3 pF of estimated wire load on pbias and
        on pcas, which LVS refuses as ideal elements.
      - low
-     - Both capacitors are gone from the drawing. The extraction gives
-       328 fF on pbias and 91 fF on pcas.
+     - Both capacitors are gone from the drawing. The extraction of the
+       layout of commit e3ee95e gives 328 fF on pbias and 91 fF on pcas.
      - signoff/bias_gen.toml (LVS, its own row bias_gen_iref).
    * - 32
      - The Rb fault was a slip in bias_gen's schematic only.

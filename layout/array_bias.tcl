@@ -55,12 +55,8 @@ set x [expr {$x0 + $width + 2.0}]
 
 set stripes {}
 for {set k 0} {$k <= 13} {incr k} { lappend stripes [expr {$k % 2 ? "ncas" : "rep"}] }
-set width [mos_width 1 13]
-mos nfet_01v8 0.5 1 [expr {$x + $width / 2.0}] $cy $stripes [lrepeat 13 ncas] casc pcasc vss
-set x [expr {$x + $width + 2.0}]
-set width [mos_width 6 1]
-mos nfet_01v8 0.5 6 [expr {$x + $width / 2.0}] $cy {rep vss} {ncas} casc pcasc vss
-set x [expr {$x + $width + 3.0}]
+next_mos x 2.0 nfet_01v8 0.5 1 $cy $stripes [lrepeat 13 ncas] casc pcasc vss
+next_mos x 3.0 nfet_01v8 0.5 6 $cy {rep vss} {ncas} casc pcasc vss
 
 # ng tap: one res_high_po_2p85 segment, both pads down to the cascode channel
 set tap_l 26.16
@@ -83,8 +79,7 @@ set width [mos_width 1 10]
 mos pfet_01v8_lvt 4 1 [expr {$x0 + $width / 2.0}] $cy \
     {aref aref pd1 aref pd1 aref pd1 aref pd1 aref aref} [list aref {*}[lrepeat 8 pcas] aref] pcasc pmirror vdd
 set x [expr {$x0 + $width + 2.0}]
-set width [mos_width 1 1]
-mos pfet_01v8_lvt 4 1 [expr {$x + $width / 2.0}] $cy {pd9 ncas} {pcas} pcasc pmirror vdd
+next_mos x 0 pfet_01v8_lvt 4 1 $cy {pd9 ncas} {pcas} pcasc pmirror vdd
 
 # pmos mirror: eight units on pd1 and the ninth on pd9 in one row, dummies at both ends
 set cy [expr {$y_pmirror + 1.0 + $pmos_hy}]

@@ -26,14 +26,9 @@ set y [channel c1sd [expr {$y + 1.0}] {vss n3 n4 nby ncb pcas}]
 set cy [expr {$y + 1.0 + 6.63}]
 set gate_top [channel c1g [expr {$cy + 6.63}] {nbn ncb}]
 set x 1.0
-set w [mos_width 12 2]
-mos nfet_01v8 12 12 [expr {$x + $w / 2}] $cy {n3 vss n4} {nbn nbn} c1sd c1g vss
-set x [expr {$x + $w + 2}]
-set w [mos_width 12 1]
-mos nfet_01v8 12 12 [expr {$x + $w / 2}] $cy {nby vss} {nbn} c1sd c1g vss
-set x [expr {$x + $w + 2}]
-set w [mos_width 8 2]
-mos nfet_01v8 1 8 [expr {$x + $w / 2}] $cy {pcas vss ncb} {ncb ncb} c1sd c1g vss
+next_mos x 2 nfet_01v8 12 12 $cy {n3 vss n4} {nbn nbn} c1sd c1g vss
+next_mos x 2 nfet_01v8 12 12 $cy {nby vss} {nbn} c1sd c1g vss
+next_mos x 0 nfet_01v8 1 8 $cy {pcas vss ncb} {ncb ncb} c1sd c1g vss
 set y $gate_top
 
 # row 2: fold cascodes M5 and M6, replica cascode MNBC
@@ -41,12 +36,9 @@ set y [channel c2sd [expr {$y + 0.6}] {vss n3 nd n4 pbias nby nbn}]
 set cy [expr {$y + 1.0 + 4.63}]
 set gate_top [channel c2g [expr {$cy + 4.63}] {ncb}]
 set x 1.0
-set w [mos_width 1 1]
-mos nfet_01v8 4 1 [expr {$x + $w / 2}] $cy {n3 nd} {ncb} c2sd c2g vss
-set x [expr {$x + $w + 2}]
-mos nfet_01v8 4 1 [expr {$x + $w / 2}] $cy {n4 pbias} {ncb} c2sd c2g vss
-set x [expr {$x + $w + 2}]
-mos nfet_01v8 8 1 [expr {$x + $w / 2}] $cy {nby nbn} {ncb} c2sd c2g vss
+next_mos x 2 nfet_01v8 4 1 $cy {n3 nd} {ncb} c2sd c2g vss
+next_mos x 2 nfet_01v8 4 1 $cy {n4 pbias} {ncb} c2sd c2g vss
+next_mos x 0 nfet_01v8 8 1 $cy {nby nbn} {ncb} c2sd c2g vss
 set y $gate_top
 
 # row 3: input pair, fingers M1 M2 M2 M1 between dummies
@@ -70,11 +62,8 @@ set units_w [mos_width 4 12]
 set units_cx [expr {1.0 + $units_w / 2}]
 mos pfet_01v8 4 4 $units_cx $cy $stripes [list vdd {*}[lrepeat 10 pbias] vdd] c4sd c4g vdd
 set x [expr {1.0 + $units_w + 2}]
-set w [mos_width 4 2]
-mos pfet_01v8 4 4 [expr {$x + $w / 2}] $cy {tail vdd ncb} {pbias pbias} c4sd c4g vdd
-set x [expr {$x + $w + 2}]
-set w [mos_width 4 1]
-mos pfet_01v8 4 4 [expr {$x + $w / 2}] $cy {vdd nbn} {pbias} c4sd c4g vdd
+next_mos x 2 pfet_01v8 4 4 $cy {tail vdd ncb} {pbias pbias} c4sd c4g vdd
+next_mos x 0 pfet_01v8 4 4 $cy {vdd nbn} {pbias} c4sd c4g vdd
 set y $gate_top
 
 # row 5: cascodes MC0 to MC9 between dummies over the units, load M7 M8, pcas diode MCD
@@ -86,11 +75,8 @@ for {set k 0} {$k <= 10} {incr k} { lappend stripes [expr {$k % 2 ? "fb" : "xr"}
 lappend stripes xr
 mos pfet_01v8_lvt 4 1 $units_cx $cy $stripes [list xr {*}[lrepeat 10 pcas] xr] c5sd c5g vdd
 set x [expr {1.0 + $units_w + 2}]
-set w [mos_width 8 2]
-mos pfet_01v8 4 8 [expr {$x + $w / 2}] $cy {nd vdd pbias} {nd nd} c5sd c5g vdd
-set x [expr {$x + $w + 2}]
-set w [mos_width 4 1]
-mos pfet_01v8_lvt 1 4 [expr {$x + $w / 2}] $cy {pcas vdd} {pcas} c5sd c5g vdd
+next_mos x 2 pfet_01v8 4 8 $cy {nd vdd pbias} {nd nd} c5sd c5g vdd
+next_mos x 0 pfet_01v8_lvt 1 4 $cy {pcas vdd} {pcas} c5sd c5g vdd
 set y $gate_top
 
 # row 6: start-up, pull-ups MSU1 MSU2 in series, MSD and MS
@@ -98,13 +84,9 @@ set y [channel c6sd [expr {$y + 0.6}] {vdd vss su st pbias}]
 set cy [expr {$y + 1.0 + 1.655}]
 set gate_top [channel c6g [expr {$cy + 1.655}] {vss ncb st}]
 set x 1.0
-set w [mos_width 15 2]
-mos pfet_01v8 0.42 15 [expr {$x + $w / 2}] $cy {vdd su st} {vss vss} c6sd c6g vdd
-set x [expr {$x + $w + 3}]
-set w [mos_width 1 1]
-mos nfet_01v8 2 1 [expr {$x + $w / 2}] $cy {st vss} {ncb} c6sd c6g vss
-set x [expr {$x + $w + 2}]
-mos nfet_01v8 0.42 1 [expr {$x + $w / 2}] $cy {pbias vss} {st} c6sd c6g vss
+next_mos x 3 pfet_01v8 0.42 15 $cy {vdd su st} {vss vss} c6sd c6g vdd
+next_mos x 2 nfet_01v8 2 1 $cy {st vss} {ncb} c6sd c6g vss
+next_mos x 0 nfet_01v8 0.42 1 $cy {pbias vss} {st} c6sd c6g vss
 set y $gate_top
 
 # trunks right of the rows, then the capacitors

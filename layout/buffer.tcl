@@ -39,23 +39,14 @@ for {set k 0} {$k <= 16} {incr k} {
     lappend right [expr {$k % 2 ? "vss" : $k < 3 ? "tail" : "out"}]
 }
 set x 1.0
-set w [mos_width 1 15]
-mos nfet_01v8 4 1 [expr {$x + $w / 2}] $cy $left [lrepeat 15 nbias] c1sd c1g vss
-set x [expr {$x + $w}]
+next_mos x 0 nfet_01v8 4 1 $cy $left [lrepeat 15 nbias] c1sd c1g vss
 
 # A lone finger keeps its drain at a diffusion edge, so M8 has a diffusion of its
 # own with a dummy either side: one on vss, the other on nbias.
-set w [mos_width 1 3]
-mos nfet_01v8 4 1 [expr {$x + $w / 2}] $cy {vss vss nbias nbias} {vss nbias nbias} c1sd c1g vss
-set x [expr {$x + $w}]
-set w [mos_width 1 16]
-mos nfet_01v8 4 1 [expr {$x + $w / 2}] $cy $right [lrepeat 16 nbias] c1sd c1g vss
-set x [expr {$x + $w + 2}]
-set w [mos_width 1 1]
-mos nfet_01v8_lvt 4 1 [expr {$x + $w / 2}] $cy {nclamp clamp_ref} {nclamp} c1sd c1g vss
-set x [expr {$x + $w + 2}]
-set w [mos_width 1 4]
-mos nfet_01v8_lvt 4 1 [expr {$x + $w / 2}] $cy {sum vdd sum vdd sum} [lrepeat 4 nclamp] c1sd c1g vss
+next_mos x 0 nfet_01v8 4 1 $cy {vss vss nbias nbias} {vss nbias nbias} c1sd c1g vss
+next_mos x 2 nfet_01v8 4 1 $cy $right [lrepeat 16 nbias] c1sd c1g vss
+next_mos x 2 nfet_01v8_lvt 4 1 $cy {nclamp clamp_ref} {nclamp} c1sd c1g vss
+next_mos x 0 nfet_01v8_lvt 4 1 $cy {sum vdd sum vdd sum} [lrepeat 4 nclamp] c1sd c1g vss
 set y $gate_top
 
 # The pair and the cascodes are ABBA in units of two fingers that share a drain.
@@ -91,13 +82,10 @@ set y [channel c4sd [expr {$y + 0.6}] {vdd n2 n1 out}]
 set cy [expr {$y + 1.0 + 4.655}]
 set gate_top [channel c4g [expr {$cy + 4.655}] {n2 n1}]
 set x 1.0
-set w [mos_width 4 6]
-mos pfet_01v8_lvt 8 4 [expr {$x + $w / 2}] $cy {n2 n2 vdd n1 vdd n2 n2} [lrepeat 6 n2] c4sd c4g vdd
-set x [expr {$x + $w + 2}]
+next_mos x 2 pfet_01v8_lvt 8 4 $cy {n2 n2 vdd n1 vdd n2 n2} [lrepeat 6 n2] c4sd c4g vdd
 set stripes {}
 for {set k 0} {$k <= 32} {incr k} { lappend stripes [expr {$k % 2 ? "out" : "vdd"}] }
-set w [mos_width 1 32]
-mos pfet_01v8_lvt 4 1 [expr {$x + $w / 2}] $cy $stripes [lrepeat 32 n1] c4sd c4g vdd
+next_mos x 0 pfet_01v8_lvt 4 1 $cy $stripes [lrepeat 32 n1] c4sd c4g vdd
 set y $gate_top
 
 # row 5: bias units M10, M20, M21, M11 and cascodes M12, M13
@@ -105,11 +93,8 @@ set y [channel c5sd [expr {$y + 0.6}] {vdd u0 u1 nclamp nbias}]
 set cy [expr {$y + 1.0 + 2.655}]
 set gate_top [channel c5g [expr {$cy + 2.655}] {pbias pcas}]
 set x 1.0
-set w [mos_width 4 4]
-mos pfet_01v8 4 4 [expr {$x + $w / 2}] $cy {u0 vdd nclamp vdd u1} [lrepeat 4 pbias] c5sd c5g vdd
-set x [expr {$x + $w + 2}]
-set w [mos_width 1 2]
-mos pfet_01v8_lvt 4 1 [expr {$x + $w / 2}] $cy {u0 nbias u1} {pcas pcas} c5sd c5g vdd
+next_mos x 2 pfet_01v8 4 4 $cy {u0 vdd nclamp vdd u1} [lrepeat 4 pbias] c5sd c5g vdd
+next_mos x 0 pfet_01v8_lvt 4 1 $cy {u0 nbias u1} {pcas pcas} c5sd c5g vdd
 set y $gate_top
 
 # trunks between the rows and the capacitors

@@ -126,6 +126,15 @@ proc mos {device w l cx cy stripes gates below above body} {
 
 proc mos_width {l nf} { return [expr {2 * ($nf / 2.0 * ($l + 0.29) + 0.57)}] }
 
+# a row of fingers placed at the cursor named by xvar, which then moves on past
+# it by its width and gap
+proc next_mos {xvar gap device w l cy stripes gates below above body} {
+    upvar $xvar x
+    set width [mos_width $l [llength $gates]]
+    mos $device $w $l [expr {$x + $width / 2.0}] $cy $stripes $gates $below $above $body
+    set x [expr {$x + $width + $gap}]
+}
+
 # resistor rows: segment centres, end pads, series bridges and ring ties
 proc res_geometry {kind l nx cx cy} {
     if {$kind eq "2p85"} { set p 3.33; set pw 1.405 } else { set p 1.17; set pw 0.295 }

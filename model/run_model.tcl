@@ -90,10 +90,9 @@ vground vss 0 0
 xbias vdd vss vref pbias pcas bias_gen
 xbuffer vdd vss vsum sum out pbias pcas buffer
 
-* One of bias_gen's ten reference unit pairs, its drain held at fb, carries
-* I_ref / 10. It carries no nrd or nrs, as Magic extracts the drawn units.
-xcopy_unit copy_source pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=0 sb=0 sd=0 mult=1 m=1
-xcopy_cascode copy_drain pcas copy_source vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=0 sb=0 sd=0 mult=1 m=1
+* one of bias_gen's ten reference unit pairs, its drain held at fb, carries I_ref / 10
+.include [file join $root benches blocks reference_unit.inc]
+xcopy pbias pcas copy_drain vdd reference_unit
 vcopy copy_drain copy_level 0
 ecopy copy_level vss xbias.fb vss 1
 itest vss sum 0

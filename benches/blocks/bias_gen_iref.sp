@@ -13,11 +13,9 @@ xload_main xl pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=164 nf=41 ad='int((nf+
 xload_cas drain pcas xl vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=164 nf=41 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* One unit pair of the reference's geometry, its drain held at 0.7 V. It
-* carries no nrd or nrs, as Magic extracts the drawn units, since those alone
-* move a unit's current by about 0.08 %.
-xcopy_main xc pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=0 sb=0 sd=0 mult=1 m=1
-xcopy_cas copy pcas xc vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=0 sb=0 sd=0 mult=1 m=1
+* one reference unit pair, its drain held at 0.7 V
+.include $ROOT/benches/blocks/reference_unit.inc
+xcopy pbias pcas copy vdd reference_unit
 vcopy copy copy_hold 0
 vhold copy_hold 0 0.7
 

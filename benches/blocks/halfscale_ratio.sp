@@ -10,11 +10,9 @@ xdut vdd 0 pbias pcas sum halfscale_source
 vsum sum_held 0 {vsum}
 vsense sum sum_held 0
 
-* I_ref from bias_gen's ten reference unit pairs copied with their drains held at
-* fb. The copies carry no nrd or nrs, as Magic extracts the drawn cell's fingers,
-* since those alone move a W = 4, L = 4 unit's current by about 0.08 %.
-xref_unit ref_source pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=0 sb=0 sd=0 mult=10 m=10
-xref_cascode ref_drain pcas ref_source vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=0 sb=0 sd=0 mult=10 m=10
+* I_ref from a copy of bias_gen's ten reference unit pairs, drains held at fb
+.include $ROOT/benches/blocks/reference_unit.inc
+xref pbias pcas ref_drain vdd reference_unit units=10
 vref_sense ref_drain ref_level 0
 eref ref_level 0 x1.fb 0 1
 
