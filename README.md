@@ -48,7 +48,7 @@ Every leaf cell is drawn, each by one Magic Tcl script in layout/ that places th
 | dac_unit | 221 | one unit as a tile of 21.43 um by 10.3 um with its seven nets on met3 tracks from edge to edge, ready to tile by abutment | unit current change within 0.1 % over sum from 0.45 V to 0.95 V |
 | total | 104228 | the eight leaf cells, one unit cell among them (255 tiled units would take about 56,400 um2) | |
 
-The areas come from the CI run of commit d75d8d4, in which each configuration ended SIGNOFF PASS. The matching choices are listed in doc/design_review.rst, and each cell's note in doc/notes/ describes its drawing. `make layout-plots` draws doc/layout_CELL.png for every drawn cell with scripts/layout_png.py.
+The areas come from the CI run of commit 9ef8a29, in which each configuration ended SIGNOFF PASS. The matching choices are listed in doc/design_review.rst, and each cell's note in doc/notes/ describes its drawing. `make layout-plots` draws doc/layout_CELL.png for every drawn cell with scripts/layout_png.py.
 
 The macro's configuration simulates seven of the eight leaves extracted in every macro bench. dac_unit stays a schematic there, since the specification judges DNL on the schematic array, which is not tiled yet. Every drawn cell but the buffer is taken as signoff's extraction in its own configuration with each group of parallel fingers written as one instance of mult = m = count (`make merged`, scripts/merge_parallel.tcl), which keeps the fingers' mismatch and cuts the tester's deck from 858 to 350 kit MOSFETs (doc/notes/tester.md). The buffer is left to signoff's own extraction, so that its planted layout fault reaches the row that must catch it.
 
@@ -68,7 +68,7 @@ The block benches, which probe devices by name, run on the schematics through be
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit d75d8d4 (2026-12-26), with an empty HOME. Its figures are those of the CI run of commit 4eda05e, from which the datasheet's plots were drawn, to the digits printed here. bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer were simulated from their extracted layouts (capacitance only) in every bench that holds them, and the array's units as schematics with junction areas. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, and SIGNOFF PASS for each of the eight drawn cells' configurations. `make` and `make test` together took 552 s of wall time on 8 cores and 50.9 min of CPU.
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 9ef8a29 (2026-12-26), with an empty HOME. Its figures are those of the CI run of commit 4eda05e, from which the datasheet's plots were drawn, to the digits printed here. bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer were simulated from their extracted layouts (capacitance only) in every bench that holds them, and the array's units as schematics with junction areas. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, and SIGNOFF PASS for each of the eight drawn cells' configurations. `make` and `make test` together took 571 s of wall time on 8 cores and 53.8 min of CPU.
 
 doc/datasheet.md gives the same rows as minimum, typical and maximum over the corners, with the integrator's figures (noise, supply rejection, supply current against code, output resistance) and the plots.
 
@@ -111,7 +111,7 @@ The drawn cells' own rows in the same CI run, at tt, ss and ff:
 
 The buffer's planted fault input_pair_centroid was caught by LVS in signoff/buffer.toml. The rows of bias_gen and halfscale_source compare the extracted cell with copies written as Magic writes fingers, without nrd and nrs, and that of array_bias takes its unit from the drawn dac_unit (the design review, finding 27).
 
-A tester deck now holds 350 kit MOSFET instances, with six drawn cells merged and the buffer from signoff's own extraction, against 858 with every finger its own instance and 451 in the CI run of commit d075827, when only three cells were drawn (doc/notes/tester.md). In the CI run of commit d75d8d4 a tester run took 24.3 s to 37.4 s of CPU (median 28.0 s over 83 runs, 29.7 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 16.0 s to 16.3 s. Alone on the machine, a tester run at ss_m10C_1v60 without mismatch took 25.3 s on the tree of commit 3c9af1d. Every code is held 2 us. The row with the least margin is the bias loop's phase margin, 65.1 degrees at ss_m10C_1v60 against 60, which fell by 4.3 degrees when bias_gen was extracted (the design review, finding 30).
+A tester deck now holds 350 kit MOSFET instances, with six drawn cells merged and the buffer from signoff's own extraction, against 858 with every finger its own instance and 451 in the CI run of commit d075827, when only three cells were drawn (doc/notes/tester.md). In the CI run of commit 9ef8a29 a tester run took 25.6 s to 41.1 s of CPU (median 29.6 s over 83 runs, 28.9 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 17.6 s to 22.0 s. Alone on the machine, a tester run at ss_m10C_1v60 without mismatch took 25.3 s on the tree of commit 3c9af1d. Every code is held 2 us. The row with the least margin is the bias loop's phase margin, 65.1 degrees at ss_m10C_1v60 against 60, which fell by 4.3 degrees when bias_gen was extracted (the design review, finding 30).
 
 ## Tools and use
 
