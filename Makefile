@@ -9,9 +9,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 # drawn cells that the macro simulates extracted with parallel fingers merged;
-# the buffer is left to signoff's own extraction (signoff/barrel_trim.toml)
+# the buffer is left to signoff's own extraction (signoff/barrel_trim.toml), and
+# the unit cell is extracted for the tiled array (signoff/tiled_array.toml)
 MACRO_DRAWN := bias_gen halfscale_source trim_offset trim_gain array_bias bit_driver
-MERGED := $(MACRO_DRAWN:%=build/merged/%.spice)
+MERGED := $(MACRO_DRAWN:%=build/merged/%.spice) build/merged/dac_unit.spice
 
 .PHONY: all setup netlists layout merged layout-plots model transfer records model-sigmas model-records crossings datasheet test tcltest signoff clean
 
@@ -21,7 +22,7 @@ all: setup netlists spice/dac_array.spice transfer
 setup:
 	bash scripts/setup.sh
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/array/dac_unit.spice
 
 # xschem writes no parameters on the top cell's .subckt line, so a cell whose
 # devices take their multiplicity from a parameter gets its default here
@@ -47,10 +48,21 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # group of parallel fingers as one instance of mult = m = count
 merged: $(MERGED)
 
+# the unit cell keeps its parameter units, so that one instance stands for a
+# bit's tiles
+MERGE_ARGS_dac_unit := -copies units
+
 build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_parallel.tcl
 	@mkdir -p build/merged
 	signoff extract signoff/$*.toml $* >build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
-	tclsh scripts/merge_parallel.tcl build/extracted/$*.spice $@
+	tclsh scripts/merge_parallel.tcl $(MERGE_ARGS_$*) build/extracted/$*.spice $@
+
+# the unit as the schematic array holds it, with the tile's estimated wire loads
+build/array/dac_unit.spice: build/xschem/dac_unit.spice spice/dac_unit_wiring.inc
+	@mkdir -p build/array
+	sed '/^\.ends/e cat spice/dac_unit_wiring.inc' $< > $@.tmp
+	@grep -q '^cwire_ng ' $@.tmp || { echo "no wire loads in $@"; exit 1; }
+	mv $@.tmp $@
 
 # the layout pictures in doc/, outside CI
 layout-plots: $(LAYOUTS)

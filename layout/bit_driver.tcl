@@ -37,9 +37,9 @@ proc drop {x y track} {
 
 # tracks shared with a row of dac_unit cells
 set track_vss 0.8
-set track_on 3.4
+set track_on 5.2
 set track_vdd 4.2
-set track_off 9.0
+set track_off 6.8
 set height 10.3
 
 # columns: input inverter, on driver, second inverter, off driver

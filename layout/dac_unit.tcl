@@ -29,7 +29,13 @@ proc link {x1 y1 x2 y2} {
 # met3 track from edge to edge.
 set width 21.43
 set tracks [dict create]
-foreach {net y} {vss 0.8 ng 2.6 on 3.4 vdd 4.2 ncas 8.2 off 9.0 sum 9.8} { track $net $y }
+foreach {net y} {vss 0.8 ng 1.7 ncas 3.4 vdd 4.2 on 5.2 off 6.8 sum 9.2} { track $net $y }
+
+# The switch lines swing the whole supply on every code change, and the
+# weak-inversion sinks move by percent for a millivolt on ng, so on and off run
+# above the sink gates and each has a supply track on both sides. sum sits at the
+# top with wide gaps, since its capacitance costs the buffer phase margin.
+set shields {2.6 6.0 7.6}
 
 # sink halves, XM1B below XM1, sharing the ring between them
 set xs [expr {$width / 2.0}]
@@ -58,12 +64,13 @@ via 1 $xp $yt
 rect metal2 [expr {$xc + 0.505}] [expr {$yt - 0.14}] [expr {$xp + 0.14}] [expr {$yt + 0.14}]
 stub $xc [expr {$yt + 0.525}] ncas
 
-# the pair's terminals leave on met1 over its ring, on and vdd below, sum and off above
-rect metal1 [expr {$xp - 0.385}] [expr {$yt - 1.645}] [expr {$xp - 0.095}] [expr {$yt - 0.37}]
+# the pair's terminals leave on met1 over its ring, on and vdd below, sum and off
+# above; on stops at its track, away from the sink gates' contacts
+rect metal1 [expr {$xp - 0.385}] [expr {$yt - 1.04}] [expr {$xp - 0.095}] [expr {$yt - 0.37}]
 rect metal1 [expr {$xp + 0.365}] [expr {$yt - 1.645}] [expr {$xp + 0.595}] [expr {$yt + 0.21}]
 rect metal1 [expr {$xp - 0.595}] [expr {$yt - 0.21}] [expr {$xp - 0.365}] [expr {$yt + 1.645}]
 rect metal1 [expr {$xp + 0.095}] [expr {$yt + 0.37}] [expr {$xp + 0.385}] [expr {$yt + 1.645}]
-stub [expr {$xp - 0.24}] [expr {$yt - 1.5}] on
+stub [expr {$xp - 0.24}] [expr {$yt - 0.9}] on
 stub [expr {$xp + 0.48}] [expr {$yt - 1.5}] vdd
 stub [expr {$xp - 0.48}] [expr {$yt + 1.5}] sum
 stub [expr {$xp + 0.24}] [expr {$yt + 1.5}] off
@@ -76,6 +83,13 @@ set ring_bottom [expr {$y1b - 1.13}]
 rect viali 14.915 [expr {$ring_bottom - 0.085}] 15.085 [expr {$ring_bottom + 0.085}]
 rect metal1 14.75 [expr {$ring_bottom - 0.145}] 15.25 [expr {$ring_bottom + 0.145}]
 stub 15.0 $ring_bottom vss
+
+# shields on a vss strap that rises from the vss track
+rect metal2 14.86 0.66 15.14 [expr {[lindex $shields end] + 0.14}]
+foreach y $shields {
+    via 2 15.0 $y
+    rect metal3 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+}
 
 # tracks through the cell, and their ports
 dict for {net y} $tracks {

@@ -4,8 +4,10 @@
 # units steered by each code bit, LSB first
 set units {1 2 4 8 16 32 64 128}
 
-# estimated wire loads
-set wire_per_unit_ff 2
+# Estimated wire load of sum outside the unit tiles, from the array to the
+# buffer and the trim DACs. Each tile's own wiring travels with the unit, as
+# estimates in its schematic view (spice/dac_unit_wiring.inc) and as extracted
+# capacitance in its drawn one.
 set wire_sum_pf 0.3
 
 set bits [llength $units]
@@ -23,25 +25,13 @@ puts "xbias vdd vss pbias pcas aref ng ncas array_bias"
 # separate units, while the deck loads in a tenth of the time.
 for {set bit 0} {$bit < $bits} {incr bit} {
     set count [lindex $units $bit]
-    set wire [expr {$count * $wire_per_unit_ff}]
     puts ""
     puts "* bit $bit"
     puts "xdrv$bit vdd vss code$bit on$bit off$bit bit_driver"
     puts "xu$bit vdd vss sum ng ncas on$bit off$bit dac_unit units=$count"
-    puts "* estimated wire loads of the switch gate lines"
-    puts "cwire_on$bit on$bit vss ${wire}f"
-    puts "cwire_off$bit off$bit vss ${wire}f"
 }
-
-set total 0
-foreach count $units {
-    incr total $count
-}
-set gate_wire [expr {$total * $wire_per_unit_ff}]
 
 puts ""
-puts "* estimated wire loads of the sink and cascode gate lines and of sum"
-puts "cwire_ng ng vss ${gate_wire}f"
-puts "cwire_ncas ncas vss ${gate_wire}f"
+puts "* estimated wire load of sum outside the tiles"
 puts "cwire_sum sum vss ${wire_sum_pf}p"
 puts ".ends"

@@ -8,14 +8,23 @@
 # as the square of the instance count. Junction areas and perimeters are summed
 # on each net and shared out evenly, so every net keeps its junction total.
 # Capacitors, resistors and MIMs pass through unchanged.
+#
+# With -copies NAME the cell stands for NAME copies of itself, as the array's
+# unit does: the .subckt line gets NAME=1, and every device and capacitor
+# m = NAME times its own count.
 
-lassign $argv source target
-if {$target eq ""} {
-    puts stderr "usage: tclsh scripts/merge_parallel.tcl EXTRACTED.spice MERGED.spice"
+set copies ""
+if {[lindex $argv 0] eq "-copies"} {
+    set copies [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+lassign $argv extracted target extra
+if {$target eq "" || $extra ne "" || ($copies ne "" && ![regexp {^[a-z_]+$} $copies])} {
+    puts stderr "usage: tclsh scripts/merge_parallel.tcl ?-copies NAME? EXTRACTED.spice MERGED.spice"
     exit 2
 }
 
-set channel [open $source r]
+set channel [open $extracted r]
 set lines [split [read $channel] "\n"]
 close $channel
 
@@ -80,14 +89,28 @@ foreach key $order {
     set share {}
     foreach total [list $ad $pd $as $ps] { lappend share [format %.6g [expr {$total / $count}]] }
     lassign $share ad pd as ps
-    lappend merged "Xm$index $drain $gate $source $body $model ad=$ad pd=$pd as=$as ps=$ps w=$w l=$l mult=$count m=$count"
+    set multiplicity $count
+    if {$copies ne ""} { set multiplicity "{$copies*$count}" }
+    lappend merged "Xm$index $drain $gate $source $body $model ad=$ad pd=$pd as=$as ps=$ps w=$w l=$l mult=$multiplicity m=$multiplicity"
     incr index
 }
 
 # the devices go where the first one stood, before the .ends line
 set output {}
 set placed 0
+set subckts 0
 foreach line $kept {
+    if {$copies ne ""} {
+        if {[regexp -nocase {^\.subckt\s} $line]} {
+            append line " $copies=1"
+            incr subckts
+        } elseif {[regexp -nocase {^c\S*\s+\S+\s+\S+\s+\S+$} $line]} {
+            append line " m={$copies}"
+        } elseif {[regexp -nocase {^[a-z]} $line] && ![regexp -nocase {^\.ends} $line]} {
+            puts stderr "merge_parallel: -copies cannot scale $line"
+            exit 1
+        }
+    }
     if {!$placed && [regexp -nocase {^\.ends} $line]} {
         lappend output {*}$merged
         set placed 1
@@ -95,10 +118,14 @@ foreach line $kept {
     lappend output $line
 }
 if {!$placed} {
-    puts stderr "merge_parallel: no .ends line in $source"
+    puts stderr "merge_parallel: no .ends line in $extracted"
     exit 1
 }
-set header "* [file tail $source] with parallel fingers merged by scripts/merge_parallel.tcl: $fingers fingers as [llength $merged] instances"
+if {$copies ne "" && $subckts != 1} {
+    puts stderr "merge_parallel: -copies needs exactly one .subckt in $extracted"
+    exit 1
+}
+set header "* [file tail $extracted] with parallel fingers merged by scripts/merge_parallel.tcl: $fingers fingers as [llength $merged] instances"
 set channel [open $target w]
 puts $channel [join [linsert $output 0 $header] "\n"]
 close $channel

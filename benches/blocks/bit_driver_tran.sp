@@ -11,10 +11,8 @@ rd dsrc d 1k
 
 xdut vdd 0 d on off bit_driver
 
-* load: 128 units steering into sum, and the switch gate wires at 2 fF a unit
+* load: 128 units steering into sum, each with its tile's wire loads
 vsm sum 0 {vsum}
-cwon on 0 256f
-cwoff off 0 256f
 xl1 vdd sum ng ncas on off load16
 xl2 vdd sum ng ncas on off load16
 xl3 vdd sum ng ncas on off load16
