@@ -399,14 +399,15 @@ findings met while the cells were put back.
    * - bit_driver
      - input and skewed output inverters
      - four inverter columns at the 10.3 um pitch of a unit row, with vss,
-       on, vdd and off on met3 at the unit's track heights so that a driver
-       abuts a row of units.
+       on, vdd and off on met3 at the unit's track heights. Its rings overlap
+       a row's first tile if the two abut, so an array leaves a gap.
    * - dac_unit
      - switch pair, cascode and both sink halves
      - a tile of 21.43 um by 10.3 um with sum, vdd, vss, ng, ncas, on and off
-       on met3 tracks from edge to edge and the sink ring's sides on the
-       tile's edges. It has no dummies; the matching is left to the array's
-       placement, which is not drawn.
+       on met3 tracks from edge to edge, vss shields between the switch lines
+       and ng, ncas and sum, and the sink ring's sides on the tile's edges.
+       It has no dummies; the matching is left to the array's placement,
+       which is not drawn.
    * - trim_offset, trim_gain
      - binary sources and their diode banks
      - interleaved in one array or row with end dummies (doc/notes of each).
@@ -497,3 +498,9 @@ findings met while the cells were put back.
        matches and the rows must catch it.
      - The fault rb_15_segments, caught by rf_rb (1.0667 at tt in a scratch
        copy of commit ae56e58).
+   * - 33
+     - Tiled from the drawn unit, the array's on and off tracks coupled onto
+       ng and ncas, and the rising step settled in 4.49 us.
+     - high
+     - Track order with vss shields (doc/notes/dac_unit.md).
+     - settling_rise_tiled in signoff/tiled_array.toml.

@@ -22,7 +22,7 @@ The output depends only on the ratio of two res_high_po resistors built from the
 | halfscale_source | xschem leaf, drawn | cascoded PMOS copy of 248/255 of I_ref into sum |
 | trim_offset | xschem leaf, drawn | 4-bit DAC pushing (15 - o) half-units into sum |
 | trim_gain | xschem leaf, drawn | 4-bit DAC in the array reference branch, 0.39 % a step |
-| dac_unit | xschem leaf, drawn (not yet tiled) | long-L nfet sink in two series halves (W = 1 um, L = 20 um each), cascode and differential switch pair, every device of mult = m = units (the copies that one instance stands for) |
+| dac_unit | xschem leaf, drawn as a tile | long-L nfet sink in two series halves (W = 1 um, L = 20 um each), cascode and differential switch pair, every device of mult = m = units (the copies that one instance stands for) |
 | array_bias | xschem leaf, drawn | eight-unit PMOS copy of I_ref into a 102-unit reference branch, replica ncas, decoupled gate lines |
 | bit_driver | xschem leaf, drawn | make-before-break complementary switch driver |
 | buffer | xschem leaf, drawn | two-stage Miller OTA with Rf, Cf, Cc and Rz, clamp on sum |
@@ -44,13 +44,13 @@ Every leaf cell is drawn, each by one Magic Tcl script in layout/ that places th
 | bias_gen | 21114 | Rb's 16 segments in one row with dummies at both ends, of the buffer's Rf segment, pitch and orientation; OTA input pair ABBA between dummies; the ten reference units in one row between dummies with their cascodes above; start-up in a row apart; pbias and pcas MIMs with their bottom plates on vdd | 10 I_copy Rb / vref from 0.9987 to 1.001 (I_ref against vref/Rb) |
 | halfscale_source | 961 | the ten copies and their cascodes in one row of columns with a dummy copy at each end, the fractional leg in the sixth slot so that the copy's centroid is 0.08 um from the row's centre | copy ratio within 0.1 % of 248/255 |
 | array_bias | 54459 | the 204 reference sink fingers in 17 rows of 12, each row symmetric about its centre, with dummies at the row ends and a dummy row above and below; the 102 cascodes in one row with end dummies; the eight mirror units and the replica's ninth in one row with dummies; gate-line MIMs with their bottom plates on vss | 102 unit currents against the reference current at gain code 8 within 250 ppm |
-| bit_driver | 93 | four inverter columns at the 10.3 um pitch of a unit row, rails and outputs at the unit's track heights | on/off crossing level at least 1.02 V into 128 units |
-| dac_unit | 221 | one unit as a tile of 21.43 um by 10.3 um with its seven nets on met3 tracks from edge to edge, ready to tile by abutment | unit current change within 0.1 % over sum from 0.45 V to 0.95 V |
-| total | 104228 | the eight leaf cells, one unit cell among them (255 tiled units would take about 56,400 um2) | |
+| bit_driver | 70 | four inverter columns at the 10.3 um pitch of a unit row, rails and outputs at the unit's track heights | on/off crossing level at least 1.02 V into 128 units |
+| dac_unit | 208 | one unit as a tile of 21.43 um by 10.3 um with its seven nets on met3 tracks from edge to edge and vss shields between the switch lines and ng, ncas and sum, tiling by abutment (a 3 by 3 grid clean in Magic's full rules and the kit's KLayout deck) | unit current change within 0.1 % over sum from 0.45 V to 0.95 V |
+| total | 104193 | the eight leaf cells, one unit cell among them (255 tiled units would take about 56,300 um2) | |
 
-The areas come from the CI run of commit 9ef8a29, in which each configuration ended SIGNOFF PASS. The matching choices are listed in doc/design_review.rst, and each cell's note in doc/notes/ describes its drawing. `make layout-plots` draws doc/layout_CELL.png for every drawn cell with scripts/layout_png.py.
+The areas come from the CI run of commit 3ef5b04, in which each configuration ended SIGNOFF PASS. A bit driver placed against a row's first tile overlaps its ring side, so the array, which is not drawn yet, must leave a gap there (doc/notes/dac_unit.md). The matching choices are listed in doc/design_review.rst, and each cell's note in doc/notes/ describes its drawing. `make layout-plots` draws doc/layout_CELL.png for every drawn cell with scripts/layout_png.py.
 
-The macro's configuration simulates seven of the eight leaves extracted in every macro bench. dac_unit stays a schematic there, since the specification judges DNL on the schematic array, which is not tiled yet. Every drawn cell but the buffer is taken as signoff's extraction in its own configuration with each group of parallel fingers written as one instance of mult = m = count (`make merged`, scripts/merge_parallel.tcl), which keeps the fingers' mismatch and cuts the tester's deck from 858 to 350 kit MOSFETs (doc/notes/tester.md). The buffer is left to signoff's own extraction, so that its planted layout fault reaches the row that must catch it.
+The macro's configuration simulates seven of the eight leaves extracted in every macro bench. dac_unit stays a schematic there, since the specification judges DNL on the schematic array, and that schematic carries the tile's wiring as estimated wire loads (spice/dac_unit_wiring.inc). signoff/tiled_array.toml runs the settling and loop benches on the macro with the array built from the drawn unit, each bit one instance of the unit's extraction with units = 2^k. Every drawn cell but the buffer is taken as signoff's extraction in its own configuration with each group of parallel fingers written as one instance of mult = m = count (`make merged`, scripts/merge_parallel.tcl), which keeps the fingers' mismatch and cuts the tester's deck from 858 to 350 kit MOSFETs (doc/notes/tester.md). The buffer is left to signoff's own extraction, so that its planted layout fault reaches the row that must catch it.
 
 The block benches, which probe devices by name, run on the schematics through benches/design.toml, which holds the three sign-off corners and the crossings.
 
@@ -68,7 +68,7 @@ The block benches, which probe devices by name, run on the schematics through be
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 9ef8a29 (2026-12-26), with an empty HOME. Its figures are those of the CI run of commit 4eda05e, from which the datasheet's plots were drawn, to the digits printed here. bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer were simulated from their extracted layouts (capacitance only) in every bench that holds them, and the array's units as schematics with junction areas. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, and SIGNOFF PASS for each of the eight drawn cells' configurations. `make` and `make test` together took 571 s of wall time on 8 cores and 53.8 min of CPU.
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 3ef5b04 (2026-12-27), with an empty HOME. bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer were simulated from their extracted layouts (capacitance only) in every bench that holds them, and the array's units as schematics with junction areas and the tile's estimated wire loads. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, SIGNOFF PASS for tiled_array and SIGNOFF PASS for each of the eight drawn cells' configurations. `make` and `make test` together took 1008 s of wall time on 8 cores and 93.6 min of CPU.
 
 doc/datasheet.md gives the same rows as minimum, typical and maximum over the corners, with the integrator's figures (noise, supply rejection, supply current against code, output resistance) and the plots.
 
@@ -76,24 +76,33 @@ doc/datasheet.md gives the same rows as minimum, typical and maximum over the co
 |---|---|---|---|---|
 | function_typical, monotonic after trim (1 = yes) | 1 | 1 | | |
 | function, monotonic after trim | 1 | 1 | 1 | 1 |
-| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0041 | 0.0071 | 0.0034 |
+| dnl, largest abs(DNL) (LSB) | 0.5 | 0.0044 | 0.0041 | 0.0041 |
 | offset after trim (mV) | -3 to 3 | 0.052 | 0.107 | 0.086 |
 | gain_error after trim (%) | -0.5 to 0.5 | -0.054 | -0.117 | -0.052 |
 | offset_before_trim (mV, stretch) | -13.7 to 15.7 | 0.052 | 0.128 | 0.099 |
 | gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.054 | -0.059 | -0.058 |
 | mismatch_yield, 40 samples | 0.95 | | 1.0 (40 of 40) | |
-| settling_rise (us) | 2 | | 1.18 | |
-| settling_fall (us) | 2 | | 1.24 | |
-| phase_margin_code0 (deg) | 60 | 79.9 | 87.9 | 71.8 |
-| phase_margin_code255 (deg) | 60 | 88.9 | 97.2 | 80.8 |
+| settling_rise (us) | 2 | | 1.33 | |
+| settling_fall (us) | 2 | | 1.27 | |
+| phase_margin_code0 (deg) | 60 | 74.5 | 82.3 | 66.5 |
+| phase_margin_code255 (deg) | 60 | 82.4 | 90.4 | 74.5 |
 | supply_current at code 255 (uA) | 360 | 236.8 | | |
 | bias_stability (deg) | 60 | 66.7 | 65.1 | 68.0 |
-| startup (us) | 20 | 8.0 | 10.3 | 6.2 |
-| model_agreement (mV) | 2 | 0.036 | 0.024 | 0.148 |
+| startup (us) | 20 | 8.6 | 10.9 | 6.7 |
+| model_agreement (mV) | 2 | 0.029 | 0.018 | 0.148 |
 | inl_after_trim_tight, 40 samples (stretch) | 0.95 | | 1.0 | |
 | mismatch_yield_1v55, 40 samples (stretch) | 0.95 | | 1.0 | |
 
-The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, dnl_mismatch at most 0.227 LSB over the 40 samples (range 0.046 to 0.227, limit 0.5), offset_supply_shift from -0.043 mV to +0.100 mV over the 40 samples (limit 0.3 mV either way), startup_live 1 at every corner, bias_ota_gain 100.1 dB, 89.6 dB and 99.2 dB inside the loop (at least 55), and rf_rb 0.999997, 0.999999 and 0.99998 (within 1 % of 1). The planted fault msb_126_units was caught by function_typical, rb_15_segments, Rb built from 15 of its 16 segments in bias_gen's schematic and layout, by rf_rb at 1.0667, and rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, by rf_rb at 0.9375.
+The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, dnl_mismatch at most 0.223 LSB over the 40 samples (range 0.044 to 0.223, limit 0.5), offset_supply_shift from -0.044 mV to +0.117 mV over the 40 samples (limit 0.3 mV either way), startup_live 1 at every corner, bias_ota_gain 100.1 dB, 89.6 dB and 99.2 dB inside the loop (at least 55), and rf_rb 0.999997, 0.999999 and 0.99998 (within 1 % of 1). The planted fault msb_126_units was caught by function_typical, rb_15_segments, Rb built from 15 of its 16 segments in bias_gen's schematic and layout, by rf_rb at 1.0667, and rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, by rf_rb at 0.9375.
+
+The tile's wire loads cost the buffer phase margin and settling time against the earlier estimate of 2 fF a unit on the gate lines and none on sum from the tiles: in the CI run of commit 9ef8a29 the margins at code 0 were 79.9, 87.9 and 71.8 degrees and the steps settled in 1.18 us and 1.24 us. The array built from the drawn unit, with every leaf extracted, gives the same figures within 0.4 degrees and 0.02 us in signoff/tiled_array.toml, in the same CI run:
+
+| Row | Limit | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
+|---|---|---|---|---|
+| settling_rise_tiled (us) | 2 | | 1.35 | |
+| settling_fall_tiled (us) | 2 | | 1.27 | |
+| phase_margin_code0_tiled (deg) | at least 60 | 74.5 | 82.3 | 66.5 |
+| phase_margin_code255_tiled (deg) | at least 60 | 82.0 | 90.2 | 74.1 |
 
 The drawn cells' own rows in the same CI run, at tt, ss and ff:
 
@@ -106,12 +115,12 @@ The drawn cells' own rows in the same CI run, at tt, ss and ff:
 | bias_gen | 10 I_copy Rb / vref | 0.9987 to 1.001 | 0.99980 | 0.99966 | 0.99988 |
 | halfscale_source | copy ratio over 248/255 | 0.999 to 1.001 | 0.99982 | 1.0004 | 0.99916 |
 | array_bias | 102 I_u over the reference current, less 1 (ppm) | -250 to 250 | 16.9 | -7.5 | 29.9 |
-| bit_driver | on/off crossing level (V) | at least 1.02 | 1.484 | 1.297 | 1.629 |
+| bit_driver | on/off crossing level, 128 units with their tiles' wire loads (V) | at least 1.02 | 1.498 | 1.278 | 1.660 |
 | dac_unit | unit current change over sum from 0.45 V to 0.95 V (%) | 0.1 | 0.033 | 0.023 | 0.033 |
 
 The buffer's planted fault input_pair_centroid was caught by LVS in signoff/buffer.toml. The rows of bias_gen and halfscale_source compare the extracted cell with copies written as Magic writes fingers, without nrd and nrs, and that of array_bias takes its unit from the drawn dac_unit (the design review, finding 27).
 
-A tester deck now holds 350 kit MOSFET instances, with six drawn cells merged and the buffer from signoff's own extraction, against 858 with every finger its own instance and 451 in the CI run of commit d075827, when only three cells were drawn (doc/notes/tester.md). In the CI run of commit 9ef8a29 a tester run took 25.6 s to 41.1 s of CPU (median 29.6 s over 83 runs, 28.9 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 17.6 s to 22.0 s. Alone on the machine, a tester run at ss_m10C_1v60 without mismatch took 25.3 s on the tree of commit 3c9af1d. Every code is held 2 us. The row with the least margin is the bias loop's phase margin, 65.1 degrees at ss_m10C_1v60 against 60, which fell by 4.3 degrees when bias_gen was extracted (the design review, finding 30).
+A tester deck now holds 350 kit MOSFET instances, with six drawn cells merged and the buffer from signoff's own extraction, against 858 with every finger its own instance and 451 in the CI run of commit d075827, when only three cells were drawn (doc/notes/tester.md). In the CI run of commit 3ef5b04 a tester run took 38.8 s to 65.5 s of CPU (median 53.9 s over 83 runs, 61.2 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 24.4 s to 32.2 s, against a median of 29.6 s in the CI run of commit 9ef8a29. The machine was slower that hour rather than the deck heavier: run side by side after that CI run, at ss_m10C_1v60 without mismatch, the tester took 63.6 s on the tree of commit a212ff9 and 45.7 s on the tree of commit 3ef5b04. Every code is held 2 us. The row with the least margin is the bias loop's phase margin, 65.1 degrees at ss_m10C_1v60 against 60, which fell by 4.3 degrees when bias_gen was extracted (the design review, finding 30).
 
 ## Tools and use
 
@@ -122,7 +131,7 @@ The project needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Magic, netgen,
 | `make` | installs the distribution packages that are missing, netlists the xschem leaves, types out the array, and runs the production tester once at the typical corner, printing its table |
 | `make test` | the same set-up, then the tcltest cases of the tester's arithmetic and `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the eight leaf cells with Magic into build/layout/ (also run by `make test`) |
-| `make merged` | the drawn cells that the macro simulates, from signoff's extraction with parallel fingers merged, into build/merged/ (also run by `make` and `make test`) |
+| `make merged` | the drawn cells that the macro simulates, from signoff's extraction with parallel fingers merged, and the drawn unit with its parameter units, into build/merged/ (also run by `make` and `make test`) |
 | `make model` | compiles model/barrel_trim.va with OpenVAF into build/model/barrel_trim.osdi (also run by `make test`) |
 | `make model-sigmas`, `make model-records` | outside CI: the block sigmas over 300 mismatch samples (macro_blocks), then 10,000 parts on the model, trimmed and read at ss_m10C_1v60 and 1.55 V, in build/model_records/summary.md (doc/notes/model_records.md) |
 | `make datasheet` | outside CI: the datasheet's own benches (noise, supply rejection, supply current against code, output resistance, edges, loop gain) at the three corners through benches/datasheet.toml, then the plots in doc/plots/ (doc/datasheet_benches.md) |

@@ -14,22 +14,22 @@ bit_driver turns a static code pin into the complementary gate levels on and off
 
 layout/bit_driver.tcl draws four inverter columns side by side, in the order XM1/XM2, XM5/XM6, XM3/XM4, XM7/XM8, so that db and dp run on short met1 lines to the gates they drive. Each column holds its pfet above its nfet. Every device is one finger on its own guard ring, sources tied to the ring, and li joins the rings of a row across the gaps between columns. The cell uses no matched devices and has no dummies.
 
-The cell is drawn at the pitch of one row of dac_unit cells, 10.3 um, with vss, on, vdd and off on met3 tracks at the unit cell's heights (0.8 um, 3.4 um, 4.2 um and 9.0 um) running to its right edge. A driver placed at the end of a row of units therefore reaches their on and off tracks by abutment. The extracted netlist holds 8 kit devices, one for each schematic device, and the cell measures 93 um^2 (10.3 um by 9.0 um of drawn shapes).
+The cell is drawn at the pitch of one row of dac_unit cells, 10.3 um, with vss, on, vdd and off on met3 tracks at the unit cell's heights (0.8 um, 5.2 um, 4.2 um and 6.8 um) running to its right edge. Its rings reach 0.21 um past the end of those tracks, though, and overlap the shared ring side of a unit placed against them (doc/notes/dac_unit.md), so a driver must stand off from its row with the four tracks bridged across the gap. The extracted netlist holds 8 kit devices, one for each schematic device, and the cell measures 70.4 um^2 in the CI run of commit 3ef5b04.
 
 ## Sign-off
 
-The row bit_driver_crossing holds the lower of the two levels at which on and off cross, with the driver loaded by 128 units of the dac_unit schematic, array_bias from its schematic and 256 fF of wire on each output (benches/blocks/bit_driver_cross.sp). At the crossing both switches share the unit current with their gates at cross_v, so the tail sits one switch VGS below it. That VGS is 0.67 V at ss_m10C_1v60 (cross_v less tail_min_v on the schematic), and the tail must stay 0.35 V above vss for the sink and cascode below it, so the crossing must stay above 1.02 V.
+The row bit_driver_crossing holds the lower of the two levels at which on and off cross, with the driver loaded by 128 units of the dac_unit schematic, each carrying its tile's estimated wire loads (about 3.9 fF on on and 4.2 fF on off, spice/dac_unit_wiring.inc), and array_bias from its schematic (benches/blocks/bit_driver_cross.sp). At the crossing both switches share the unit current with their gates at cross_v, so the tail sits one switch VGS below it. That VGS is 0.67 V at ss_m10C_1v60 (cross_v less tail_min_v on the schematic), and the tail must stay 0.35 V above vss for the sink and cascode below it, so the crossing must stay above 1.02 V.
 
-From `signoff run signoff/bit_driver.toml` on the tree of commit 5a52b28:
+From the CI run of commit 3ef5b04 (`signoff run signoff/bit_driver.toml`):
 
 | Figure | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|
-| cross_v (V), extracted | 1.484 | 1.297 | 1.629 |
-| tail_min_v (V) | 0.690 | 0.622 | 0.696 |
-| t_rise_ns | 2.03 | 2.74 | 1.89 |
-| t_fall_ns | 10.8 | 12.7 | 9.92 |
+| cross_v (V), extracted | 1.498 | 1.278 | 1.660 |
+| tail_min_v (V) | 0.698 | 0.572 | 0.700 |
+| t_rise_ns | 3.53 | 4.95 | 3.12 |
+| t_fall_ns | 19.9 | 23.5 | 18.2 |
 
-The schematic gives cross_v of 1.477 V, 1.290 V and 1.587 V at the same corners (signoff sim of benches/design.toml bit_driver_tran).
+The tile's wire loads take the place of the earlier estimate of 2 fF a unit, so the slow edge took about twice as long as with that estimate (12.7 ns at ss in the run of commit 5a52b28) and the crossing fell by 19 mV at ss. The tail still stays 0.22 V above the 0.35 V that the sink and cascode need.
 
 ## Design failures
 

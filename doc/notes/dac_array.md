@@ -20,7 +20,9 @@ bit_driver buffers the code pin with two minimum inverters and drives on and off
 
 ## Array netlist
 
-scripts/dac_array.tcl types out spice/dac_array.spice. The unit count of each bit is one list at the head of the script. The script also adds estimated wire loads as plain capacitors (cwire_*): 2 fF a unit on each switch gate line, the same 2 fF a unit (0.51 pF) on each of the sink and cascode gate lines ng and ncas, and 0.3 pF on sum. The ng and ncas loads sit beside the 3.2 pF and 1.8 pF decoupling capacitors of array_bias; the schematics of the cells carry their own estimates. Regenerate the netlist with `tclsh scripts/dac_array.tcl > spice/dac_array.spice`.
+scripts/dac_array.tcl types out spice/dac_array.spice. The unit count of each bit is one list at the head of the script. The wiring inside the unit tiles travels with the unit. In the schematic array each unit carries the tile's wiring as estimated wire loads with m = units (spice/dac_unit_wiring.inc, typed from the tile's extraction, doc/notes/dac_unit.md): per tile 17 fF from ng, 4.3 fF from ncas, 3.9 fF from on, 4.2 fF from off and 2.5 fF from sum to the supplies, with the small couplings that remain from each switch line into ng, ncas and sum. The array built from the drawn unit takes the tile's extraction in its place. The script itself adds only 0.3 pF on sum for the route outside the tiles, to the buffer and the trim DACs. The ng and ncas loads sit beside the 3.2 pF and 1.8 pF decoupling capacitors of array_bias. Regenerate the netlist with `tclsh scripts/dac_array.tcl > spice/dac_array.spice`.
+
+signoff/tiled_array.toml simulates the macro with every leaf extracted and each bit's tiles as one instance of the drawn unit (build/merged/dac_unit.spice, units = 2^k), and holds the settling and phase-margin rows to the specification's limits there. The macro's own configuration keeps the schematic array, on which the specification judges DNL.
 
 ## Ports
 
@@ -33,7 +35,7 @@ scripts/dac_array.tcl types out spice/dac_array.spice. The unit count of each bi
 | array_bias | ncas | output | 0.902 / 0.943 / 0.862 V | 1.8 pF to vss |
 | bit_driver | on, off | output | CMOS | drive up to 128 switch gates |
 
-The array draws 9.0 uA from vdd for its bias, plus (255 - c) I_u through the dump switches. The capacitance at sum is 0.38 pF at code 0 and 0.80 pF at code 255 (AC at 1 MHz, tt, with the 0.3 pF wire estimate, on a scratch deck in an earlier session).
+The array draws 9.0 uA from vdd for its bias, plus (255 - c) I_u through the dump switches. The capacitance at sum is 0.38 pF at code 0 and 0.80 pF at code 255 (AC at 1 MHz, tt, with the 0.3 pF wire estimate, on a scratch deck in an earlier session). The tile's wiring, carried since, adds about 0.7 pF (255 tiles of 2.8 fF) that was not in that measurement.
 
 The replica's PMOS cascode needs pcas of at least about 0.2 V at ss, -10 C, 1.6 V, because ncas sits at 0.94 V there. The benches' stand-in now makes pcas as bias_gen does, from an lvt diode carrying one unit's current (0.94 V at that corner in bias_gen_op). An earlier stand-in, two lvt diodes of W = 4, L = 1, made pcas 0.28 V lower at tt and left this cascode at a VSD of 48 mV at ss.
 
