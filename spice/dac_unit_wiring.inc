@@ -1,6 +1,7 @@
-* estimated wire loads of one dac_unit tile, typed from the capacitance that Magic
-* extracts from layout/dac_unit.tcl, each carried by every copy (m = units); the
-* Makefile puts them into the unit's netlist as the schematic array holds it
+* Estimated wire loads of one dac_unit tile, typed from the capacitance that
+* Magic extracts from layout/dac_unit.tcl, each with m = units so that every copy
+* carries its own. The Makefile puts them into the unit's netlist for the
+* schematic array.
 
 * gate lines
 cwire_ng ng vss 17f m={units}
