@@ -95,7 +95,7 @@ doc/datasheet.md gives the same rows as minimum, typical and maximum over the co
 
 The project's own rows in that run: trim_steps 1 at every corner, mismatch_trimmed 40 of 40, dnl_mismatch at most 0.223 LSB over the 40 samples (range 0.044 to 0.223, limit 0.5), offset_supply_shift from -0.044 mV to +0.117 mV over the 40 samples (limit 0.3 mV either way), startup_live 1 at every corner, bias_ota_gain 100.1 dB, 89.6 dB and 99.2 dB inside the loop (at least 55), and rf_rb 0.999997, 0.999999 and 0.99998 (within 1 % of 1). The planted fault msb_126_units was caught by function_typical, rb_15_segments, Rb built from 15 of its 16 segments in bias_gen's schematic and layout, by rf_rb at 1.0667, and rf_15_segments, a metal1 strap across one of Rf's 16 segments in the buffer's layout, by rf_rb at 0.9375.
 
-The tile's wire loads cost the buffer phase margin and settling time against the earlier estimate of 2 fF a unit on the gate lines and none on sum from the tiles: in the CI run of commit 9ef8a29 the margins at code 0 were 79.9, 87.9 and 71.8 degrees and the steps settled in 1.18 us and 1.24 us. The array built from the drawn unit, with every leaf extracted, gives the same figures within 0.4 degrees and 0.02 us in signoff/tiled_array.toml, in the same CI run:
+The array built from the drawn unit, with every leaf extracted, gives the same settling and phase-margin figures within 0.4 degrees and 0.02 us in signoff/tiled_array.toml, in the same CI run:
 
 | Row | Limit | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|---|

@@ -29,7 +29,7 @@ From the CI run of commit 3ef5b04 (`signoff run signoff/bit_driver.toml`):
 | t_rise_ns | 3.53 | 4.95 | 3.12 |
 | t_fall_ns | 19.9 | 23.5 | 18.2 |
 
-The tile's wire loads take the place of the earlier estimate of 2 fF a unit, so the slow edge took about twice as long as with that estimate (12.7 ns at ss in the run of commit 5a52b28) and the crossing fell by 19 mV at ss. The tail still stays 0.22 V above the 0.35 V that the sink and cascode need.
+The tail stays at least 0.22 V above the 0.35 V that the sink and cascode need.
 
 ## Design failures
 
