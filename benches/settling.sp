@@ -14,8 +14,10 @@ vsumlevel vsum_tap 0 {vsum}
 rsumlevel vsum_tap vsum {tap_resistance}
 csumlevel vsum 0 {tap_capacitance}
 
-* all code pins switch together, 10 ns edges through 1 kOhm
-vcodes codes 0 pulse(0 {vdd} 1u 10n 10n 5u 20u)
+* All code pins switch together, 10 ns edges through 1 kOhm. Each code is held
+* 10 us, so that a slow tail from the array's gate lines is over before the
+* final value is read.
+vcodes codes 0 pulse(0 {vdd} 1u 10n 10n 10u 40u)
 vhigh high 0 {vdd}
 vlow low 0 0
 rcode0 codes code0 1k
@@ -43,40 +45,40 @@ cload out vss 10p
 .control
 set num_threads=1
 save out xdut.sum xdut.xarray.ng
-tran 2n 11u
+tran 2n 21u
 let tolerance = 1.0 / 255 / 2
 
-* rise: edge at 1 us, final value taken at 5.9 us
-meas tran high_final avg v(out) from=5.8u to=5.95u
+* rise: edge at 1 us, final value taken at 10.9 us
+meas tran high_final avg v(out) from=10.8u to=10.95u
 let rise_upper = high_final + tolerance
 let rise_lower = high_final - tolerance
 let rise_over = 0
-meas tran rise_over when v(out)=$&rise_upper cross=last from=1u to=5.95u
-meas tran rise_under when v(out)=$&rise_lower cross=last from=1u to=5.95u
+meas tran rise_over when v(out)=$&rise_upper cross=last from=1u to=10.95u
+meas tran rise_under when v(out)=$&rise_lower cross=last from=1u to=10.95u
 let rise_end = rise_under
 if rise_over > rise_end
   let rise_end = rise_over
 end
 let rise_us = (rise_end - 1.005u) * 1e6
 
-* fall: edge at 6.015 us, final value taken at 10.9 us
-meas tran low_final avg v(out) from=10.8u to=10.95u
+* fall: edge at 11.015 us, final value taken at 20.9 us
+meas tran low_final avg v(out) from=20.8u to=20.95u
 let fall_upper = low_final + tolerance
 let fall_lower = low_final - tolerance
 let fall_under = 0
-meas tran fall_under when v(out)=$&fall_lower cross=last from=6.01u to=10.95u
-meas tran fall_over when v(out)=$&fall_upper cross=last from=6.01u to=10.95u
+meas tran fall_under when v(out)=$&fall_lower cross=last from=11.01u to=20.95u
+meas tran fall_over when v(out)=$&fall_upper cross=last from=11.01u to=20.95u
 let fall_end = fall_over
 if fall_under > fall_end
   let fall_end = fall_under
 end
-let fall_us = (fall_end - 6.015u) * 1e6
+let fall_us = (fall_end - 11.015u) * 1e6
 
 * summing node and sink gate line
-meas tran sum_min min v(xdut.sum) from=0.9u to=10.95u
+meas tran sum_min min v(xdut.sum) from=0.9u to=20.95u
 meas tran ng_start find v(xdut.xarray.ng) at=0.9u
-meas tran ng_max max v(xdut.xarray.ng) from=0.9u to=10.95u
-meas tran ng_min min v(xdut.xarray.ng) from=0.9u to=10.95u
+meas tran ng_max max v(xdut.xarray.ng) from=0.9u to=20.95u
+meas tran ng_min min v(xdut.xarray.ng) from=0.9u to=20.95u
 let ng_up = ng_max - ng_start
 let ng_down = ng_start - ng_min
 let ng_excursion_mv = ng_up * 1000

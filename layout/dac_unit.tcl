@@ -31,9 +31,9 @@ set width 21.43
 set tracks [dict create]
 foreach {net y} {vss 0.8 ng 1.7 ncas 3.4 vdd 4.2 on 5.2 off 6.8 sum 9.2} { track $net $y }
 
-# The switch lines swing the whole supply on every code change, and the
-# weak-inversion sinks move by percent for a millivolt on ng, so on and off run
-# above the sink gates and each has a supply track on both sides. sum sits at the
+# The switch lines swing the whole supply on every code change, and a sink
+# moves by about a percent for a millivolt on ng, so on and off run above the
+# sink gates and each has a supply track on both sides. sum sits at the
 # top with wide gaps, since its capacitance costs the buffer phase margin.
 set shields {2.6 6.0 7.6}
 
