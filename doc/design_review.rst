@@ -500,7 +500,7 @@ findings met while the cells were put back.
        copy of commit ae56e58).
    * - 33
      - Tiled from the drawn unit, the array's on and off tracks coupled onto
-       ng and ncas, and the rising step settled in 4.49 us.
+       ng and ncas, and the rising step settled in 5.62 us.
      - high
      - Track order with vss shields (doc/notes/dac_unit.md).
      - settling_rise_tiled in signoff/tiled_array.toml.

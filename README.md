@@ -48,7 +48,7 @@ Every leaf cell is drawn, each by one Magic Tcl script in layout/ that places th
 | dac_unit | 208 | one unit as a tile of 21.43 um by 10.3 um with its seven nets on met3 tracks from edge to edge and vss shields between the switch lines and ng, ncas and sum, tiling by abutment (a 3 by 3 grid clean in Magic's full rules and the kit's KLayout deck) | unit current change within 0.1 % over sum from 0.45 V to 0.95 V |
 | total | 104193 | the eight leaf cells, one unit cell among them (255 tiled units would take about 56,300 um2) | |
 
-The areas come from the CI run of commit 3ef5b04, in which each configuration ended SIGNOFF PASS. A bit driver placed against a row's first tile overlaps its ring side, so the array, which is not drawn yet, must leave a gap there (doc/notes/dac_unit.md). The matching choices are listed in doc/design_review.rst, and each cell's note in doc/notes/ describes its drawing. `make layout-plots` draws doc/layout_CELL.png for every drawn cell with scripts/layout_png.py.
+The areas come from the CI run of commit 14273e0, in which each configuration ended SIGNOFF PASS. A bit driver placed against a row's first tile overlaps its ring side, so the array, which is not drawn yet, must leave a gap there (doc/notes/dac_unit.md). The matching choices are listed in doc/design_review.rst, and each cell's note in doc/notes/ describes its drawing. `make layout-plots` draws doc/layout_CELL.png for every drawn cell with scripts/layout_png.py.
 
 The macro's configuration simulates seven of the eight leaves extracted in every macro bench. dac_unit stays a schematic there, since the specification judges DNL on the schematic array, and that schematic carries the tile's wiring as estimated wire loads (spice/dac_unit_wiring.inc). signoff/tiled_array.toml runs the settling and loop benches on the macro with the array built from the drawn unit, each bit one instance of the unit's extraction with units = 2^k. Every drawn cell but the buffer is taken as signoff's extraction in its own configuration with each group of parallel fingers written as one instance of mult = m = count (`make merged`, scripts/merge_parallel.tcl), which keeps the fingers' mismatch and cuts the tester's deck from 858 to 350 kit MOSFETs (doc/notes/tester.md). The buffer is left to signoff's own extraction, so that its planted layout fault reaches the row that must catch it.
 
@@ -68,7 +68,7 @@ The block benches, which probe devices by name, run on the schematics through be
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 3ef5b04 (2026-12-27), with an empty HOME. bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer were simulated from their extracted layouts (capacitance only) in every bench that holds them, and the array's units as schematics with junction areas and the tile's estimated wire loads. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, SIGNOFF PASS for tiled_array and SIGNOFF PASS for each of the eight drawn cells' configurations. `make` and `make test` together took 1008 s of wall time on 8 cores and 93.6 min of CPU.
+Every figure below comes from one run: `signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone of commit 14273e0 (2026-12-27), with an empty HOME. bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer were simulated from their extracted layouts (capacitance only) in every bench that holds them, and the array's units as schematics with junction areas and the tile's estimated wire loads. The run ended SIGNOFF PASS for barrel_trim, with every row met and all three planted faults caught, SIGNOFF PASS for tiled_array and SIGNOFF PASS for each of the eight drawn cells' configurations. `make` and `make test` together took 1008 s of wall time on 8 cores and 88.3 min of CPU.
 
 doc/datasheet.md gives the same rows as minimum, typical and maximum over the corners, with the integrator's figures (noise, supply rejection, supply current against code, output resistance) and the plots.
 
@@ -82,7 +82,7 @@ doc/datasheet.md gives the same rows as minimum, typical and maximum over the co
 | offset_before_trim (mV, stretch) | -13.7 to 15.7 | 0.052 | 0.128 | 0.099 |
 | gain_error_before_trim (%, stretch) | -2.8 to 3.2 | -0.054 | -0.059 | -0.058 |
 | mismatch_yield, 40 samples | 0.95 | | 1.0 (40 of 40) | |
-| settling_rise (us) | 2 | | 1.33 | |
+| settling_rise (us) | 2 | | 1.34 | |
 | settling_fall (us) | 2 | | 1.27 | |
 | phase_margin_code0 (deg) | 60 | 74.5 | 82.3 | 66.5 |
 | phase_margin_code255 (deg) | 60 | 82.4 | 90.4 | 74.5 |
@@ -120,7 +120,7 @@ The drawn cells' own rows in the same CI run, at tt, ss and ff:
 
 The buffer's planted fault input_pair_centroid was caught by LVS in signoff/buffer.toml. The rows of bias_gen and halfscale_source compare the extracted cell with copies written as Magic writes fingers, without nrd and nrs, and that of array_bias takes its unit from the drawn dac_unit (the design review, finding 27).
 
-A tester deck now holds 350 kit MOSFET instances, with six drawn cells merged and the buffer from signoff's own extraction, against 858 with every finger its own instance and 451 in the CI run of commit d075827, when only three cells were drawn (doc/notes/tester.md). In the CI run of commit 3ef5b04 a tester run took 38.8 s to 65.5 s of CPU (median 53.9 s over 83 runs, 61.2 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 24.4 s to 32.2 s, against a median of 29.6 s in the CI run of commit 9ef8a29. The machine was slower that hour rather than the deck heavier: run side by side after that CI run, at ss_m10C_1v60 without mismatch, the tester took 63.6 s on the tree of commit a212ff9 and 45.7 s on the tree of commit 3ef5b04. Every code is held 2 us. The row with the least margin is the bias loop's phase margin, 65.1 degrees at ss_m10C_1v60 against 60, which fell by 4.3 degrees when bias_gen was extracted (the design review, finding 30).
+A tester deck now holds 350 kit MOSFET instances, with six drawn cells merged and the buffer from signoff's own extraction, against 858 with every finger its own instance and 451 in the CI run of commit d075827, when only three cells were drawn (doc/notes/tester.md). In the CI run of commit 14273e0 a tester run took 33.6 s to 66.5 s of CPU (median 48.9 s over 83 runs, 52.0 s at ss_m10C_1v60 without mismatch), with up to eight runs at once on 8 cores, and a model bench run 26.1 s to 29.3 s, against a tester median of 29.6 s in the CI run of commit 9ef8a29. The machine was slower that day rather than the deck heavier: run side by side at ss_m10C_1v60 without mismatch, the tester took 63.6 s on the tree of commit a212ff9 and 45.7 s on the tree of commit 3ef5b04. Every code is held 2 us. The row with the least margin is the bias loop's phase margin, 65.1 degrees at ss_m10C_1v60 against 60, which fell by 4.3 degrees when bias_gen was extracted (the design review, finding 30).
 
 ## Tools and use
 

@@ -64,7 +64,7 @@ The two worst crossings were run again with seven of the eight leaves extracted 
 
 Against the run on the tree of commit 9a7d81c in the table below, where only the buffer and the trim DACs were extracted, the bias loop lost 4.3 degrees at ss_m10C_1v55 (69.3 to 65.0), which the extracted wiring of bias_gen's fold nodes explains (the design review, finding 30). The buffer's loop lost 3.6 and 2.9 degrees at code 0, settling slowed by at most 0.11 us, and the tester's offset and gain error after trim moved by at most 0.005 mV and 0.02 %, its DNL by under 0.003 LSB.
 
-With the array built from the drawn unit cell and every leaf extracted (signoff/tiled_array.toml, `signoff sim` with the same corners and supplies, without mismatch, on the tree of commit 3ef5b04), the settling and loop rows hold at both crossings as well:
+With the array built from the drawn unit cell and every leaf extracted (signoff/tiled_array.toml, `signoff sim` with the same corners and supplies, without mismatch, on the tree of commit 3ef5b04, whose settling bench still held each code 5 us), the settling and loop rows hold at both crossings as well:
 
 | Figure | ss_m10C_1v55 | ff_70C_1v60 |
 |---|---|---|

@@ -4,7 +4,7 @@ barrel-trim is an 8-bit current-steering DAC hard macro on SKY130 for electrode 
 
 ## Features
 
-The figures in this list come from the CI run of commit 3ef5b04 and the records named below.
+The figures in this list come from the CI run of commit 14273e0 and the records named below.
 
 - 8-bit binary array of 255 cascoded NMOS unit sinks of 78.4 nA (each two series halves of 20 um gate length, 0.86 % current sigma in the 300-sample record of doc/notes/mismatch_records.md) with make-before-break differential switches dumping into vdd, so no code-dependent current reaches vref or vsum
 - span set by the ratio of two res_high_po resistors of 16 equal segments (Rf/Rb), by mirror ratios and by the 0.5 V reference, so it does not move with sheet resistance or process corner
@@ -62,7 +62,7 @@ Choosing the nearest measured point, rather than dividing the error by a nominal
 
 ## Electrical characteristics
 
-Figures from the CI run of commit 3ef5b04 (`signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone, 2026-12-27), on bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer extracted from their layouts (capacitance only), with the array's units as schematics with junction areas and the tile's estimated wire loads. The settling and buffer phase-margin rows come from signoff/tiled_array.toml in the same CI run, with every leaf extracted and the array built from the drawn unit cell. Min and max are over the corners tt_27C_1v80 (typical), ss_m10C_1v60 and ff_70C_1v98, after trim, with nominal devices unless a row names samples.
+Figures from the CI run of commit 14273e0 (`signoff run signoff/barrel_trim.toml` inside `.ci/run` on a clean clone, 2026-12-27), on bias_gen, halfscale_source, trim_offset, trim_gain, array_bias, bit_driver and the buffer extracted from their layouts (capacitance only), with the array's units as schematics with junction areas and the tile's estimated wire loads. The settling and buffer phase-margin rows come from signoff/tiled_array.toml in the same CI run, with every leaf extracted and the array built from the drawn unit cell. Min and max are over the corners tt_27C_1v80 (typical), ss_m10C_1v60 and ff_70C_1v98, after trim, with nominal devices unless a row names samples.
 
 | Parameter | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ The supply current rises with code because the output stage supplies the load, 2
 
 ## Behavioural model
 
-model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.029 mV at tt, 0.018 mV at ss and 0.148 mV at ff (limit 2 mV) in the CI run of commit 3ef5b04. In the same CI run the model bench measured an offset step of 1.961 mV at tt (e0 = 0.0039229 of vref) and a gain step of 0.392 % (d0).
+model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with the bit weights, trim steps, Rf/Rb, the loop's offset, gain and poles, and the output resistance taken from block simulations at each corner (doc/notes/model.md). Against the whole macro on transistors, over codes 0, 17, ..., 255 after the tester's trim, it agreed within 0.029 mV at tt, 0.018 mV at ss and 0.148 mV at ff (limit 2 mV) in the CI run of commit 14273e0. In the same CI run the model bench measured an offset step of 1.961 mV at tt (e0 = 0.0039229 of vref) and a gain step of 0.392 % (d0).
 
 ## Layout
 
@@ -124,7 +124,7 @@ model/barrel_trim.va, compiled by OpenVAF, is the transfer function above with t
 | dac_unit (one unit) | 208 |
 | total of the leaf cells | 104193 |
 
-The areas come from the CI run of commit 3ef5b04, in which each cell passed DRC in the kit's KLayout deck and Magic's full rules, LVS against its schematic and extraction. The unit cell tiles by abutment at 21.43 um by 10.3 um, so the 255 units of the array would take about 56,300 um2 once tiled, and a bit driver at a row's end needs a gap before the row's first tile. The array is not assembled yet. The macro's sign-off simulates its units as schematics with the tile's estimated wire loads, and its settling and loop benches also run with each bit built from the drawn unit's extraction. The layout of each cell is shown under Plots.
+The areas come from the CI run of commit 14273e0, in which each cell passed DRC in the kit's KLayout deck and Magic's full rules, LVS against its schematic and extraction. The unit cell tiles by abutment at 21.43 um by 10.3 um, so the 255 units of the array would take about 56,300 um2 once tiled, and a bit driver at a row's end needs a gap before the row's first tile. The array is not assembled yet. The macro's sign-off simulates its units as schematics with the tile's estimated wire loads, and its settling and loop benches also run with each bit built from the drawn unit's extraction. The layout of each cell is shown under Plots.
 
 ## Plots
 

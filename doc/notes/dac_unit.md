@@ -30,7 +30,7 @@ Every net runs on a met3 track from edge to edge of the tile, and three more vss
 | vss | 7.6 | |
 | sum | 9.2 | vss 1.3 um below, the next tile's vss 1.6 um above |
 
-The sinks run in moderate inversion, so a millivolt on ng moves every unit's current by a few percent, and ng recovers through the reference branch in about a microsecond. The switch lines swing the whole supply at every code change, so on and off run above the sink gates, each between supply tracks, and on's met1 lead stops at its track instead of reaching down towards the sink gates' contacts. sum sits alone at the top, since its capacitance lowers the buffer's phase margin. The three shields hang on a met2 strap that rises from the vss track at x = 15 um.
+The sinks run in moderate inversion, so a millivolt on ng moves every unit's current by about a percent (1.13 % at ss_m10C_1v60 in an operating point of the extracted unit with ng raised by 1 mV, a scratch copy of the dac_unit_sweep deck on the tree of commit ca2ef20), and ng recovers through the reference branch in about a microsecond. The switch lines swing the whole supply at every code change, so on and off run above the sink gates, each between supply tracks, and on's met1 lead stops at its track instead of reaching down towards the sink gates' contacts. sum sits alone at the top, since its capacitance lowers the buffer's phase margin. The three shields hang on a met2 strap that rises from the vss track at x = 15 um.
 
 The tile's wiring as extracted (capacitance only, `signoff extract signoff/dac_unit.toml dac_unit` on the tree of commit 3ef5b04), in fF a tile:
 
@@ -62,7 +62,7 @@ From the CI run of commit 3ef5b04 (`signoff run signoff/dac_unit.toml`):
 
 The schematic bench dac_unit_dc gives iu_na of 78.42, 78.38 and 78.45 and rout_mohm of 20870, 25648 and 21644 at the same corners.
 
-The array built from the tile is judged in signoff/tiled_array.toml, with every leaf extracted (doc/notes/dac_array.md). In the same CI run:
+The array built from the tile is judged in signoff/tiled_array.toml, with every leaf extracted (doc/notes/dac_array.md). In the CI run of commit 14273e0, whose settling bench holds each code 10 us:
 
 | Row | Limit | tt_27C_1v80 | ss_m10C_1v60 | ff_70C_1v98 |
 |---|---|---|---|---|
@@ -73,4 +73,4 @@ The array built from the tile is judged in signoff/tiled_array.toml, with every 
 
 ## Design failures
 
-The first tile (up to commit a212ff9) ran on at 3.4 um beside ng at 2.6 um, and off at 9.0 um between ncas at 8.2 um and sum at 9.8 um. Extracted, it coupled 2.44 fF from ng to on, 1.82 fF from ncas to off and 2.01 fF from sum to off, so 255 tiles put about 0.62 pF from the on lines onto ng and 0.46 pF from the off lines onto ncas. The macro did not show it, because its array held schematic units whose wire estimates went to vss, and the extracted unit had no units parameter, so dac_array could not take it; the tile was only simulated alone, at DC. Built from that tile in signoff/tiled_array.toml, the array missed settling_rise_tiled with 4.49 us against 2 us at ss_m10C_1v60. On the rising step ng rose by 18.3 mV, every sink carried tens of percent more, and the output was still 4.2 mV above its later settled level at the bench's final point, 5.9 us (`signoff sim signoff/tiled_array.toml settling` in a scratch worktree of commit a212ff9 with the scripts and configurations of commit 3ef5b04). The falling step took 1.27 us, and the phase margin at ff_70C_1v98, code 0 was 65.2 degrees. Cause: the track order put each switch line beside a net that must stay quiet. Fix: the track order and shields above, with the couplings in the table, and the array view of the drawn unit that exposed the fault. With the new tile the same configuration reads 1.35 us and 1.27 us, and 66.5 degrees at ff_70C_1v98, code 0 (CI run of commit 3ef5b04).
+The first tile (up to commit a212ff9) ran on at 3.4 um beside ng at 2.6 um, and off at 9.0 um between ncas at 8.2 um and sum at 9.8 um. Extracted, it coupled 2.44 fF from ng to on, 1.82 fF from ncas to off and 2.01 fF from sum to off, so 255 tiles put about 0.62 pF from the on lines onto ng and 0.46 pF from the off lines onto ncas. The macro did not show it, because its array held schematic units whose wire estimates went to vss, and the extracted unit had no units parameter, so dac_array could not take it; the tile was only simulated alone, at DC. Built from that tile in signoff/tiled_array.toml, the array missed settling_rise_tiled with 5.62 us against 2 us at ss_m10C_1v60. On the rising step ng rose by 18.3 mV, every sink carried more current until ng recovered, and the output overshot and came back over several microseconds (`signoff sim signoff/tiled_array.toml settling` in a scratch worktree of commit ca2ef20 with the layout scripts of commit a212ff9 and the settling bench of commit 14273e0). The falling step took 1.26 us. In the first such run the bench still read its final value 4.9 us after the edge, inside that tail, and gave 4.49 us (scripts and configurations of commit 3ef5b04, with the phase margin at ff_70C_1v98, code 0 at 65.2 degrees), so the bench now holds each code 10 us. Cause: the track order put each switch line beside a net that must stay quiet. Fix: the track order and shields above, with the couplings in the table, and the array view of the drawn unit that exposed the fault. With the new tile the same configuration reads 1.35 us and 1.27 us, and 66.5 degrees at ff_70C_1v98, code 0 (CI run of commit 14273e0).
